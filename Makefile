@@ -1,0 +1,63 @@
+# cupsenseram build and test
+
+SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
+COSIM := build/cosim
+TB_SOURCES := tb/macro_top.sv tb/macro_preset.svh rtl/cupsenseram_cal.sv
+GENERATED := spice/sram_array.spice spice/cupsenseram_core.spice benches/macro_harness.inc tb/macro_preset.svh
+
+.PHONY: all netlists cosim test unit signoff pending clean
+
+all: netlists cosim
+
+# GENERATED NETLISTS
+# Committed outputs are typed out again, so a stale copy fails the check below.
+netlists: $(GENERATED)
+	@mkdir -p build/generated
+	tclsh scripts/gen_array.tcl build/generated/sram_array.spice
+	tclsh scripts/gen_core.tcl build/generated/cupsenseram_core.spice
+	tclsh scripts/gen_macro_harness.tcl build/generated/macro_harness.inc build/generated/macro_preset.svh
+	cmp build/generated/sram_array.spice spice/sram_array.spice
+	cmp build/generated/cupsenseram_core.spice spice/cupsenseram_core.spice
+	cmp build/generated/macro_harness.inc benches/macro_harness.inc
+	cmp build/generated/macro_preset.svh tb/macro_preset.svh
+
+spice/sram_array.spice: scripts/gen_array.tcl
+	tclsh $< $@
+
+spice/cupsenseram_core.spice: scripts/gen_core.tcl
+	tclsh $< $@
+
+benches/macro_harness.inc tb/macro_preset.svh &: scripts/gen_macro_harness.tcl
+	tclsh $< benches/macro_harness.inc tb/macro_preset.svh
+
+# CO-SIMULATION
+cosim: $(COSIM)/macro.vvp $(COSIM)/macro_rw.vvp $(COSIM)/macro_standby.vvp
+
+$(COSIM)/macro.vvp: $(TB_SOURCES)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=0 -P macro_top.PERIOD_NS=20.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
+
+$(COSIM)/macro_rw.vvp: $(TB_SOURCES)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=1 -P macro_top.PERIOD_NS=100.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
+
+$(COSIM)/macro_standby.vvp: $(TB_SOURCES)
+	@mkdir -p $(COSIM)
+	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=2 -P macro_top.PERIOD_NS=20.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
+
+# TESTS
+test: all unit signoff pending
+
+unit:
+	@for t in tests/test_*.tcl; do echo "== $$t"; tclsh $$t || exit 1; done
+
+signoff: all
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
+
+pending:
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+clean:
+	rm -rf build

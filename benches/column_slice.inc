@@ -1,0 +1,94 @@
+* column_slice
+* One column of the macro with its row and timing blocks. The other 15
+* columns appear as estimated loads on the wordlines and the global lines.
+.subckt column_slice clk en we cal a0 a1 a2 a3 d sel q bl blb vdd vss
+* TIMING AND DECODE
+xtc clk en we cal wl_rep wlen pch_b pge sae wde cal_l vdd vss timing_ctrl
+xrd clk a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_rep vdd vss row_decoder
+
+* COLUMN
+xc0 bl blb wl0 vdd vss sram_cell
+xc1 bl blb wl1 vdd vss sram_cell
+xc2 bl blb wl2 vdd vss sram_cell
+xc3 bl blb wl3 vdd vss sram_cell
+xc4 bl blb wl4 vdd vss sram_cell
+xc5 bl blb wl5 vdd vss sram_cell
+xc6 bl blb wl6 vdd vss sram_cell
+xc7 bl blb wl7 vdd vss sram_cell
+xc8 bl blb wl8 vdd vss sram_cell
+xc9 bl blb wl9 vdd vss sram_cell
+xc10 bl blb wl10 vdd vss sram_cell
+xc11 bl blb wl11 vdd vss sram_cell
+xc12 bl blb wl12 vdd vss sram_cell
+xc13 bl blb wl13 vdd vss sram_cell
+xc14 bl blb wl14 vdd vss sram_cell
+xc15 bl blb wl15 vdd vss sram_cell
+xwd clk d wde bl blb vdd vss write_driver
+xcol bl blb pch_b pge sae sel cal_l q vdd vss colread
+xload q vss vss vdd vdd qload sky130_fd_sc_hd__buf_2
+
+* BITLINE WIRE
+* 2.25 fF a cell on each bitline, as in sram_array.
+cbl bl vss 36f
+cblb blb vss 36f
+
+* WORDLINE LOADS
+* Rows 5 and the replica carry 16 real cells, the other rows one cell and a
+* capacitor for the other 15. Wire is 0.4 fF a cell.
+xw5c0 vdd vdd wl5 vdd vss sram_cell
+xrepc0 vdd vdd wl_rep vdd vss sram_cell
+xw5c1 vdd vdd wl5 vdd vss sram_cell
+xrepc1 vdd vdd wl_rep vdd vss sram_cell
+xw5c2 vdd vdd wl5 vdd vss sram_cell
+xrepc2 vdd vdd wl_rep vdd vss sram_cell
+xw5c3 vdd vdd wl5 vdd vss sram_cell
+xrepc3 vdd vdd wl_rep vdd vss sram_cell
+xw5c4 vdd vdd wl5 vdd vss sram_cell
+xrepc4 vdd vdd wl_rep vdd vss sram_cell
+xw5c5 vdd vdd wl5 vdd vss sram_cell
+xrepc5 vdd vdd wl_rep vdd vss sram_cell
+xw5c6 vdd vdd wl5 vdd vss sram_cell
+xrepc6 vdd vdd wl_rep vdd vss sram_cell
+xw5c7 vdd vdd wl5 vdd vss sram_cell
+xrepc7 vdd vdd wl_rep vdd vss sram_cell
+xw5c8 vdd vdd wl5 vdd vss sram_cell
+xrepc8 vdd vdd wl_rep vdd vss sram_cell
+xw5c9 vdd vdd wl5 vdd vss sram_cell
+xrepc9 vdd vdd wl_rep vdd vss sram_cell
+xw5c10 vdd vdd wl5 vdd vss sram_cell
+xrepc10 vdd vdd wl_rep vdd vss sram_cell
+xw5c11 vdd vdd wl5 vdd vss sram_cell
+xrepc11 vdd vdd wl_rep vdd vss sram_cell
+xw5c12 vdd vdd wl5 vdd vss sram_cell
+xrepc12 vdd vdd wl_rep vdd vss sram_cell
+xw5c13 vdd vdd wl5 vdd vss sram_cell
+xrepc13 vdd vdd wl_rep vdd vss sram_cell
+xw5c14 vdd vdd wl5 vdd vss sram_cell
+xrepc14 vdd vdd wl_rep vdd vss sram_cell
+xrepc15 vdd vdd wl_rep vdd vss sram_cell
+cwl5 wl5 vss 6.4f
+cwlrep wl_rep vss 6.4f
+cwl0 wl0 vss 23f
+cwl1 wl1 vss 23f
+cwl2 wl2 vss 23f
+cwl3 wl3 vss 23f
+cwl4 wl4 vss 23f
+cwl6 wl6 vss 23f
+cwl7 wl7 vss 23f
+cwl8 wl8 vss 23f
+cwl9 wl9 vss 23f
+cwl10 wl10 vss 23f
+cwl11 wl11 vss 23f
+cwl12 wl12 vss 23f
+cwl13 wl13 vss 23f
+cwl14 wl14 vss 23f
+cwl15 wl15 vss 23f
+
+* GLOBAL LINES
+* Gate load of the other 15 columns and about 60 fF of wire on each.
+cpch pch_b vss 105f
+cpge pge vss 75f
+csae sae vss 90f
+cwde wde vss 105f
+ccal cal_l vss 75f
+.ends column_slice

@@ -1,0 +1,21 @@
+cupsenseram whole macro: calibration, 16 writes and 17 reads at 50 MHz
+.model macro_ctl d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/macro.vvp"]
+.include ../spice/sram_array.spice
+.include ../spice/colread.spice
+.include ../spice/cupsenseram_core.spice
+.include macro_harness.inc
+
+* KLU and the usual trtol keep the 3,600-device run near a minute a 100 ns;
+* XSPICE would otherwise cut trtol to 1.
+.option klu xtrtol=7
+
+.control
+set num_threads=1
+save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vcore)
++ v(xcore.xcol0.sae_l) v(xcore.xcol1.sae_l) v(xcore.xcol2.sae_l) v(xcore.xcol3.sae_l) v(xcore.xcol4.sae_l) v(xcore.xcol5.sae_l)
++ v(xcore.xcol6.sae_l) v(xcore.xcol7.sae_l) v(xcore.xcol8.sae_l) v(xcore.xcol9.sae_l) v(xcore.xcol10.sae_l) v(xcore.xcol11.sae_l)
++ v(xcore.xcol12.sae_l) v(xcore.xcol13.sae_l) v(xcore.xcol14.sae_l) v(xcore.xcol15.sae_l)
+tran 0.5n 860n
+.endc
+.include macro_probes.inc
+.end
