@@ -4,7 +4,8 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim
 TB_SOURCES := tb/macro_top.sv tb/macro_preset.svh rtl/cupsenseram_cal.sv
-GENERATED := spice/sram_array.spice spice/cupsenseram_core.spice benches/macro_harness.inc tb/macro_preset.svh
+GENERATED := spice/sram_array.spice spice/cupsenseram_core.spice benches/macro_harness.inc tb/macro_preset.svh \
+             benches/column_stimulus.inc benches/column_reads.txt
 
 .PHONY: all netlists cosim test unit signoff pending clean
 
@@ -17,10 +18,13 @@ netlists: $(GENERATED)
 	tclsh scripts/gen_array.tcl build/generated/sram_array.spice
 	tclsh scripts/gen_core.tcl build/generated/cupsenseram_core.spice
 	tclsh scripts/gen_macro_harness.tcl build/generated/macro_harness.inc build/generated/macro_preset.svh
+	tclsh scripts/gen_column_stimulus.tcl build/generated/column_stimulus.inc build/generated/column_reads.txt
 	cmp build/generated/sram_array.spice spice/sram_array.spice
 	cmp build/generated/cupsenseram_core.spice spice/cupsenseram_core.spice
 	cmp build/generated/macro_harness.inc benches/macro_harness.inc
 	cmp build/generated/macro_preset.svh tb/macro_preset.svh
+	cmp build/generated/column_stimulus.inc benches/column_stimulus.inc
+	cmp build/generated/column_reads.txt benches/column_reads.txt
 
 spice/sram_array.spice: scripts/gen_array.tcl
 	tclsh $< $@
@@ -30,6 +34,9 @@ spice/cupsenseram_core.spice: scripts/gen_core.tcl
 
 benches/macro_harness.inc tb/macro_preset.svh &: scripts/gen_macro_harness.tcl
 	tclsh $< benches/macro_harness.inc tb/macro_preset.svh
+
+benches/column_stimulus.inc benches/column_reads.txt &: scripts/gen_column_stimulus.tcl
+	tclsh $< benches/column_stimulus.inc benches/column_reads.txt
 
 # CO-SIMULATION
 cosim: $(COSIM)/macro.vvp $(COSIM)/macro_rw.vvp $(COSIM)/macro_standby.vvp
@@ -50,7 +57,15 @@ $(COSIM)/macro_standby.vvp: $(TB_SOURCES)
 test: all unit signoff pending
 
 unit:
-	@for t in tests/test_*.tcl; do echo "== $$t"; tclsh $$t || exit 1; done
+	@mkdir -p build
+	@passed=0; failed=0; status=0; \
+	for t in tests/test_*.tcl; do \
+	    echo "== $$t"; tclsh $$t > build/unit.log 2>&1 || status=1; cat build/unit.log; \
+	    line=$$(tail -n 1 build/unit.log); \
+	    case "$$line" in *" passed, "*" failed") \
+	        passed=$$((passed + $${line%% passed*})); f=$${line#*passed, }; failed=$$((failed + $${f%% failed*}));; \
+	        *) status=1;; esac; \
+	done; echo "unit: $$passed passed, $$failed failed"; exit $$status
 
 signoff: all
 	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status

@@ -33,39 +33,40 @@ cbl bl vss 36f
 cblb blb vss 36f
 
 * WORDLINE LOADS
-* Rows 5 and the replica carry 16 real cells, the other rows one cell and a
-* capacitor for the other 15. Wire is 0.4 fF a cell.
+* Row 5 and the replica carry 16 real cells, the other rows one cell and a
+* capacitor for the other 15. Wire is 0.4 fF a cell. Replica cells keep
+* unconnected bitlines so that they draw no read current, as in the core.
 xw5c0 vdd vdd wl5 vdd vss sram_cell
-xrepc0 vdd vdd wl_rep vdd vss sram_cell
+xrepc0 repbl0 repblb0 wl_rep vdd vss sram_cell
 xw5c1 vdd vdd wl5 vdd vss sram_cell
-xrepc1 vdd vdd wl_rep vdd vss sram_cell
+xrepc1 repbl1 repblb1 wl_rep vdd vss sram_cell
 xw5c2 vdd vdd wl5 vdd vss sram_cell
-xrepc2 vdd vdd wl_rep vdd vss sram_cell
+xrepc2 repbl2 repblb2 wl_rep vdd vss sram_cell
 xw5c3 vdd vdd wl5 vdd vss sram_cell
-xrepc3 vdd vdd wl_rep vdd vss sram_cell
+xrepc3 repbl3 repblb3 wl_rep vdd vss sram_cell
 xw5c4 vdd vdd wl5 vdd vss sram_cell
-xrepc4 vdd vdd wl_rep vdd vss sram_cell
+xrepc4 repbl4 repblb4 wl_rep vdd vss sram_cell
 xw5c5 vdd vdd wl5 vdd vss sram_cell
-xrepc5 vdd vdd wl_rep vdd vss sram_cell
+xrepc5 repbl5 repblb5 wl_rep vdd vss sram_cell
 xw5c6 vdd vdd wl5 vdd vss sram_cell
-xrepc6 vdd vdd wl_rep vdd vss sram_cell
+xrepc6 repbl6 repblb6 wl_rep vdd vss sram_cell
 xw5c7 vdd vdd wl5 vdd vss sram_cell
-xrepc7 vdd vdd wl_rep vdd vss sram_cell
+xrepc7 repbl7 repblb7 wl_rep vdd vss sram_cell
 xw5c8 vdd vdd wl5 vdd vss sram_cell
-xrepc8 vdd vdd wl_rep vdd vss sram_cell
+xrepc8 repbl8 repblb8 wl_rep vdd vss sram_cell
 xw5c9 vdd vdd wl5 vdd vss sram_cell
-xrepc9 vdd vdd wl_rep vdd vss sram_cell
+xrepc9 repbl9 repblb9 wl_rep vdd vss sram_cell
 xw5c10 vdd vdd wl5 vdd vss sram_cell
-xrepc10 vdd vdd wl_rep vdd vss sram_cell
+xrepc10 repbl10 repblb10 wl_rep vdd vss sram_cell
 xw5c11 vdd vdd wl5 vdd vss sram_cell
-xrepc11 vdd vdd wl_rep vdd vss sram_cell
+xrepc11 repbl11 repblb11 wl_rep vdd vss sram_cell
 xw5c12 vdd vdd wl5 vdd vss sram_cell
-xrepc12 vdd vdd wl_rep vdd vss sram_cell
+xrepc12 repbl12 repblb12 wl_rep vdd vss sram_cell
 xw5c13 vdd vdd wl5 vdd vss sram_cell
-xrepc13 vdd vdd wl_rep vdd vss sram_cell
+xrepc13 repbl13 repblb13 wl_rep vdd vss sram_cell
 xw5c14 vdd vdd wl5 vdd vss sram_cell
-xrepc14 vdd vdd wl_rep vdd vss sram_cell
-xrepc15 vdd vdd wl_rep vdd vss sram_cell
+xrepc14 repbl14 repblb14 wl_rep vdd vss sram_cell
+xrepc15 repbl15 repblb15 wl_rep vdd vss sram_cell
 cwl5 wl5 vss 6.4f
 cwlrep wl_rep vss 6.4f
 cwl0 wl0 vss 23f

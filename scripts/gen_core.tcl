@@ -13,7 +13,9 @@ set line_ff 12.0
 set clock_ff 18.0
 
 # The replica row copies a real wordline: 16 cells and the same wire share
-# as gen_array.tcl gives a row.
+# as gen_array.tcl gives a row. Each replica cell keeps its own unconnected
+# bitline pair, because bitlines tied to vdd draw the read current of all
+# 16 cells for as long as wl_rep is high (about 0.9 pJ an access).
 set wordline_ff_per_cell 0.400
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -59,7 +61,7 @@ lappend lines {*}[wrap [concat xarr $array_ports [range wl $rows] vdd vss sram_a
 
 lappend lines "" "* REPLICA ROW"
 for {set column 0} {$column < $columns} {incr column} {
-    lappend lines "xrep$column vdd vdd wl_rep vdd vss sram_cell"
+    lappend lines "xrep$column repbl$column repblb$column wl_rep vdd vss sram_cell"
     lappend lines "cwlrep$column wl_rep vss ${wordline_ff_per_cell}f"
 }
 

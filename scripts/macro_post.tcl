@@ -47,6 +47,10 @@ proc macro_post::read_schedule {path} {
                 check_numbers [lrange $fields 1 end] 1 $line
                 dict set schedule end_time [lindex $fields 1]
             }
+            stop {
+                check_numbers [lrange $fields 1 end] 1 $line
+                dict set schedule stop_time [lindex $fields 1]
+            }
             default { fail "bad line '$line'" }
         }
     }
@@ -148,14 +152,20 @@ proc macro_post::figures {schedule wave vdd} {
         dict set result read_energy_pj [expr {$sum / [llength $energies]}]
     }
 
-    # mean current over the user traffic, and late in the idle tail
+    # mean current over the user traffic
     set first [lindex [dict get $schedule ops] 0 1]
     set t_end [dict get $schedule end_time]
     set window [expr {$t_end - $first}]
     dict set result supply_ua [expr {[integral $times $supply $first $t_end] / $window * 1e6}]
-    set t_last [lindex $times end]
-    if {$t_last > $t_end} {
-        set t_late [expr {$t_end + 0.5 * ($t_last - $t_end)}]
+
+    # standby current over the second half of the time after the clock stopped
+    if {[dict exists $schedule stop_time]} {
+        set t_stop [dict get $schedule stop_time]
+        set t_last [lindex $times end]
+        if {$t_last - $t_stop < 10.0 * $period} {
+            fail "waveform ends [expr {$t_last - $t_stop}] ns after the clock stopped"
+        }
+        set t_late [expr {$t_stop + 0.5 * ($t_last - $t_stop)}]
         dict set result leakage_na \
             [expr {[integral $times $supply $t_late $t_last] / ($t_last - $t_late) * 1e9}]
     }

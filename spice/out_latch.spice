@@ -49,7 +49,7 @@ XNQB1 qbi reset_b nqb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 
 XNQB2 nqb qi vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.19 as=0.19 pd=1.86 ps=1.86
 
 * OUTPUT DRIVER
-* q = NOT(qbi), sized for 10 fF of output wire and load at about 100 ps
-XPOUT q qbi vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XNOUT q qbi vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* q = NOT(qbi), 1.0 um is enough for 10 fF of output wire and load
+XPOUT q qbi vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNOUT q qbi vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
 .ends out_latch

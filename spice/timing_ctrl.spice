@@ -118,10 +118,11 @@ xad4 ad3 act_dd vdd vss timing_inv
 
 * PCH_B
 * pch_b rises with act and falls behind sae, when act_dd has fallen. The
-* 3/6 um output stage drives about 110 fF of global line.
+* 3/6 um output stage drives about 110 fF of global line, and the 1.5/3 um
+* stage ahead of it keeps a taper near three.
 xpn act act_dd pchn vdd vss timing_nor2 wn=0.84 wp=3.0
 xpd1 pchn pch1 vdd vss timing_inv wn=1.0 wp=2.0
-xpd2 pch1 pchi vdd vss timing_inv wn=3.0 wp=6.0
+xpd2 pch1 pchi vdd vss timing_inv wn=1.5 wp=3.0
 xpd3 pchi pch_b vdd vss timing_inv wn=3.0 wp=6.0
 
 * TAP1
@@ -133,8 +134,10 @@ xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.6
 
 * REPLICA CHAIN
 * Long-channel stages set the write tap late enough for a write at fs_cold.
+* The NOR holds the long stages in their idle state during reads, which never
+* use the write tap, and a write starts from that same state.
 xr1 wl_rep c1 vdd vss timing_inv
-xr2 c1 c2 vdd vss timing_inv
+xr2 c1 welb c2 vdd vss timing_nor2
 xr3 c2 c3 vdd vss timing_inv lenn=0.5 lenp=0.5
 xr4 c3 c4 vdd vss timing_inv lenn=0.5 lenp=0.5
 xr5 c4 c5 vdd vss timing_inv lenn=0.5 lenp=0.5

@@ -136,11 +136,15 @@ module macro_top #(
     end else begin
       access(1'b1, 4'd5, 16'hAAAA, 16'h0000);
       access(1'b0, 4'd5, 16'h0000, 16'hAAAA);
-      idle();
-      @(negedge clk) clock_run = 1'b0;
     end
     idle();
     $fdisplay(log, "end %0.4f", $realtime);
+
+    // standby: the clock stops low and the bitlines stay precharged
+    if (MODE == 2) begin
+      @(negedge clk) clock_run = 1'b0;
+      $fdisplay(log, "stop %0.4f", $realtime);
+    end
     $fclose(log);
   end
 

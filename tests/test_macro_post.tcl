@@ -52,6 +52,7 @@ proc write_case {folder reads options} {
     }
     set last [lindex $reads end 0]
     puts $channel [format "end %.4f" [expr {$last + $period}]]
+    if {[dict exists $options stop]} { puts $channel [format "stop %.4f" [dict get $options stop]] }
     close $channel
 
     set names {time clk}
@@ -63,12 +64,13 @@ proc write_case {folder reads options} {
     set channel [open [file join $folder macro_wave.txt] w]
     puts $channel [join $names " "]
     set word 0
-    set stop [expr {$last + $period + 10.0}]
+    set stop [expr {[dict exists $options stop] ? [dict get $options stop] + 400.0 : $last + $period + 10.0}]
     for {set step 0} {$step * 0.05 <= $stop} {incr step} {
         set t [expr {$step * 0.05}]
         set phase [expr {fmod($t + 10.0, $period)}]
         set clock [expr {$phase < 0.1 ? 1.8 * $phase / 0.1 : ($phase < 10.0 ? 1.8 : ($phase < 10.1 ? 1.8 * (10.1 - $phase) / 0.1 : 0.0))}]
         set current 1e-9
+        if {[dict exists $options late] && $t >= [dict get $options late]} { set current 3e-9 }
         set fire 0
         foreach read $reads {
             lassign $read edge data access current_ma
@@ -112,7 +114,21 @@ check "read energy other order" [near $figures read_energy_pj 2.7 0.05]
 
 # supply current over the user window from 10 to 90 ns: 3 mA ns / 80 ns
 check "supply current" [near $figures supply_ua 37.5 0.6]
-check "leakage from the idle tail" [near $figures leakage_na 1.0 0.01]
+check "no leakage without a clock stop" [expr {![dict exists $figures leakage_na]}]
+
+# 1 nA floor, and 3 nA from 150 ns on: the second half after a stop at 90 ns
+# (290 to 490 ns) reads 3 nA, while a window taken from the stop would mix both
+write_case [file join $work standby] {{50.0 0xaaaa 3.0 1.0} {70.0 0x5555 4.5 2.0}} [dict replace $good stop 90.0 late 150.0]
+lassign [run_post [file join $work standby]] status figures output
+check "standby leakage late after the stop" [near $figures leakage_na 3.0 0.01]
+
+file mkdir [file join $work shortstop]
+write_case [file join $work shortstop] {{50.0 0xaaaa 3.0 1.0}} [dict replace $good stop 90.0]
+set channel [open [file join $work shortstop macro_schedule.txt] a]
+puts $channel "stop 480.0"
+close $channel
+lassign [run_post [file join $work shortstop]] status figures output
+check "stop too close to the end fails" [expr {$status != 0 && ![dict exists $figures leakage_na]}]
 
 # MISSES
 write_case [file join $work select] {{50.0 0xaaaa 3.0 1.0}} [dict replace $good sel 0xf7ce]

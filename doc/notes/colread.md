@@ -4,7 +4,7 @@ The column read path (colread) contains the bitline precharge, a small and a lar
 
 ## Operation
 
-- While pch_b is low the bitlines and the latch nodes of both amplifiers are precharged to vdd. The amplifier nodes are restored every cycle, whichever amplifier is selected, because they power up unequal.
+- While pch_b is low the bitlines and the latch nodes of both amplifiers are precharged to vdd. The amplifier nodes are restored every cycle, whichever amplifier is selected, because they power up unequal. Each node precharges through a PMOS switch gated by the amplifier's own sae, so the selected amplifier's nodes are restored only after its tail is off.
 - For a read, pge opens only the selected amplifier's pass gates, so its nodes follow bl and blb. At sae the pass gates close first (one NAND stage in sa_select) and the tail fires one stage later.
 - The output latch sees the selected amplifier only while sae is high. Precharged nodes (both high) leave q unchanged, so q holds through writes and idle cycles. q = 1 when the outb side fell.
 - The unselected amplifier keeps its pass gates closed and its tail off.
@@ -22,7 +22,8 @@ The column read path (colread) contains the bitline precharge, a small and a lar
 | sense_amp_small | input pair | 2 x 0.5/0.4 a side | offset sigma near 20 mV at about half the large amplifier's switched capacitance |
 | sense_amp_small | pull-up, pass gate | 0.42/0.15 | minimum |
 | sense_amp_small | tail | 0.84/0.15 | resolve time close to the large amplifier's |
-| both | node precharge and equalize, hvt | 0.42/0.15 | few femtofarads to restore |
+| both | node precharge and its sae switch, hvt | 0.42/0.15 | few femtofarads to restore |
+| out_latch | output inverter (hvt PMOS) | 1.0/0.15 and 0.5/0.15 | drives the 10 fF q load |
 
 Note that the kit's nfet_01v8 has a Vt sigma near 60 mV at 0.42/0.15, 23 mV at 0.42/0.3 and 7 mV at 1.0/0.5 (40 devices, tt, one op run in build/colread/vt.sp). Minimum length is therefore never used in an input pair.
 
@@ -44,9 +45,32 @@ Schematic, tt unless noted. Offsets over seeds 1 to 30 by `signoff sim -j 2 buil
 | resolve from 50 mV, sae to node at 10% of vdd, ss_cold (ps) | 529 | 390 |
 | sae to q, ss_cold (ps) | 963 | 898 |
 
-The energy is taken from a lone amplifier on its own supply over one decision and its node precharge (build/colread/sa_char.sp). One whole colread read costs 217 fJ with the large amplifier and 174 fJ with the small one at tt, including the output latch toggling q into 10 fF. One sa_offset run takes about 13 s of CPU.
+The energy is taken from a lone amplifier on its own supply over one decision and its node precharge (build/colread/sa_char.sp). These figures were taken before the energy changes below. One sa_offset run takes about 13 s of CPU.
 
 Without mismatch the bench returns offsets within 0.2 mV of zero at every corner except ss_cold, where the large amplifier shows 1.7 mV. The cause is not yet known (it is not the unequal start of the amplifier nodes).
+
+## Energy
+
+The read energy was split by a copy of the column energy deck with one supply for each colread sub-block (build/energy_colread/energy.sp, run by `signoff sim build/dev_colread_energy.toml energy --corner tt --out build/energy_colread/out_NAME`). A read is the 8 ns window after the clock edge, with q toggling. Figures are at tt in fJ.
+
+| Sub-block | Small, before | Small, after | Large, before | Large, after |
+|---|---|---|---|---|
+| precharge | 65 | 65 | 72 | 72 |
+| sense amplifier | 120 | 25 | 159 | 46 |
+| sa_select | 29 | 33 | 52 | 55 |
+| out_latch | 49 | 46 | 44 | 41 |
+| colread | 263 | 170 | 327 | 214 |
+
+We found two large losses:
+
+- pch_b falls about 600 ps before sae at tt, so the node precharge and the equalize fought the tail that still held the low node. This crowbar was about 90 fJ in the small amplifier and 110 fJ in the large one. A PMOS switch gated by sae now sits in series with each node precharge device, and the equalize is removed.
+- The bitline swing reaches about 730 mV before the wordline closes, about 260 ps after sae, although it is only about 260 mV when sae rises. The precharge restores exactly this swing, so its 65 fJ can only be lowered by closing the wordline earlier, which is outside colread.
+
+The output inverter was reduced from 1.68/0.84 to 1.0/0.5, which saves 2 to 4 fJ a toggle. sae to q is now 411 ps (q falling) and 461 ps (q rising) at tt in the energy deck.
+
+The remaining colread energy is mostly switched gate capacitance: the amplifier node that falls (about 10 fF small, 17 fF large), the sae_s or sae_l line with its tail, and the decision path fa or fb, reset_b or set_b and qbi in the output latch.
+
+Checks after the change: large amplifier offset sigma 5.90 mV and small 19.4 mV over 30 samples at tt, tests/test_sa_offset.tcl passes, and the column bench at ff_hot gives read_failures 0. The column bench at ss_cold stops with "sae never rose in the read at 10.00 ns" with the original colread blocks too, and with the committed timing_ctrl and column slice. The write cycle before that read does not end within the 8 ns period, so the read at ss_cold still has to be checked once that is fixed.
 
 ## Design failures
 
@@ -54,3 +78,5 @@ Without mismatch the bench returns offsets within 0.2 mV of zero at every corner
 - Widening the small amplifier's pull-ups to 0.84/0.3 did not lower its offset (31.9 mV to 33.2 mV), so they were returned to minimum size.
 - Small amplifier input pair at 2 x 0.42/0.3 a side still gave a sigma of 31.9 mV. 2 x 0.5/0.4 gives 19.3 mV.
 - `.ic` with a `{vdd}` value failed to parse in the bench. Only the low node of each latch is set now.
+- A single sae switch shared by both node precharge devices joined the two latch nodes through its source node while pch_b was low and sae high, so the crowbar stayed (44 fJ instead of 26 fJ). Each side now has its own switch.
+- Closing the pass gates on sae as well as pge (a NAND3 in sa_select) saved only 8 fJ of bitline restore and cost 12 fJ more in sa_select, because the cell keeps discharging the bitline until the wordline closes. It was returned to the NAND2.
