@@ -43,7 +43,7 @@ xs clk en we cal a0 a1 a2 a3 d sel q bl blb vdd vss column_slice
 .control
 set num_threads=1
 save clk q bl blb sel xs.sae
-tran 0.2n $&stop_time
+tran 1n $&stop_time
 
 * CALIBRATION RULE
 * The small amplifier stays only where both tap1 reads were right. The
@@ -54,7 +54,7 @@ let half = @vsup[dc] / 2
 if q_checker > half | q_inverse < half
   alterparam keep_small=0
   reset
-  tran 0.2n $&stop_time
+  tran 1n $&stop_time
 end
 
 set wr_singlescale

@@ -15,14 +15,15 @@ XPA y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*
 XPB y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends rowdec_nand2
 
-* Input c sits next to the output because wlen arrives last.
-.subckt rowdec_nand3 a b c y vdd vss wn=1.26 wp=0.84
+* Input c sits next to the output because wlen arrives last. Its PMOS is
+* standard-Vt and wider, so that the wordline closes soon after wlen falls.
+.subckt rowdec_nand3 a b c y vdd vss wn=1.26 wp=0.84 wpc=1.26
 XNC y c mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNB mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNA mid2 a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XPA y a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XPB y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPC y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wpc} l=0.15 ad={0.29*wpc} as={0.29*wpc} pd={2*wpc+0.58} ps={2*wpc+0.58}
 .ends rowdec_nand3
 
 * ADDRESS FLOP
@@ -60,10 +61,11 @@ xqb q qb vdd vss rowdec_inv wn=0.64 wp=1.28
 
 * WORDLINE DRIVER
 * NAND3 stack at three times minimum to match its parallel PMOS, inverter
-* sized to raise about 25 fF in about 50 ps at tt.
+* sized to raise about 25 fF in about 50 ps at tt. The 1.5 um NMOS closes
+* the wordline quickly, because the bitlines discharge until it does.
 .subckt rowdec_driver pa pb wlen wl vdd vss
 xn pa pb wlen wlb vdd vss rowdec_nand3 wn=1.26 wp=0.84
-xd wlb wl vdd vss rowdec_inv wn=1.0 wp=2.5
+xd wlb wl vdd vss rowdec_inv wn=1.5 wp=2.5
 .ends rowdec_driver
 
 .subckt row_decoder clk a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_rep vdd vss

@@ -29,6 +29,14 @@ XPB y b vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*
 XPC y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends timing_nand3
 
+* Standard-Vt PMOS where the rising output is timed.
+.subckt timing_nand2s a b y vdd vss wn=0.84 wp=0.84
+XNA y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends timing_nand2s
+
 .subckt timing_nor2 a b y vdd vss wn=0.42 wp=1.68
 XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -135,27 +143,30 @@ xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.6
 * REPLICA CHAIN
 * Long-channel stages set the write tap late enough for a write at fs_cold.
 * The NOR holds the long stages in their idle state during reads, which never
-* use the write tap, and a write starts from that same state.
+* use the write tap, and a write starts from that same state. Each stage is
+* long only on the device that switches on the forward edge, so the chain
+* recovers in about 1.2 ns at ss_cold and a following write cannot see a
+* stale wtap.
 xr1 wl_rep c1 vdd vss timing_inv
 xr2 c1 welb c2 vdd vss timing_nor2
-xr3 c2 c3 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr4 c3 c4 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr5 c4 c5 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr6 c5 c6 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr7 c6 c7 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr8 c7 c8 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr9 c8 c9 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr10 c9 c10 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr11 c10 c11 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr12 c11 c12 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr13 c12 c13 vdd vss timing_inv lenn=0.5 lenp=0.5
-xr14 c13 wtap vdd vss timing_inv lenn=0.5 lenp=0.5
+xr3 c2 c3 vdd vss timing_inv lenn=0.5
+xr4 c3 c4 vdd vss timing_inv lenp=0.5
+xr5 c4 c5 vdd vss timing_inv lenn=0.5
+xr6 c5 c6 vdd vss timing_inv lenp=0.5
+xr7 c6 c7 vdd vss timing_inv lenn=0.5
+xr8 c7 c8 vdd vss timing_inv lenp=0.5
+xr9 c8 c9 vdd vss timing_inv lenn=0.5
+xr10 c9 c10 vdd vss timing_inv lenp=0.5
+xr11 c10 c11 vdd vss timing_inv lenn=0.5
+xr12 c11 c12 vdd vss timing_inv lenp=0.5
+xr13 c12 c13 vdd vss timing_inv lenn=0.5
+xr14 c13 wtap vdd vss timing_inv lenp=0.5
 
 * SAE
 * tap2 is the far end of wl_rep itself. The third term holds sae after wlen
-* has closed the replica row. The driver
-* stages are skewed for the rising edge only (fall is not timed), ending in
-* 16 um of PMOS for about 110 fF of global line.
+* has closed the replica row. The driver stages are skewed for the rising
+* edge only (fall is not timed), ending in 16 um of PMOS for about 110 fF of
+* global line.
 xsa tap1 sel1 wl_rep sel2 sae act saen vdd vss timing_aoi222 wn=2.0 wp=0.84
 xsd1 saen sae1 vdd vss timing_invs wn=0.5 wp=3.0
 xsd2 sae1 sae2 vdd vss timing_invs wn=4.0 wp=1.0
@@ -163,17 +174,22 @@ xsd3 sae2 sae vdd vss timing_invs wn=2.0 wp=16.0
 xsh sae saeh vdd vss timing_inv
 
 * WRITE STOP
-xwt1 wtap wel wstopg vdd vss timing_nand2
-xwt2 wstop act wholdb vdd vss timing_nand2
+* act_dd clears the stop latch, so done releases a few stages after act has
+* fallen while wtap is still high.
+xwt1 wtap wel act_dd wstopg vdd vss timing_nand3 wn=0.84 wp=0.84
+xwt2 wstop act_dd wholdb vdd vss timing_nand2
 xwt3 wstopg wholdb wstop vdd vss timing_nand2
 xwt4 wstop wstopn vdd vss timing_inv
 
 * WLEN
-* wlen falls two stages after saen, so the wordline closes soon after sae.
+* wlen falls two stages after the AOI output, level with sae, because every
+* column draws bitline charge until the wordline closes. The NAND has a
+* standard-Vt PMOS for that edge.
 xwe act act_dd wstopn wlenp vdd vss timing_nand3
 xwei wlenp wlenq vdd vss timing_inv wn=0.84 wp=1.68
-xwes wlenq sae2 wlenb vdd vss timing_nand2 wn=2.0 wp=2.0
-xwld wlenb wlen vdd vss timing_inv wn=3.0 wp=6.0
+xwes wlenq saen wlenb vdd vss timing_nand2s wn=2.0 wp=2.0
+* 4 um NMOS for a fast fall into 17 decoder inputs
+xwld wlenb wlen vdd vss timing_inv wn=4.0 wp=6.0
 
 * PGE
 xpg act welb sae2 pgeb vdd vss timing_nand3 wn=3.0 wp=2.0
@@ -184,15 +200,17 @@ xwd act wel wstopn wdeb vdd vss timing_nand3 wn=3.0 wp=2.0
 xwdd wdeb wde vdd vss timing_inv wn=3.0 wp=6.0
 
 * DONE DELAY
-* Eight 0.35 um stages give about 1.4 ns at tt and 2.3 ns at ss_cold, long
-* enough for the large amplifier to resolve before act resets.
-xdn saeh wstopn doneb0 vdd vss timing_nand2
-xdl1 doneb0 e1 vdd vss timing_inv lenn=0.35 lenp=0.35
-xdl2 e1 e2 vdd vss timing_inv lenn=0.35 lenp=0.35
-xdl3 e2 e3 vdd vss timing_inv lenn=0.35 lenp=0.35
-xdl4 e3 e4 vdd vss timing_inv lenn=0.35 lenp=0.35
-xdl5 e4 e5 vdd vss timing_inv lenn=0.35 lenp=0.35
-xdl6 e5 e6 vdd vss timing_inv lenn=0.35 lenp=0.35
-xdl7 e6 e7 vdd vss timing_inv lenn=0.35 lenp=0.35
-xdl8 e7 done vdd vss timing_inv
+* Eight stages, long only on the device that switches as sae rises, hold done
+* off long enough for the large amplifier to resolve and release it within a
+* few hundred ps of sae falling. A write bypasses the chain through wstopn,
+* because no amplifier fires and the write tap already ends late.
+xdl1 saeh e1 vdd vss timing_inv lenp=0.4
+xdl2 e1 e2 vdd vss timing_inv lenn=0.4
+xdl3 e2 e3 vdd vss timing_inv lenp=0.4
+xdl4 e3 e4 vdd vss timing_inv lenn=0.4
+xdl5 e4 e5 vdd vss timing_inv lenp=0.4
+xdl6 e5 e6 vdd vss timing_inv lenn=0.4
+xdl7 e6 e7 vdd vss timing_inv lenp=0.4
+xdl8 e7 e8 vdd vss timing_inv lenn=0.4
+xdn e8 wstopn done vdd vss timing_nand2
 .ends timing_ctrl

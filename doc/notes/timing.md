@@ -6,21 +6,23 @@ The row decoder latches a0 to a3 in four master-slave flops, predecodes them in 
 
 timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the access flop act, and the end of the delay chain (done) clears its master and slave together. A reset while clk is still high therefore holds, and a flop that powers up set runs one access and clears itself. pch_b rises two stages after act and falls after act_dd, so it falls behind sae. wlen waits for act_dd so that the predecoders have settled before any wordline opens.
 
-sae comes from an AOI222 gate and a three-stage driver skewed for the rising edge. Its terms are tap1 with cal_l, tap2 with a read, and sae itself with act, which holds sae after wlen has closed the replica row. wlen and pge fall two stages after the AOI fires, taken from the second driver stage. For a write, a latched write stop at the end of the long-channel chain closes wlen and wde. done is a chain of eight 0.35 um inverters behind sae or the write stop.
+sae comes from an AOI222 gate and a three-stage driver skewed for the rising edge. Its terms are tap1 with cal_l, tap2 with a read, and sae itself with act, which holds sae after wlen has closed the replica row. wlen falls two stages after the AOI output, level with sae, through a NAND with a standard-Vt PMOS and a 4 um pull-down. In the decoder the wlen input of each NAND3 has a 1.26 um standard-Vt PMOS and the row inverter a 1.5 um NMOS, so wl_rep falls to half supply about 190 ps after sae at fs_cold (it was about 310 ps after sae at tt). pge still falls two stages after the second driver stage.
+
+For a write, a latched write stop at the end of the long-channel chain closes wlen and wde and raises done directly. act_dd clears the stop latch, so done falls a few stages after act. A read raises done through eight stages behind sae. Both chains are long only on the device that switches on the forward edge, so each recovers within about 1.2 ns at ss_cold and the next access cannot see a stale tap.
 
 ## Taps
 
 We could not reach a tap1 ratio under 0.45 with both taps on the replica chain. The AOI and the sae driver take about 170 ps at tt from their input to sae, which is already more than the whole tap1 window at about 1.5 mV/ps. With tap1 at the far end of wl_rep the tap1 swing was 216 mV at tt. tap2 is therefore the far end of wl_rep itself and tap1 is wlen delayed by two inverters, which fires ahead of the wordline by about the decoder delay. The 0.6 um PMOS of the second inverter sets the tap1 swing and is sensitive (0.42 um gave 125 mV, 1.0 um gave 53 mV at tt).
 
-Results of `signoff sim build/dev_timing.toml taps --corner CORNER` on the schematic, without mismatch, with the real colread and write_driver and a column of 16 sram_cell instances:
+Results of `signoff sim build/dev_int.toml taps --corner CORNER` on the schematic, without mismatch, with the real colread and write_driver and a column of 16 sram_cell instances:
 
 | Corner | tap1_swing_mv | tap2_swing_mv | tap_ratio | clk to wl (ns) | clk to sae (ns) | clk to pch_b fall (ns) |
 |---|---|---|---|---|---|---|
-| tt | 70.2 | 192.1 | 0.366 | 0.966 | 1.149 | 2.607 |
-| ss_cold | 72.0 | 188.2 | 0.383 | 1.572 | 1.855 | 4.138 |
-| ff_hot | 52.0 | 195.9 | 0.266 | 0.753 | 0.891 | 1.991 |
-| fs_cold | 61.2 | 167.7 | 0.365 | 1.182 | 1.409 | 3.172 |
-| sf_hot | 56.6 | 186.6 | 0.303 | 1.208 | 1.438 | 3.305 |
+| tt | 70.2 | 221.1 | 0.317 | 1.030 | 1.232 | 2.749 |
+| ss_cold | 72.1 | 216.1 | 0.334 | 1.673 | 1.983 | 4.393 |
+| ff_hot | 50.9 | 226.9 | 0.224 | 0.804 | 0.958 | 2.085 |
+| fs_cold | 61.8 | 191.0 | 0.324 | 1.254 | 1.503 | 3.369 |
+| sf_hot | 55.5 | 217.1 | 0.256 | 1.293 | 1.548 | 3.504 |
 
 The delays are those of the tap2 read, from the clock at 50% to the signal at 50%.
 
@@ -49,7 +51,11 @@ Attempts, energy of the read of word 2 at tt from the split deck:
 - Smaller sae driver (last stage 1.2/10 um instead of 2/16 um, middle stage 2.5/0.6 um instead of 4/1 um). It saved a further 0.07 pJ, but sae came about 20 ps later and both taps gained about 25 mV. tap_ratio rose to 0.421 at tt and 0.434 at ss_cold, too close to 0.45, so we reverted it.
 - The second pch_b stage drove the output stage at a fanout of one. At 1.5/3 um it saves 0.035 pJ (2.10 pJ in all) without moving the taps.
 
-We left the flops, the done delay and the decoder alone. The address flops switch because the address changes, and the other decoder stages drive real wordline load, so none of them offered a cheap saving.
+- The wordline closed about 260 ps after sae at tt, and the bitline swing grew from about 240 mV at sae to 716 mV, which every column's precharge must restore. wlen now falls from the AOI output instead of the second sae stage, and the decoder's wlen PMOS and row inverter NMOS are larger (see Design). At fs_cold the tap2 read now ends at 425 mV, against 228 mV at sae. From `signoff sim build/energy/dev.toml energy --corner tt`, e_vcol fell from 0.172 to 0.152 pJ (0.33 pJ over 16 columns), e_vtim rose from 2.10 to 2.14 pJ and e_vdec from 0.515 to 0.517 pJ. The extra NAND on the AOI output delays sae, so clk to sae at tt rose from 1.149 to 1.232 ns and the tap2 swing from 192 to 221 mV.
+- With the done chain skewed at 0.35 um, sae to done at tt fell from 0.81 to 0.72 ns, so its long devices are now 0.4 um to keep the time for the large amplifier.
+- A first version of that NAND had a 1.0 um NMOS. It delayed wlen, and so every wordline, by 84 ps at tt, and it was widened to 2.0 um.
+
+We left the flops and the address path of the decoder alone. The address flops switch because the address changes, and the other decoder stages drive real wordline load, so none of them offered a cheap saving.
 
 ## Failures met
 
@@ -59,9 +65,10 @@ We left the flops, the done delay and the decoder alone. The address flops switc
 - wlen rose before pch_b while it waited on act_d only. It now waits on act_dd.
 - Parameter names ln and lp in a subcircuit are read as the ngspice function ln and fail. They are lenn and lenp.
 
-- The column bench (8 ns period) fails at ss_cold and fs_cold with no sae in the read at 10 ns, both with this block and with the previous version. At ss_cold the write tap comes 3.7 ns after wl_rep, and done stays high until the long stages have recovered (about 12.3 ns), so it holds act in reset across the 10 ns edge. This is not fixed yet. A shorter write tap or a done that clears as soon as act has fallen should fix it.
+- The column bench (8 ns period) failed at ss_cold and fs_cold with no sae in the read at 10 ns. The write stop held until the symmetric long stages had recovered (about 12.3 ns at ss_cold), and done then held act in reset across the 10 ns edge. The write stop now raises done directly and act_dd clears it, and both delay chains recover fast. At fs_cold the write tap comes 2.0 ns after wl_rep (it was 2.7 ns), while the cell flips 0.12 ns after its wordline rises, and done falls 4.6 ns after the write's edge.
+- At ss_cold the column bench then fails one read (read_failures = 1, word 15 at 154 ns). sae stays high until about 5.4 ns after the edge, because its driver is slow to fall, and sel changes at 158 ns while the small amplifier's result is still being taken. The large amplifier then fires on precharged nodes and q flips. The sel input must settle while sae is low, or sae must fall before the falling clock edge. This is not fixed yet.
 
 ## Not yet done
 
 - The address and control flops have not been run with data changing 0.15 ns after the clock edge.
-- The write tap has not been timed against a real write at fs_cold.
+- A write followed by a write at an 8 ns period has not been run.

@@ -1,0 +1,30 @@
+# Read energy
+
+Read energy is taken in the macro bench as the charge drawn from the core supply over each read's own 20 ns cycle, times vdd, averaged over the 17 user reads. The kit buffers that drive the pins and load q have their own supply and are not counted. Four columns run on the large amplifier in that bench, the other twelve on the small one.
+
+## Attempts
+
+Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt` on the schematic.
+
+| Attempt | Change | Read energy at tt |
+|---|---|---|
+| 1 | first cut | 9.17 pJ |
+| 2 | replica cells with their own unconnected bitlines; amplifier precharge switched off by sae; write-tap stages idle during reads; smaller pch_b predriver and q inverter | 6.35 pJ |
+
+A one-column slice with a supply for each block (build-only deck, tt, small amplifier, one read) gave the split behind attempt 2:
+
+| Block | Before | After |
+|---|---|---|
+| timing_ctrl and its global lines, once a macro | 2.34 pJ | 2.10 pJ |
+| row_decoder, once a macro | 0.51 pJ | 0.52 pJ |
+| colread, each of 16 | 0.263 pJ | 0.170 pJ |
+| write_driver, each of 16 | 0.022 pJ | 0.022 pJ |
+| replica row, once a macro | about 0.9 pJ | 0 |
+
+## Findings
+
+- The replica row had its bitlines tied to vdd, so all 16 replica cells drew read current for as long as wl_rep was high. Each replica cell now has an unconnected bitline pair, which settles at one rail and carries no current.
+- Both amplifiers' latch-node precharge turned on about 600 ps before sae fell and fought the tail that still held the low node. A PMOS switch on sae in each side's precharge removes that crowbar current.
+- The long-channel write-tap chain toggled on every read. Its second stage is now gated by the latched write enable.
+- The wordline closes about 260 ps after sae at tt, so the bitline swing grows from about 260 mV at sae to about 730 mV before it closes, and every column restores that. This is the largest remaining part of the column's energy.
+- The pch_b, pge and sae lines alone need about 0.9 pJ (about 270 fF at 1.8 V).
