@@ -89,3 +89,14 @@ A test or run named below is the one that covers the finding in this project. Wh
      - major
      - The whole-macro decks set xtrtol=7 and use KLU.
      - macro benches in CI, README CPU table
+   * - D4
+     - At ss_cold and fs_cold the write cycle held done high for about 12 ns, so an access 8 ns after a write was lost, and the wordline closed about 260 ps after sae, letting the bitline swing grow to about 730 mV.
+     - major
+     - The write stop clears as soon as act falls and a write raises done directly. wlen now falls two stages after the sae select, which holds the swing near 430 mV at fs_cold.
+     - column bench at every corner (a write of word 15 is followed by a read 8 ns later); taps rows at five corners
+   * - D5
+     - sel is not latched, so a sel change while sae is still high (up to 5.4 ns after the edge at ss_cold) lets the other amplifier's tail fire on precharged nodes and flip q.
+     - minor
+     - sel is static after calibration, and the controller changes it 1.5 cycles after its last access. The datasheet requires sel to change only while no access is active, and the column bench moves sel only after an idle cycle.
+     - column bench (forced large-amplifier reads after an idle cycle); macro bench at five corners
+

@@ -75,21 +75,22 @@ module macro_top #(
 
   // USER TRAFFIC
   // Each input is valid only from SETUP_NS before its edge to HOLD_NS after it
-  // and carries the complement outside that window.
+  // and carries the complement outside that window. A read ignores d, so d
+  // holds its last value through reads and the read energy carries no d toggles.
   task automatic access(input logic write, input logic [3:0] addr, input logic [15:0] data,
                         input logic [15:0] expect_q);
     #(PERIOD_NS - SETUP_NS - HOLD_NS);
     user_en = 1'b1;
     user_we = write;
     user_a  = addr;
-    user_d  = data;
+    if (write) user_d = data;
     @(posedge clk);
     $fdisplay(log, "%s %0.4f %h %h", write ? "write" : "read", $realtime, addr, write ? data : expect_q);
     #(HOLD_NS);
     user_en = 1'b0;
     user_we = ~write;
     user_a  = ~addr;
-    user_d  = ~data;
+    if (write) user_d = ~data;
   endtask
 
   task automatic idle();

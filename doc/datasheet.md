@@ -42,6 +42,7 @@ The controller cupsenseram_cal adds rst_n (active low) and ready, and owns en, w
 | input setup to clk rising | 1.0 ns | en, we, a, d; the whole-macro benches hold every input valid only from this point |
 | input hold after clk rising | 0.2 ns | the benches drive the complement from this point on |
 | clock period in the benches | 20 ns (50 MHz) and 100 ns (10 MHz) | reads are self-timed and do not depend on the period |
+| sel change | only while no access is active | sel is not latched; the controller moves it 1.5 cycles after its last access |
 
 ## Figures
 
