@@ -54,7 +54,10 @@ $(COSIM)/macro_standby.vvp: $(TB_SOURCES)
 	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=2 -P macro_top.PERIOD_NS=20.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
 
 # TESTS
-test: all unit signoff pending
+# signoff/pending is printed whatever the verdict
+test: all unit
+	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 unit:
 	@mkdir -p build

@@ -6,8 +6,10 @@ cupsenseram whole macro: standby with the clock stopped after a write and a read
 .include macro_harness.inc
 
 * KLU and the usual trtol keep the 3,600-device run near a minute a 100 ns;
-* XSPICE would otherwise cut trtol to 1.
-.option klu xtrtol=7
+* XSPICE would otherwise cut trtol to 1. Gear integration because the
+* trapezoidal rule rings at tens of uA point to point on the long idle
+* steps, which swamps a leakage of tens of nA.
+.option klu xtrtol=7 method=gear
 
 .control
 set num_threads=1

@@ -66,9 +66,9 @@ We left the flops and the address path of the decoder alone. The address flops s
 - Parameter names ln and lp in a subcircuit are read as the ngspice function ln and fail. They are lenn and lenp.
 
 - The column bench (8 ns period) failed at ss_cold and fs_cold with no sae in the read at 10 ns. The write stop held until the symmetric long stages had recovered (about 12.3 ns at ss_cold), and done then held act in reset across the 10 ns edge. The write stop now raises done directly and act_dd clears it, and both delay chains recover fast. At fs_cold the write tap comes 2.0 ns after wl_rep (it was 2.7 ns), while the cell flips 0.12 ns after its wordline rises, and done falls 4.6 ns after the write's edge.
-- At ss_cold the column bench then fails one read (read_failures = 1, word 15 at 154 ns). sae stays high until about 5.4 ns after the edge, because its driver is slow to fall, and sel changes at 158 ns while the small amplifier's result is still being taken. The large amplifier then fires on precharged nodes and q flips. The sel input must settle while sae is low, or sae must fall before the falling clock edge. This is not fixed yet.
+- At ss_cold the column bench then fails one read (read_failures = 1, word 15 at 154 ns). sae stays high until about 5.4 ns after the edge, because its driver is slow to fall, and sel changes at 158 ns while the small amplifier's result is still being taken. The large amplifier then fires on precharged nodes and q flips. sel is not latched, and in the macro it is static after calibration. The column bench now moves sel only after an idle cycle, as the controller does, and the datasheet requires sel to change only while no access is active.
 
 ## Not yet done
 
-- The address and control flops have not been run with data changing 0.15 ns after the clock edge.
+- The address and control flops have been run in the macro bench with every input valid only from 1.0 ns before to 0.2 ns after the edge, at the five corners of the CI run. A hold shorter than 0.2 ns has not been run.
 - A write followed by a write at an 8 ns period has not been run.
