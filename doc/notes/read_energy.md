@@ -12,7 +12,7 @@ Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt` on
 | 2 | replica cells with their own unconnected bitlines; amplifier precharge switched off by sae; write-tap stages idle during reads; smaller pch_b predriver and q inverter | 6.35 pJ |
 | 3 | wlen falls two stages after the sae select, so the wordline closes about 190 ps after sae instead of 310 ps | 6.11 pJ |
 
-After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ, which is still 1% over the specification's limit, so the row stays on the pending list.
+After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit, so the row stays on the pending list.
 
 A one-column slice with a supply for each block (build-only deck, tt, small amplifier, one read) gave the split behind attempt 2:
 
