@@ -12,3 +12,8 @@ The user inputs are valid only from 1.0 ns before to 0.2 ns after their capturin
 - The first whole-macro run at tt did not finish within 30 minutes. XSPICE lowers trtol to 1 as soon as a code model is present, and the deck's 20 ps time step also bounded the step size. We set xtrtol=7, KLU and a 0.5 ns bound on the step. KLU alone took 150 ns from 4 min to 2.4 min of CPU in a trial at tt, and with xtrtol=7 the same trial took 573 time points instead of 1,378.
 - An `.ic` whose value is the parameter `{vdd}` is expanded into a long number that ngspice then refuses. The harness sets only the low node of each cell and amplifier latch.
 - A plain `ngspice -b` run of the whole netlist took over 8 minutes to parse, growing with the square of the device count, while the same netlist under signoff parsed in seconds. The kit's continuous models carry every W and L bin in each instance, and only ngspice's `ngbehavior=hs` mode drops the unused bins early. Any run outside signoff needs `set ngbehavior=hs` in its .spiceinit.
+- The first standby run at tt read 139 nA against the 100 nA limit, while a one-column slice predicted about 33 nA. The supply current rang point to point at about 53 uA on the long idle steps of the trapezoidal rule, and the late average kept a residue of that ringing. The standby deck now uses Gear integration and reads 24.2 nA at tt (CI run of commit 35242b7). At ff_hot it reads 1.81 uA, over the 1.5 uA stretch row, which gates nothing.
+
+## Stability and start-up
+
+The macro contains no feedback amplifier and no self-biased block, so there is no stability or start-up row. The one block that must come up by itself is timing_ctrl: an access flop that powers up set runs one access and clears itself through the end of its chain, so the macro is idle without a clock edge.
