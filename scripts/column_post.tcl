@@ -68,20 +68,13 @@ proc column_post::figures {period reads wave vdd} {
     set swing_calibration ""
     foreach read $reads {
         lassign $read edge expected phase
-        set edges [crossings $times $clock $level [expr {$edge - 0.5 * $period}] [expr {$edge + 0.5 * $period}]]
-        set t_clock ""
-        foreach crossing $edges {
-            if {[lindex $crossing 1]} { set t_clock [lindex $crossing 0]; break }
-        }
+        set t_clock [first_rising $times $clock $level [expr {$edge - 0.5 * $period}] [expr {$edge + 0.5 * $period}]]
         if {$t_clock eq ""} { fail "no rising clk near $edge ns" }
         set t_sample [expr {$t_clock + 0.95 * $period}]
         set right [expr {([value_at $times $q $t_sample] > $level) == $expected}]
 
         # bitline difference when sae crosses half supply
-        set fired ""
-        foreach crossing [crossings $times $sense $level $t_clock $t_sample] {
-            if {[lindex $crossing 1]} { set fired [lindex $crossing 0]; break }
-        }
+        set fired [first_rising $times $sense $level $t_clock $t_sample]
         if {$fired eq ""} { fail "sae never rose in the read at $edge ns" }
         set swing [expr {abs([value_at $times $bitline $fired] - [value_at $times $complement $fired]) * 1e3}]
 
@@ -126,13 +119,7 @@ proc column_post::main {argv} {
     }
     lassign [read_list $list_path] period reads
     set wave [read_wave [file join $folder column_wave.txt]]
-    dict for {name value} [figures $period $reads $wave $env(SIGNOFF_VDD)] {
-        if {[string is integer -strict $value]} {
-            puts "$name = $value"
-        } else {
-            puts [format "%s = %.4g" $name $value]
-        }
-    }
+    print_figures [figures $period $reads $wave $env(SIGNOFF_VDD)]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

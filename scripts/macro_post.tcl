@@ -104,12 +104,7 @@ proc macro_post::figures {schedule wave vdd} {
         set t_next [expr {$t_edge + $period}]
 
         # clock edge at the macro pin, the start of the access
-        set edges [crossings $times $clock $level [expr {$t_edge - 0.5 * $period}] $t_next]
-        set t_clock ""
-        foreach edge $edges {
-            lassign $edge t rising
-            if {$rising} { set t_clock $t; break }
-        }
+        set t_clock [first_rising $times $clock $level [expr {$t_edge - 0.5 * $period}] $t_next]
         if {$t_clock eq ""} { fail "no rising clk near $t_edge ns" }
         set t_stop [expr {$t_clock + $period}]
         if {[index_at $times $t_stop] < 0} { fail "waveform ends before $t_stop ns" }
@@ -186,14 +181,7 @@ proc macro_post::main {argv} {
     }
     set schedule [read_schedule [file join $folder macro_schedule.txt]]
     set wave [read_wave [file join $folder macro_wave.txt]]
-    set result [figures $schedule $wave $env(SIGNOFF_VDD)]
-    dict for {name value} $result {
-        if {[string is integer -strict $value]} {
-            puts "$name = $value"
-        } else {
-            puts [format "%s = %.4g" $name $value]
-        }
-    }
+    print_figures [figures $schedule $wave $env(SIGNOFF_VDD)]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {

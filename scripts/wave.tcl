@@ -2,7 +2,7 @@
 # wrdata output with wr_singlescale and wr_vecnames, times converted to ns.
 
 namespace eval wave {
-    namespace export read_wave column index_at value_at crossings integral
+    namespace export read_wave column index_at value_at crossings first_rising integral print_figures
     variable program wave
 }
 
@@ -124,3 +124,21 @@ proc wave::integral {times values t_from t_to} {
     return $total
 }
 
+# time of the first rising crossing of level between t_from and t_to, or ""
+proc wave::first_rising {times values level t_from t_to} {
+    foreach crossing [crossings $times $values $level $t_from $t_to] {
+        if {[lindex $crossing 1]} { return [lindex $crossing 0] }
+    }
+    return ""
+}
+
+# one "name = value" line a figure, counts as integers
+proc wave::print_figures {figures} {
+    dict for {name value} $figures {
+        if {[string is integer -strict $value]} {
+            puts "$name = $value"
+        } else {
+            puts [format "%s = %.4g" $name $value]
+        }
+    }
+}
