@@ -4,16 +4,16 @@ SIGNOFF_CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim
 TB_SOURCES := tb/macro_top.sv tb/macro_preset.svh rtl/cupsenseram_cal.sv
-GENERATED := spice/sram_array.spice spice/cupsenseram_core.spice benches/macro_harness.inc tb/macro_preset.svh \
-             benches/column_stimulus.inc benches/column_reads.txt
 
-.PHONY: all netlists cosim test unit signoff pending clean
+.PHONY: all netlists generate cosim test unit signoff pending clean
 
 all: netlists cosim
 
 # GENERATED NETLISTS
-# Committed outputs are typed out again, so a stale copy fails the check below.
-netlists: $(GENERATED)
+# The committed outputs are typed out again into build/ and compared, so a
+# stale copy fails here. Nothing in `make all` writes a committed file; after
+# changing a generator, `make generate` writes them in place.
+netlists:
 	@mkdir -p build/generated
 	tclsh scripts/gen_array.tcl build/generated/sram_array.spice
 	tclsh scripts/gen_core.tcl build/generated/cupsenseram_core.spice
@@ -26,17 +26,11 @@ netlists: $(GENERATED)
 	cmp build/generated/column_stimulus.inc benches/column_stimulus.inc
 	cmp build/generated/column_reads.txt benches/column_reads.txt
 
-spice/sram_array.spice: scripts/gen_array.tcl
-	tclsh $< $@
-
-spice/cupsenseram_core.spice: scripts/gen_core.tcl
-	tclsh $< $@
-
-benches/macro_harness.inc tb/macro_preset.svh &: scripts/gen_macro_harness.tcl
-	tclsh $< benches/macro_harness.inc tb/macro_preset.svh
-
-benches/column_stimulus.inc benches/column_reads.txt &: scripts/gen_column_stimulus.tcl
-	tclsh $< benches/column_stimulus.inc benches/column_reads.txt
+generate:
+	tclsh scripts/gen_array.tcl spice/sram_array.spice
+	tclsh scripts/gen_core.tcl spice/cupsenseram_core.spice
+	tclsh scripts/gen_macro_harness.tcl benches/macro_harness.inc tb/macro_preset.svh
+	tclsh scripts/gen_column_stimulus.tcl benches/column_stimulus.inc benches/column_reads.txt
 
 # CO-SIMULATION
 cosim: $(COSIM)/macro.vvp $(COSIM)/macro_rw.vvp $(COSIM)/macro_standby.vvp

@@ -16,10 +16,7 @@ proc column_post::fail {message} { wave::fail $message }
 # period P, then one line a read: read EDGE_NS EXPECTED PHASE
 # (phase 1 calibration at tap1, 0 selected amplifier, 2 large amplifier forced)
 proc column_post::read_list {path} {
-    if {![file readable $path]} { fail "no read list $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "read list"]
     set period ""
     set reads {}
     foreach line [split $text \n] {

@@ -19,16 +19,8 @@ set bitline_ff_per_um 0.9
 set wordline_um_per_cell 2.5
 set wordline_ff_per_um 0.16
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh scripts/gen_array.tcl ?output?"
-    exit 1
-}
-if {[llength $argv] == 1} {
-    set output [lindex $argv 0]
-} else {
-    set output [file join $root spice sram_array.spice]
-}
+source [file join [file dirname [info script]] outputs.tcl]
+set output [outputs "tclsh scripts/gen_array.tcl ?output?" {spice sram_array.spice}]
 
 set bitline_ff [format %.3f [expr {$bitline_um_per_cell * $bitline_ff_per_um}]]
 set wordline_ff [format %.3f [expr {$wordline_um_per_cell * $wordline_ff_per_um}]]

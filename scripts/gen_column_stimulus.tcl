@@ -29,13 +29,9 @@ lappend operations [list idle 15 0 0 0]
 lappend operations [list read 14 0 0 2]
 lappend operations [list read 15 1 0 2]
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-if {[llength $argv] > 2} {
-    puts stderr "usage: tclsh scripts/gen_column_stimulus.tcl ?stimulus.inc? ?reads.txt?"
-    exit 1
-}
-set output [expr {[llength $argv] >= 1 ? [lindex $argv 0] : [file join $root benches column_stimulus.inc]}]
-set reads_output [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root benches column_reads.txt]}]
+source [file join [file dirname [info script]] outputs.tcl]
+lassign [outputs "tclsh scripts/gen_column_stimulus.tcl ?stimulus.inc? ?reads.txt?" \
+    {benches column_stimulus.inc} {benches column_reads.txt}] output reads_output
 
 # one PWL a signal, each level held from the falling edge before its operation
 proc pwl {levels} {

@@ -18,12 +18,8 @@ set clock_ff 18.0
 # 16 cells for as long as wl_rep is high (about 0.9 pJ an access).
 set wordline_ff_per_cell 0.400
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-if {[llength $argv] > 1} {
-    puts stderr "usage: tclsh scripts/gen_core.tcl ?output?"
-    exit 1
-}
-set output [expr {[llength $argv] == 1 ? [lindex $argv 0] : [file join $root spice cupsenseram_core.spice]}]
+source [file join [file dirname [info script]] outputs.tcl]
+set output [outputs "tclsh scripts/gen_core.tcl ?output?" {spice cupsenseram_core.spice}]
 
 proc range {prefix count} {
     set names {}

@@ -12,13 +12,9 @@ set preset {
     0x0F0F 0xF0F0 0x3333 0xCCCC 0x00FF 0xFF00 0x6996 0x5555
 }
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-if {[llength $argv] > 2} {
-    puts stderr "usage: tclsh scripts/gen_macro_harness.tcl ?harness.inc? ?preset.svh?"
-    exit 1
-}
-set harness [expr {[llength $argv] >= 1 ? [lindex $argv 0] : [file join $root benches macro_harness.inc]}]
-set header [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root tb macro_preset.svh]}]
+source [file join [file dirname [info script]] outputs.tcl]
+lassign [outputs "tclsh scripts/gen_macro_harness.tcl ?harness.inc? ?preset.svh?" \
+    {benches macro_harness.inc} {tb macro_preset.svh}] harness header
 
 proc range {prefix count {high 0}} {
     set names {}

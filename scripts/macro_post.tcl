@@ -14,10 +14,7 @@ proc macro_post::fail {message} { wave::fail $message }
 
 # SCHEDULE
 proc macro_post::read_schedule {path} {
-    if {![file readable $path]} { fail "no schedule $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "schedule"]
 
     set schedule [dict create ops {}]
     foreach line [split $text \n] {

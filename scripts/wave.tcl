@@ -2,7 +2,7 @@
 # wrdata output with wr_singlescale and wr_vecnames, times converted to ns.
 
 namespace eval wave {
-    namespace export read_wave column index_at value_at crossings first_rising integral print_figures
+    namespace export read_text read_wave column index_at value_at crossings first_rising integral print_figures
     variable program wave
 }
 
@@ -10,6 +10,15 @@ proc wave::fail {message} {
     variable program
     puts stderr "$program: $message"
     exit 1
+}
+
+# Whole text of a file, failing with WHAT in the message when it can't be read.
+proc wave::read_text {path what} {
+    if {![file readable $path]} { fail "no $what $path" }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    return $text
 }
 
 proc wave::read_wave {path} {

@@ -1,21 +1,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 set script [file join $root scripts column_post.tcl]
 set work [file join $root build tests column_post]
 file delete -force $work
 file mkdir $work
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
 
 proc run_post {folder reads} {
     global script env
@@ -135,5 +123,4 @@ close $channel
 lassign [run_post [file join $work nosae] $list] status figures
 check "waveform without sae fails" [expr {$status != 0 && ![dict exists $figures read_failures]}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,21 +1,9 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 set script [file join $root scripts macro_post.tcl]
 set work [file join $root build tests macro_post]
 file delete -force $work
 file mkdir $work
-
-set passed 0
-set failed 0
-
-proc check {name condition} {
-    global passed failed
-    if {$condition} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $name"
-    }
-}
 
 proc run_post {folder} {
     global script env
@@ -179,5 +167,4 @@ close $channel
 lassign [run_post [file join $work short]] status figures output
 check "waveform that stops early fails" [expr {$status != 0 && ![dict exists $figures errors]}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

@@ -1,6 +1,5 @@
 set cases [file join [file dirname [file dirname [file normalize [info script]]]] tests cases]
-set passed 0
-set failed 0
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 
 # Final bisection step: 200 mV over 2^12
 set step [expr {200.0 / 4096}]
@@ -25,15 +24,6 @@ proc figures {name} {
     return $result
 }
 
-proc check {label ok} {
-    global passed failed
-    if {$ok} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $label"
-    }
-}
 
 proc near {result key expected} {
     global step
@@ -64,5 +54,4 @@ check "threshold at bracket end gives no offset" [none [figures edge]]
 check "missing q gives no offset" [none [figures noq]]
 check "missing deck fails" [catch {figures nodeck}]
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

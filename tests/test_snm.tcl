@@ -1,8 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join [file dirname [file normalize [info script]]] checks.tcl]
 set script [file join $root scripts snm.tcl]
 set cases [file join $root tests cases]
-set passed 0
-set failed 0
 
 # Runs the post script on one case folder and returns {exit_code figures}.
 proc run_case {name} {
@@ -24,15 +23,6 @@ proc run_case {name} {
     return [list $code $figures]
 }
 
-proc check {label condition} {
-    global passed failed
-    if {[uplevel 1 [list expr $condition]]} {
-        incr passed
-    } else {
-        incr failed
-        puts "FAIL $label"
-    }
-}
 
 proc near {figures name expected} {
     if {![dict exists $figures $name]} {
@@ -76,5 +66,4 @@ if {[catch {exec tclsh $script 2>@1} output options]} {
 }
 check "unset SIGNOFF_DIR exits non-zero" {$code != 0}
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+finish

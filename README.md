@@ -55,6 +55,7 @@ The column bench also read every word at the other corners with 30 samples each,
 ```
 make          # generated netlists and the co-simulation builds
 make test     # unit tests of the measurement scripts, signoff run on every configuration, then signoff/pending
+make generate # only after changing a generator: types the committed netlists, harness and stimulus out again
 ```
 
 Required tools: `signoff` (the project's sign-off command, `signoff help`), ngspice 45 with XSPICE and the Icarus d_cosim bridge (ivlng), Icarus Verilog 13, tclsh 8.6 with tcllib, make, and the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints after each run.
