@@ -38,12 +38,12 @@ A test or run named below is the one that covers the finding in this project. Wh
      - Calibration reads only word 15, so a weak cell elsewhere could lose the guard band, and a column bench that read back only word 15 could not fail.
      - major
      - tap1 swing at most 45% of the tap2 swing at every corner; the column bench reads all 16 words in both polarities and prints the smallest tap2 swing.
-     - taps rows tap_ratio and tap2_swing; column rows read_after_calibration and column_tap2_swing; the planted tap swap is pending
+     - taps rows tap_ratio and tap2_swing; column rows read_after_calibration and column_tap2_swing; fault taps_swapped (tap1 and tap2 exchanged) must fail tap_ratio, and does; its move of the model's access time and energy waits for the model (pending)
    * - R6
      - Without mismatch no run read data through a large amplifier, so a large amplifier with swapped outputs would pass every row.
      - major
      - sa_offset reads both amplifiers at q; the column bench reads two words with the large amplifier forced; the macro bench makes four columns fail calibration so that they run on the large amplifier.
-     - sa_offset, column, macro at five corners; the planted swap of the large amplifier's outputs is pending
+     - sa_offset, column, macro at five corners; fault large_outputs_swapped (the large amplifier's outputs exchanged) must fail large_sa_offset, and does
    * - R7
      - A controller that used only one of the two calibration reads, or left cal high at ready, passed every row.
      - major
