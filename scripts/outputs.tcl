@@ -3,16 +3,18 @@
 #
 # outputs USAGE DEFAULT ?DEFAULT ...?, each DEFAULT a list of path parts
 
+# the repository root, taken from this file's own place when it is sourced
+set outputs_root [file dirname [file dirname [file normalize [info script]]]]
+
 proc outputs {usage args} {
-    global argv
+    global argv outputs_root
     if {[llength $argv] > [llength $args]} {
         puts stderr "usage: $usage"
         exit 1
     }
-    set root [file dirname [file dirname [file normalize [info script]]]]
     set paths {}
     foreach default $args given [lrange $argv 0 [expr {[llength $args] - 1}]] {
-        lappend paths [expr {$given ne "" ? $given : [file join $root {*}$default]}]
+        lappend paths [expr {$given ne "" ? $given : [file join $outputs_root {*}$default]}]
     }
     return $paths
 }

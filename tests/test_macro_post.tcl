@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join [file dirname [file normalize [info script]]] checks.tcl]
+source [file join $root tests checks.tcl]
 set script [file join $root scripts macro_post.tcl]
 set work [file join $root build tests macro_post]
 file delete -force $work

@@ -24,7 +24,6 @@ proc figures {name} {
     return $result
 }
 
-
 proc near {result key expected} {
     global step
     if {![dict exists $result $key]} {

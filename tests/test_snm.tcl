@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join [file dirname [file normalize [info script]]] checks.tcl]
+source [file join $root tests checks.tcl]
 set script [file join $root scripts snm.tcl]
 set cases [file join $root tests cases]
 
@@ -22,7 +22,6 @@ proc run_case {name} {
     }
     return [list $code $figures]
 }
-
 
 proc near {figures name expected} {
     if {![dict exists $figures $name]} {
