@@ -1,5 +1,7 @@
 # Bitcell, array and write driver
 
+Every figure in this note is from the schematic: the hand-written netlists with estimated wire loads, simulated in ngspice with the kit's models; no block is drawn or extracted. A figure that names no run comes from a development run during the design of the block, on the deck its section describes, at tt unless a corner is given. A deck under build/ was a development copy and is not kept, and such figures were not run again in CI; the figures that CI reproduces are in the README's results table, with the run that made them.
+
 ## Bitcell
 
 The cell is a plain 6T of nfet_01v8 and pfet_01v8. We lengthened the access device rather than narrowing it, because 0.42 um is already the narrowest width we use. Read current falls only slowly with access length in this kit (0.18 and 0.22 um give the same 119 uA at tt), so L = 0.40 was needed to bring it under 100 uA. The longer gate also lowers the access device's Vt mismatch by about 1.6 times against 0.15 um. The pull-up went from 0.18 to 0.25 um because the off current of the 0.18 um PMOS dominates the cell's leakage at ff_hot.

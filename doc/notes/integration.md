@@ -1,5 +1,7 @@
 # Whole-macro integration
 
+Every figure in this note is from the schematic: the hand-written netlists with estimated wire loads, simulated in ngspice with the kit's models; no block is drawn or extracted. A figure that names no run comes from a development run during the design of the block, on the deck its section describes, at tt unless a corner is given. A deck under build/ was a development copy and is not kept, and such figures were not run again in CI; the figures that CI reproduces are in the README's results table, with the run that made them.
+
 ## Co-simulation
 
 The calibration controller (rtl/cupsenseram_cal.sv) runs inside the whole-macro decks through ngspice's d_cosim with Icarus. The bench module tb/macro_top.sv makes the clock, the reset and the user traffic, and instantiates the controller. Its outputs pass through dac bridges with 100 ps edges and then through kit buffers (sky130_fd_sc_hd__buf_2, buf_4 for clk) into the core, so the core sees real edges from a real driver. Each q pin is loaded by a buf_2 input and read back through an adc bridge.

@@ -1,5 +1,7 @@
 # Read energy
 
+Every figure in this note is from the schematic: the hand-written netlists with estimated wire loads, simulated in ngspice with the kit's models; no block is drawn or extracted. A figure that names no run comes from a development run during the design of the block, on the deck its section describes, at tt unless a corner is given. A deck under build/ was a development copy and is not kept, and such figures were not run again in CI; the figures that CI reproduces are in the README's results table, with the run that made them.
+
 Read energy is taken in the macro bench as the charge drawn from the core supply over each read's own 20 ns cycle, times vdd, averaged over the 17 user reads. The kit buffers that drive the pins and load q have their own supply and are not counted. Four columns run on the large amplifier in that bench, the other twelve on the small one.
 
 ## Attempts
