@@ -15,7 +15,7 @@ The column read path (colread) contains the bitline precharge, a small and a lar
 
 | Block | Device | W/L (um) | Reason |
 |---|---|---|---|
-| precharge | bitline pull-up, hvt | 1.0/0.15 | restores a written 0 V line to 98% of vdd in 1.5 ns at ss_cold |
+| precharge | bitline pull-up, hvt | 0.5/0.15 | restores a written 0 V line in about 3.5 ns at ss_cold, inside the 8 ns from a write to the next read |
 | precharge | equalize, hvt | 0.42/0.15 | shares only the residual difference |
 | sense_amp_large | input pair | 2 x 1.0/0.5 a side | W x L = 1 um2 for an offset sigma near 8 mV |
 | sense_amp_large | latch pull-up | 2 x 0.5/0.3 a side | matched, conducts only after the split |
@@ -26,6 +26,7 @@ The column read path (colread) contains the bitline precharge, a small and a lar
 | sense_amp_small | tail | 0.84/0.15 | resolve time close to the large amplifier's |
 | both | node precharge and its sae switch, hvt | 0.42/0.15 | few femtofarads to restore |
 | out_latch | output inverter (hvt PMOS) | 1.0/0.15 and 0.5/0.15 | drives the 10 fF q load |
+| sa_select, out_latch | every NAND input on pge or sae, and its stack partner | 0.42/0.15 | global lines across 16 columns; the pass gates still close about 60 ps before the large tail fires at fs_cold |
 
 Note that the kit's nfet_01v8 has a Vt sigma near 60 mV at 0.42/0.15, 23 mV at 0.42/0.3 and 7 mV at 1.0/0.5 (40 devices, tt, one op run in build/colread/vt.sp). Minimum length is therefore never used in an input pair.
 
