@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim
 TB_SOURCES := tb/macro_top.sv tb/macro_preset.svh rtl/cupsenseram_cal.sv
 
-.PHONY: all netlists generate cosim test unit signoff pending clean
+.PHONY: all netlists generate cosim test unit signoff pending clean column-both-states crossings
 
 all: netlists cosim
 
@@ -18,39 +18,45 @@ netlists:
 	tclsh scripts/gen_array.tcl build/generated/sram_array.spice
 	tclsh scripts/gen_core.tcl build/generated/cupsenseram_core.spice
 	tclsh scripts/gen_macro_harness.tcl build/generated/macro_harness.inc build/generated/macro_preset.svh
-	tclsh scripts/gen_column_stimulus.tcl build/generated/column_stimulus.inc build/generated/column_reads.txt
+	tclsh scripts/gen_column_stimulus.tcl build/generated/column_stimulus.inc build/generated/column_reads.txt \
+	    build/generated/column_both_stimulus.inc build/generated/column_both_reads.txt
 	cmp build/generated/sram_array.spice spice/sram_array.spice
 	cmp build/generated/cupsenseram_core.spice spice/cupsenseram_core.spice
 	cmp build/generated/macro_harness.inc benches/macro_harness.inc
 	cmp build/generated/macro_preset.svh tb/macro_preset.svh
 	cmp build/generated/column_stimulus.inc benches/column_stimulus.inc
 	cmp build/generated/column_reads.txt benches/column_reads.txt
+	cmp build/generated/column_both_stimulus.inc benches/column_both_stimulus.inc
+	cmp build/generated/column_both_reads.txt benches/column_both_reads.txt
 
 generate:
 	tclsh scripts/gen_array.tcl spice/sram_array.spice
 	tclsh scripts/gen_core.tcl spice/cupsenseram_core.spice
 	tclsh scripts/gen_macro_harness.tcl benches/macro_harness.inc tb/macro_preset.svh
-	tclsh scripts/gen_column_stimulus.tcl benches/column_stimulus.inc benches/column_reads.txt
+	tclsh scripts/gen_column_stimulus.tcl benches/column_stimulus.inc benches/column_reads.txt \
+	    benches/column_both_stimulus.inc benches/column_both_reads.txt
 
 # CO-SIMULATION
 cosim: $(COSIM)/macro.vvp $(COSIM)/macro_rw.vvp $(COSIM)/macro_standby.vvp
 
 $(COSIM)/macro.vvp: $(TB_SOURCES)
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=0 -P macro_top.PERIOD_NS=20.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
+	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=0 -P macro_top.PERIOD_NS=10.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
 
 $(COSIM)/macro_rw.vvp: $(TB_SOURCES)
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=1 -P macro_top.PERIOD_NS=100.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
+	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=1 -P macro_top.PERIOD_NS=100.0 -P macro_top.CAL_PERIOD_NS=10.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
 
 $(COSIM)/macro_standby.vvp: $(TB_SOURCES)
 	@mkdir -p $(COSIM)
-	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=2 -P macro_top.PERIOD_NS=20.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
+	iverilog -g2012 -Wall -I tb -o $@ -P macro_top.MODE=2 -P macro_top.PERIOD_NS=10.0 tb/macro_top.sv rtl/cupsenseram_cal.sv
 
 # TESTS
 # signoff/pending is printed whatever the verdict
+# Runs at once are bounded by memory (scripts/jobs.tcl), not by cores.
 test: all unit
-	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; \
+	@jobs=$$(tclsh scripts/jobs.tcl) || exit 1; \
+	status=0; for c in $(CONFIGS); do signoff run -j $$jobs $$c || status=1; done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 unit:
@@ -65,7 +71,20 @@ unit:
 	done; echo "unit: $$passed passed, $$failed failed"; exit $$status
 
 signoff: all
-	@status=0; for c in $(CONFIGS); do signoff run $$c || status=1; done; exit $$status
+	@jobs=$$(tclsh scripts/jobs.tcl) || exit 1; \
+	status=0; for c in $(CONFIGS); do signoff run -j $$jobs $$c || status=1; done; exit $$status
+
+# SWEEPS OUTSIDE CI
+# Long runs whose results are recorded in doc/notes/column.md and
+# doc/notes/crossings.md. At most three column runs at once.
+column-both-states: all
+	@mkdir -p build/sweeps
+	signoff sim sweeps/sweeps.toml column_both --corner tt,fs_cold --samples 30 -j 3 \
+	    --out build/sweeps/column_both 2>&1 | tee build/sweeps/column_both.log
+
+crossings: all
+	@mkdir -p build/sweeps
+	tclsh scripts/crossings.tcl build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
 
 pending:
 	@echo "== signoff/pending"
