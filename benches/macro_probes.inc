@@ -1,23 +1,7 @@
 * macro probes
 .control
 let isupply = -i(vcore)
-let sael0 = v(xcore.xcol0.sae_l)
-let sael1 = v(xcore.xcol1.sae_l)
-let sael2 = v(xcore.xcol2.sae_l)
-let sael3 = v(xcore.xcol3.sae_l)
-let sael4 = v(xcore.xcol4.sae_l)
-let sael5 = v(xcore.xcol5.sae_l)
-let sael6 = v(xcore.xcol6.sae_l)
-let sael7 = v(xcore.xcol7.sae_l)
-let sael8 = v(xcore.xcol8.sae_l)
-let sael9 = v(xcore.xcol9.sae_l)
-let sael10 = v(xcore.xcol10.sae_l)
-let sael11 = v(xcore.xcol11.sae_l)
-let sael12 = v(xcore.xcol12.sae_l)
-let sael13 = v(xcore.xcol13.sae_l)
-let sael14 = v(xcore.xcol14.sae_l)
-let sael15 = v(xcore.xcol15.sae_l)
 set wr_singlescale
 set wr_vecnames
-wrdata macro_wave.txt clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 isupply sael0 sael1 sael2 sael3 sael4 sael5 sael6 sael7 sael8 sael9 sael10 sael11 sael12 sael13 sael14 sael15
+wrdata macro_wave.txt clk q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 isupply
 .endc

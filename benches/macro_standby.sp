@@ -13,11 +13,10 @@ cupsenseram whole macro: standby with the clock stopped after a write and a read
 
 .control
 set num_threads=1
+* event nodes of the bridges and the controller are not kept
+esave none
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vcore)
-+ v(xcore.xcol0.sae_l) v(xcore.xcol1.sae_l) v(xcore.xcol2.sae_l) v(xcore.xcol3.sae_l) v(xcore.xcol4.sae_l) v(xcore.xcol5.sae_l)
-+ v(xcore.xcol6.sae_l) v(xcore.xcol7.sae_l) v(xcore.xcol8.sae_l) v(xcore.xcol9.sae_l) v(xcore.xcol10.sae_l) v(xcore.xcol11.sae_l)
-+ v(xcore.xcol12.sae_l) v(xcore.xcol13.sae_l) v(xcore.xcol14.sae_l) v(xcore.xcol15.sae_l)
-tran 1n 2000n 0 5n
+tran 1n 1880n 0 20n
 .endc
 .include macro_probes.inc
 .end

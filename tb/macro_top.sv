@@ -2,7 +2,8 @@
 `timescale 1ns/1ps
 
 module macro_top #(
-  parameter real PERIOD_NS = 20.0,
+  parameter real PERIOD_NS = 20.0,     // user traffic after ready
+  parameter real CAL_PERIOD_NS = PERIOD_NS,  // reset and calibration
   parameter real SETUP_NS  = 1.0,     // user inputs valid this long before the capturing edge
   parameter real HOLD_NS   = 0.2,     // and this long after it
   parameter int  MODE      = 0        // 0 function, 1 write and read at the bench period, 2 standby
@@ -29,6 +30,7 @@ module macro_top #(
   logic [15:0] q_seen;
   logic [1:0]  cal_reads;
   logic        clock_run;
+  real         half_ns = CAL_PERIOD_NS / 2.0;
   integer      log;
 
   // Columns made to fail calibration, two on each read; the set is not
@@ -53,12 +55,15 @@ module macro_top #(
     clk       = 1'b0;
     rst_n     = 1'b0;
     clock_run = 1'b1;
-    #(2.5 * PERIOD_NS) rst_n = 1'b1;
+    #(2.5 * CAL_PERIOD_NS) rst_n = 1'b1;
   end
 
+  // The user period starts at the first rising edge that sees ready, the
+  // same edge that the traffic below waits for.
   always begin
-    #(PERIOD_NS / 2.0);
+    #(half_ns);
     if (clock_run) clk = ~clk;
+    if (clk && ready) half_ns = PERIOD_NS / 2.0;
   end
 
   // CALIBRATION FAULTS
