@@ -1,44 +1,14 @@
-column: calibration by the controller rule, then every word read on one column slice
+column: calibration by the controller rule, then every word read once on one column slice
 
-* SUPPLY
-vsup vdd 0 {vdd}
-vgnd vss 0 0
-.option klu
+* READS
+* Each word is read once, in the state that word mod 2 gives it, so 0 and 1
+* are both read in every sample and every read follows a read of the
+* opposite value. Half of the cell halves never drive the amplifier in a
+* run; the make target column-both-states reads both states of every word.
 
-* INPUTS
-* 2 kOhm source resistance, 100 ps edges
-rclk clks clk 2k
-ren ens en 2k
-rwe wes we 2k
-rcal cals cal 2k
-rd ds d 2k
-rsel sels sel 2k
-ra0 a0s a0 2k
-ra1 a1s a1 2k
-ra2 a2s a2 2k
-ra3 a3s a3 2k
-
-* COLUMN SLICE
-xs clk en we cal a0 a1 a2 a3 d sel q bl blb vdd vss column_slice
-
-* INITIAL STATE
-* Words hold word mod 2 (word 15 is written by the calibration), the
-* replica and full-row cells hold 0, and the two amplifiers start apart.
-* Only the low node of each latch is set.
-.ic v(xs.xc0.q)=0 v(xs.xc1.qb)=0 v(xs.xc2.q)=0 v(xs.xc3.qb)=0
-.ic v(xs.xc4.q)=0 v(xs.xc5.qb)=0 v(xs.xc6.q)=0 v(xs.xc7.qb)=0
-.ic v(xs.xc8.q)=0 v(xs.xc9.qb)=0 v(xs.xc10.q)=0 v(xs.xc11.qb)=0
-.ic v(xs.xc12.q)=0 v(xs.xc13.qb)=0 v(xs.xc14.q)=0 v(xs.xc15.qb)=0
-.ic v(xs.xw5c0.q)=0 v(xs.xw5c1.q)=0 v(xs.xw5c2.q)=0 v(xs.xw5c3.q)=0 v(xs.xw5c4.q)=0
-.ic v(xs.xw5c5.q)=0 v(xs.xw5c6.q)=0 v(xs.xw5c7.q)=0 v(xs.xw5c8.q)=0 v(xs.xw5c9.q)=0
-.ic v(xs.xw5c10.q)=0 v(xs.xw5c11.q)=0 v(xs.xw5c12.q)=0 v(xs.xw5c13.q)=0 v(xs.xw5c14.q)=0
-.ic v(xs.xrepc0.q)=0 v(xs.xrepc1.q)=0 v(xs.xrepc2.q)=0 v(xs.xrepc3.q)=0 v(xs.xrepc4.q)=0
-.ic v(xs.xrepc5.q)=0 v(xs.xrepc6.q)=0 v(xs.xrepc7.q)=0 v(xs.xrepc8.q)=0 v(xs.xrepc9.q)=0
-.ic v(xs.xrepc10.q)=0 v(xs.xrepc11.q)=0 v(xs.xrepc12.q)=0 v(xs.xrepc13.q)=0 v(xs.xrepc14.q)=0
-.ic v(xs.xrepc15.q)=0
-.ic v(xs.xcol.s_outb)=0 v(xs.xcol.l_out)=0
-
+.param keep_small=1
 .include column_stimulus.inc
+.include column_bench.inc
 
 .control
 set num_threads=1
@@ -62,7 +32,4 @@ set wr_vecnames
 let sae = v(xs.sae)
 wrdata column_wave.txt clk q bl blb sae sel
 .endc
-
-.include ../spice/colread.spice
-.include column_slice.inc
 .end

@@ -1,7 +1,7 @@
 # Reads the column bench's column_wave.txt in $SIGNOFF_DIR against its read list
 # and prints read_failures, small_selected and the smallest bitline swings.
 #
-# usage: tclsh scripts/column_post.tcl ?run_folder? ?reads.txt?
+# usage: tclsh scripts/column_post.tcl ?-reads reads.txt? ?run_folder? ?reads.txt?
 
 source [file join [file dirname [info script]] wave.tcl]
 set wave::program column_post
@@ -102,7 +102,15 @@ proc column_post::figures {period reads wave vdd} {
 proc column_post::main {argv} {
     global env
     set root [file dirname [file dirname [file normalize [info script]]]]
-    if {[llength $argv] > 2} { fail "usage: column_post.tcl ?run_folder? ?reads.txt?" }
+    set usage "usage: column_post.tcl ?-reads reads.txt? ?run_folder? ?reads.txt?"
+    set list_path [file join $root benches column_reads.txt]
+    if {[lindex $argv 0] eq "-reads"} {
+        if {[llength $argv] < 2} { fail $usage }
+        set list_path [lindex $argv 1]
+        if {[file pathtype $list_path] eq "relative"} { set list_path [file join $root $list_path] }
+        set argv [lrange $argv 2 end]
+    }
+    if {[llength $argv] > 2} { fail $usage }
     if {[llength $argv] >= 1} {
         set folder [lindex $argv 0]
     } elseif {[info exists env(SIGNOFF_DIR)]} {
@@ -110,7 +118,7 @@ proc column_post::main {argv} {
     } else {
         fail "no run folder"
     }
-    set list_path [expr {[llength $argv] == 2 ? [lindex $argv 1] : [file join $root benches column_reads.txt]}]
+    if {[llength $argv] == 2} { set list_path [lindex $argv 1] }
     if {![info exists env(SIGNOFF_VDD)] || ![string is double -strict $env(SIGNOFF_VDD)]} {
         fail "SIGNOFF_VDD is not set"
     }

@@ -1,7 +1,8 @@
-# Types out the stimulus and the read list of the column bench.
+# Types out the stimulus and the read list of the column bench, and those of
+# the longer sequence that reads every word in both states.
 #
-# usage: tclsh scripts/gen_column_stimulus.tcl ?stimulus.inc? ?reads.txt?
-# (default benches/column_stimulus.inc and benches/column_reads.txt)
+# usage: tclsh scripts/gen_column_stimulus.tcl ?stimulus.inc? ?reads.txt? ?both_stimulus.inc? ?both_reads.txt?
+# (default benches/column_stimulus.inc, column_reads.txt, column_both_stimulus.inc, column_both_reads.txt)
 
 # TIMING
 # Rising edges at start + k * period. Inputs move on the falling edge before
@@ -11,27 +12,48 @@ set start 2.0
 set edge 0.1
 
 # OPERATIONS
-# The slice is column 0, so the checkerboard 0xAAAA puts 0 here and its
-# inverse 1. Words 0 to 14 are preset to word mod 2 and word 15 ends the
-# calibration at 1, so every read follows a read of the opposite value.
+# One operation a cycle: kind word data cal phase. The slice is column 0, so
+# the checkerboard 0xAAAA puts 0 here and its inverse 1. Words 0 to 14 are
+# preset to word mod 2 and word 15 ends the calibration at 1.
 set checker 0
-set operations {}
-lappend operations [list write 15 $checker 1 1]
-lappend operations [list read 15 $checker 1 1]
-lappend operations [list write 15 [expr {1 - $checker}] 1 1]
-lappend operations [list read 15 [expr {1 - $checker}] 1 1]
+set calibration {}
+lappend calibration [list write 15 $checker 1 1]
+lappend calibration [list read 15 $checker 1 1]
+lappend calibration [list write 15 [expr {1 - $checker}] 1 1]
+lappend calibration [list read 15 [expr {1 - $checker}] 1 1]
+
+# every word once, in the state that word mod 2 gives it, so each read
+# follows a read of the opposite value
+set once $calibration
 for {set word 0} {$word < 16} {incr word} {
-    lappend operations [list read $word [expr {$word == 15 ? 1 : $word % 2}] 0 0]
+    lappend once [list read $word [expr {$word % 2}] 0 0]
 }
 # two more with the large amplifier forced; sel is static in the macro, so
 # it moves only after an idle cycle, never while sae may still be high
-lappend operations [list idle 15 0 0 0]
-lappend operations [list read 14 0 0 2]
-lappend operations [list read 15 1 0 2]
+lappend once [list idle 15 0 0 0]
+lappend once [list read 14 0 0 2]
+lappend once [list read 15 1 0 2]
+
+# every word in both states: the reads above, every word written to its
+# complement, then read again in pairs (1, 0, 3, 2 ...) so that the values
+# still alternate
+set both [lrange $once 0 19]
+for {set word 0} {$word < 16} {incr word} {
+    lappend both [list write $word [expr {1 - $word % 2}] 0 0]
+}
+for {set pair 0} {$pair < 16} {incr pair 2} {
+    lappend both [list read [expr {$pair + 1}] 0 0 0]
+    lappend both [list read $pair 1 0 0]
+}
+lappend both [list idle 15 0 0 0]
+lappend both [list read 15 0 0 2]
+lappend both [list read 14 1 0 2]
 
 source [file join [file dirname [info script]] outputs.tcl]
-lassign [outputs "tclsh scripts/gen_column_stimulus.tcl ?stimulus.inc? ?reads.txt?" \
-    {benches column_stimulus.inc} {benches column_reads.txt}] output reads_output
+lassign [outputs "tclsh scripts/gen_column_stimulus.tcl ?stimulus.inc? ?reads.txt? ?both_stimulus.inc? ?both_reads.txt?" \
+    {benches column_stimulus.inc} {benches column_reads.txt} \
+    {benches column_both_stimulus.inc} {benches column_both_reads.txt}] \
+    output reads_output both_output both_reads_output
 
 # one PWL a signal, each level held from the falling edge before its operation
 proc pwl {levels} {
@@ -50,60 +72,68 @@ proc pwl {levels} {
     return "pwl([join $points { }])"
 }
 
-set level_en {}
-set level_we {}
-set level_d {}
-set level_cal {}
-set level_sel {}
-foreach bit {0 1 2 3} { set level_a$bit {} }
-foreach operation $operations {
-    lassign $operation kind word data cal phase
-    lappend level_en [expr {$kind eq "idle" ? 0 : "{vdd}"}]
-    lappend level_we [expr {$kind eq "write" ? "{vdd}" : 0}]
-    lappend level_d [expr {$kind eq "write" && $data ? "{vdd}" : 0}]
-    lappend level_cal [expr {$cal ? "{vdd}" : 0}]
-    lappend level_sel [expr {$phase == 2 ? 0 : "{vdd*keep_small}"}]
+# stimulus deck lines and read list of one sequence; sel follows the deck's
+# parameter keep_small except where the large amplifier is forced
+proc write_sequence {operations output reads_output} {
+    global period start edge
+
+    set level_en {}
+    set level_we {}
+    set level_d {}
+    set level_cal {}
+    set level_sel {}
+    foreach bit {0 1 2 3} { set level_a$bit {} }
+    foreach operation $operations {
+        lassign $operation kind word data cal phase
+        lappend level_en [expr {$kind eq "idle" ? 0 : "{vdd}"}]
+        lappend level_we [expr {$kind eq "write" ? "{vdd}" : 0}]
+        lappend level_d [expr {$kind eq "write" && $data ? "{vdd}" : 0}]
+        lappend level_cal [expr {$cal ? "{vdd}" : 0}]
+        lappend level_sel [expr {$phase == 2 ? 0 : "{vdd*keep_small}"}]
+        foreach bit {0 1 2 3} {
+            lappend level_a$bit [expr {($word >> $bit) & 1 ? "{vdd}" : 0}]
+        }
+    }
+
+    set lines {}
+    lappend lines "* column stimulus, generated by scripts/gen_column_stimulus.tcl, do not edit"
+    lappend lines [format "vclk clks 0 pulse(0 {vdd} %.2fn %.2fn %.2fn %.2fn %.2fn)" \
+        $start $edge $edge [expr {$period / 2.0 - $edge}] $period]
+    lappend lines "ven ens 0 [pwl $level_en]"
+    lappend lines "vwe wes 0 [pwl $level_we]"
+    lappend lines "vd ds 0 [pwl $level_d]"
+    lappend lines "vcal cals 0 [pwl $level_cal]"
+    lappend lines "vsel sels 0 [pwl $level_sel]"
     foreach bit {0 1 2 3} {
-        lappend level_a$bit [expr {($word >> $bit) & 1 ? "{vdd}" : 0}]
+        lappend lines "va$bit a${bit}s 0 [pwl [set level_a$bit]]"
     }
-}
 
-set lines {}
-lappend lines "* column stimulus, generated by scripts/gen_column_stimulus.tcl, do not edit"
-lappend lines ".param keep_small=1"
-lappend lines [format "vclk clks 0 pulse(0 {vdd} %.2fn %.2fn %.2fn %.2fn %.2fn)" \
-    $start $edge $edge [expr {$period / 2.0 - $edge}] $period]
-lappend lines "ven ens 0 [pwl $level_en]"
-lappend lines "vwe wes 0 [pwl $level_we]"
-lappend lines "vd ds 0 [pwl $level_d]"
-lappend lines "vcal cals 0 [pwl $level_cal]"
-lappend lines "vsel sels 0 [pwl $level_sel]"
-foreach bit {0 1 2 3} {
-    lappend lines "va$bit a${bit}s 0 [pwl [set level_a$bit]]"
-}
-
-# read list for the post script: edge time (ns), expected q, phase
-# (1 calibration, 0 selected amplifier, 2 large amplifier forced)
-set reads {}
-set calibration_samples {}
-set k 0
-foreach operation $operations {
-    lassign $operation kind word data cal phase
-    set t [expr {$start + $k * $period}]
-    if {$kind eq "read"} {
-        lappend reads [format "%.2f %d %d" $t $data $phase]
-        if {$phase == 1} { lappend calibration_samples [expr {$t + $period - 2 * $edge}] }
+    # read list for the post script: edge time (ns), expected q, phase
+    # (1 calibration, 0 selected amplifier, 2 large amplifier forced)
+    set reads {}
+    set calibration_samples {}
+    set k 0
+    foreach operation $operations {
+        lassign $operation kind word data cal phase
+        set t [expr {$start + $k * $period}]
+        if {$kind eq "read"} {
+            lappend reads [format "%.2f %d %d" $t $data $phase]
+            if {$phase == 1} { lappend calibration_samples [expr {$t + $period - 2 * $edge}] }
+        }
+        incr k
     }
-    incr k
+    lappend lines [format ".csparam cal_sample_a=%.2fe-9 cal_sample_b=%.2fe-9 stop_time=%.2fe-9" \
+        {*}$calibration_samples [expr {$start + [llength $operations] * $period}]]
+
+    set channel [open $output w]
+    puts $channel [join $lines \n]
+    close $channel
+
+    set channel [open $reads_output w]
+    puts $channel "period [format %.2f $period]"
+    foreach read $reads { puts $channel "read $read" }
+    close $channel
 }
-lappend lines [format ".csparam cal_sample_a=%.2fe-9 cal_sample_b=%.2fe-9 stop_time=%.2fe-9" \
-    {*}$calibration_samples [expr {$start + [llength $operations] * $period}]]
 
-set channel [open $output w]
-puts $channel [join $lines \n]
-close $channel
-
-set channel [open $reads_output w]
-puts $channel "period [format %.2f $period]"
-foreach read $reads { puts $channel "read $read" }
-close $channel
+write_sequence $once $output $reads_output
+write_sequence $both $both_output $both_reads_output

@@ -123,4 +123,25 @@ close $channel
 lassign [run_post [file join $work nosae] $list] status figures
 check "waveform without sae fails" [expr {$status != 0 && ![dict exists $figures read_failures]}]
 
+# READ LIST BY OPTION
+# as the sweep configuration passes it, with the run folder from SIGNOFF_DIR
+proc run_option {folder args} {
+    global script env
+    set env(SIGNOFF_VDD) 1.8
+    set env(SIGNOFF_DIR) $folder
+    set status [catch {exec tclsh $script {*}$args 2>@1} output]
+    unset env(SIGNOFF_DIR)
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} { dict set figures $name $value }
+    }
+    return [list $status $figures]
+}
+lassign [run_option [file join $work wrong] -reads $list] status figures
+check "read list given by -reads" [expr {$status == 0 && [near $figures read_failures 2 0]}]
+lassign [run_option [file join $work good] -reads [file join $work no_such_reads.txt]] status figures
+check "missing -reads list fails" [expr {$status != 0 && ![dict exists $figures read_failures]}]
+lassign [run_option [file join $work good] -reads] status figures
+check "-reads without a path fails" [expr {$status != 0 && ![dict exists $figures read_failures]}]
+
 finish
