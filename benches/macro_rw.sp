@@ -14,7 +14,7 @@ set num_threads=1
 * event nodes of the bridges and the controller are not kept
 esave none
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vcore)
-tran 1n 1000n 0 10n
+tran 1n 1000n 0 5n
 .endc
 .include macro_probes.inc
 .end

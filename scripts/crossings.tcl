@@ -3,11 +3,8 @@
 #
 # usage: tclsh scripts/crossings.tcl ?output_folder?
 
-set root [file dirname [file dirname [file normalize [info script]]]]
-cd $root
 set config sweeps/sweeps.toml
-set out [expr {[llength $argv] ? [lindex $argv 0] : "build/sweeps/crossings"}]
-file mkdir $out
+set out build/sweeps/crossings
 
 proc fail {message} {
     puts stderr "crossings: $message"
@@ -38,21 +35,33 @@ proc selected {lines corner} {
     fail "no small_selected for $corner"
 }
 
-# BLOCKS AT THE CROSSINGS
-# slow and cold at both supply ends, fast and hot at low supply, passives
-# against transistors
-set blocks {cell_snm sa_offset taps column}
-foreach bench $blocks {
-    set corners ss_cold,ff_rc_high,ss_rc_low
-    if {$bench eq "column"} { append corners ,tt_low,tt_high }
-    set lines($bench) [sim ${bench}_named $bench $corners --samples 0 -j 3]
-    sim ${bench}_ss_high $bench ss_cold --at vdd=1.98 --samples 0
-    sim ${bench}_ff_low $bench ff_hot --at vdd=1.62 --samples 0
+proc main {argv} {
+    global config out lines
+    cd [file dirname [file dirname [file normalize [info script]]]]
+    if {[llength $argv] > 1} { fail "usage: crossings.tcl ?output_folder?" }
+    if {[llength $argv]} { set out [lindex $argv 0] }
+    file mkdir $out
+
+    # BLOCKS AT THE CROSSINGS
+    # slow and cold at both supply ends, fast and hot at low supply, passives
+    # against transistors
+    set blocks {cell_snm sa_offset taps column}
+    foreach bench $blocks {
+        set corners ss_cold,ff_rc_high,ss_rc_low
+        if {$bench eq "column"} { append corners ,tt_low,tt_high }
+        set lines($bench) [sim ${bench}_named $bench $corners --samples 0 -j 3]
+        sim ${bench}_ss_high $bench ss_cold --at vdd=1.98 --samples 0
+        sim ${bench}_ff_low $bench ff_hot --at vdd=1.62 --samples 0
+    }
+
+    # CALIBRATION AT ONE END, READS AT THE OTHER
+    set low [selected $lines(column) tt_low]
+    set high [selected $lines(column) tt_high]
+    sim carried_low_to_high column_carried tt_high --at keep_small=$low --samples 0
+    sim carried_high_to_low column_carried tt_low --at keep_small=$high --samples 0
+    puts "crossings: done"
 }
 
-# CALIBRATION AT ONE END, READS AT THE OTHER
-set low [selected $lines(column) tt_low]
-set high [selected $lines(column) tt_high]
-sim carried_low_to_high column_carried tt_high --at keep_small=$low --samples 0
-sim carried_high_to_low column_carried tt_low --at keep_small=$high --samples 0
-puts "crossings: done"
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    main $argv
+}
