@@ -1,7 +1,7 @@
 # Runs each block's shortest bench once at the crossings of the supply and
 # temperature ranges, outside CI.
 #
-# usage: tclsh scripts/crossings.tcl ?output_folder?
+# usage: tclsh scripts/crossings.tcl ?output_folder? ?runs_at_once?
 
 set config sweeps/sweeps.toml
 set out build/sweeps/crossings
@@ -38,8 +38,12 @@ proc selected {lines corner} {
 proc main {argv} {
     global config out lines
     cd [file dirname [file dirname [file normalize [info script]]]]
-    if {[llength $argv] > 1} { fail "usage: crossings.tcl ?output_folder?" }
-    if {[llength $argv]} { set out [lindex $argv 0] }
+    lassign $argv folder jobs
+    if {[llength $argv] > 2 || ($jobs ne "" && ![string is integer -strict $jobs])} {
+        fail "usage: crossings.tcl ?output_folder? ?runs_at_once?"
+    }
+    if {$folder ne ""} { set out $folder }
+    if {$jobs eq ""} { set jobs 3 }
     file mkdir $out
 
     # BLOCKS AT THE CROSSINGS
@@ -49,7 +53,7 @@ proc main {argv} {
     foreach bench $blocks {
         set corners ss_cold,ff_rc_high,ss_rc_low
         if {$bench eq "column"} { append corners ,tt_low,tt_high }
-        set lines($bench) [sim ${bench}_named $bench $corners --samples 0 -j 3]
+        set lines($bench) [sim ${bench}_named $bench $corners --samples 0 -j $jobs]
         sim ${bench}_ss_high $bench ss_cold --at vdd=1.98 --samples 0
         sim ${bench}_ff_low $bench ff_hot --at vdd=1.62 --samples 0
     }

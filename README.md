@@ -75,19 +75,23 @@ Required tools: `signoff` (the project's sign-off command, `signoff help`), ngsp
 
 ## CPU time
 
-CPU minutes by bench in the same CI run, summed over its ngspice runs from their start and end times (the run took 186.5 CPU-minutes of user time in all). A run on 2 cores is projected at about 100 minutes from these sums, against the 120-minute limit, because every run is single-threaded and no single run is longer than 13 minutes.
+CI is bounded by memory as much as by CPU. A whole-macro run holds 3.47 GB and a column run 0.83 GB, so `make test` starts at most as many runs at once as the available memory holds whole-macro runs of 3.6 GB, capped at one a core and at 20 GB (scripts/jobs.tcl): five runs on an 8-core, 24 GB machine, 17.4 GB at most.
 
-| Bench | Runs | CPU minutes | Projected minutes on 2 cores |
-|---|---|---|---|
-| column (30 samples at five corners) | 150 | 97.2 | 48.6 |
-| macro (five corners) | 5 | 51.7 | 25.9 |
-| fault taps_swapped (taps at five corners and the nominal runs) | 6 | 12.2 | 6.1 |
-| taps | 5 | 9.6 | 4.8 |
-| macro_standby (tt, ff_hot) | 2 | 8.8 | 4.4 |
-| sa_offset (30 samples at tt and four nominal corners) | 30 | 7.1 | 3.6 |
-| macro_rw | 1 | 6.9 | 3.5 |
-| fault large_outputs_swapped | 31 | 5.7 | 2.9 |
-| cell_snm | 5 | 0.1 | 0.1 |
-| total | | 199.3 | 99.7 |
+The figures below are from development runs on commit a4b0167, not from a CI run, and a clean-clone CI run will replace them. Each run was timed alone with `/usr/bin/time -v signoff sim signoff/cupsenseram.toml BENCH --corner tt` (with `--samples 0` for column and sa_offset) on a shared 8-core machine, and the CPU of a bench is that time multiplied by its number of runs in CI. Runs that share a machine run slower: the last CI run, with eight at once, took 71 s a column run against 33 to 36 s alone here.
 
-One whole-macro run at ss_cold took 10.0 CPU-minutes before the CI run was wired (`signoff sim signoff/cupsenseram.toml macro --corner ss_cold`), and a macro run is 10 to 12 CPU-minutes a corner, over the 8 minutes that the design review budgeted.
+| Bench | Runs in CI | CPU a run | CPU minutes | Peak memory a run |
+|---|---|---|---|---|
+| column (30 samples at five corners) | 150 | 34 s | 85.0 | 0.83 GB |
+| macro (five corners) | 5 | 486 s | 40.5 | 3.47 GB |
+| macro_standby (tt, ff_hot) | 2 | 230 s | 7.7 | 3.47 GB |
+| macro_rw | 1 | 250 s | 4.2 | 3.47 GB |
+| fault taps_swapped (taps at five corners and the nominal run) | 6 | 66 s | 6.6 | 0.83 GB |
+| sa_offset (30 samples at tt and four nominal corners) | 34 | 11.4 s | 6.5 | 0.10 GB |
+| fault large_outputs_swapped | 31 | 11.4 s | 5.9 | 0.10 GB |
+| taps | 5 | 66 s | 5.5 | 0.83 GB |
+| cell_snm | 5 | 1.7 s | 0.1 | 0.10 GB |
+| total | | | 162.0 | 17.4 GB at five whole-macro runs |
+
+On 2 cores this is about 81 minutes if the runs kept their single-run speed, against the 120-minute limit; the longest single run is a macro run at ss_cold, about 10 minutes. A column run spends about 9 s reading the netlist and the kit's models, under 1 s on its operating point and about 24 s in the transient (doc/notes/column.md), so it was not shortened.
+
+The sweeps outside CI are `make column-both-states` (60 column runs of about 80 s, three at once) and `make crossings` (doc/notes/crossings.md).

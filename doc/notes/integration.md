@@ -8,6 +8,22 @@ The calibration controller (rtl/cupsenseram_cal.sv) runs inside the whole-macro 
 
 The user inputs are valid only from 1.0 ns before to 0.2 ns after their capturing edge and carry the complement outside that window. clk, en, we, a and d take the same bridge and buffer path, so the window at the core pins is the one the bench sets, less the extra delay of the heavier clock net.
 
+## Clock and run length
+
+A whole-macro run holds about 3.5 GB and spends most of its time points on the clock edges, so the benches keep the number of edges small. The controller calibrates at a 10 ns period in every deck. The function bench (macro) stays at 10 ns for its 33 user accesses. macro_rw switches to 100 ns (10 MHz) at the first rising edge that sees ready, and its supply current is averaged over its eight user cycles only. macro_standby makes one write and one read at 10 ns, then stops the clock low. Its leakage is the mean over the second half of the 1,760 ns after the stop, as before the change.
+
+Read energy is still taken over each read's own cycle, now 10 ns long. The decks keep only the vectors that scripts/macro_post.tcl reads (clk, q, the supply current, and sae_l of every column in the function bench) and no event nodes (`esave none`).
+
+Development runs at tt, each `/usr/bin/time -v signoff sim signoff/cupsenseram.toml BENCH --corner tt` on the schematic, before (commit 8559423) and after the change:
+
+| Bench | CPU before | CPU after | Figure before | Figure after |
+|---|---|---|---|---|
+| macro | 541 s | 486 s | read_energy_pj 6.046, access_ns 1.849 | read_energy_pj 6.034, access_ns 1.862 |
+| macro_rw | 289 s | 250 s | supply_ua 33.05 | supply_ua 33.25 |
+| macro_standby | 227 s | 230 s | leakage_na 24.15 | leakage_na 24.27 |
+
+Every run peaked at 3.47 GB. The read energy moved by 0.012 pJ, more than the leakage of the 10 ns that left each read's window (about 0.0004 pJ), so a small part of the restore after a read now falls into the next cycle. Calibration at 10 ns saved macro_standby almost nothing, because its Gear integration needs about 120 time points a 10 ns cycle of calibration (the function bench about 75 with the trapezoidal rule), and the clock edges of calibration hold most of its points at either period.
+
 ## Design failures
 
 - The first co-simulation hung in ngspice with no message. d_cosim does not handle an output port wider than 32 bits, and the bench module had one 40-bit port. We split it into ports of 9, 16 and 16 bits. Note that port vectors map most significant bit first onto the node list.
@@ -15,6 +31,7 @@ The user inputs are valid only from 1.0 ns before to 0.2 ns after their capturin
 - An `.ic` whose value is the parameter `{vdd}` is expanded into a long number that ngspice then refuses. The harness sets only the low node of each cell and amplifier latch.
 - A plain `ngspice -b` run of the whole netlist took over 8 minutes to parse, growing with the square of the device count, while the same netlist under signoff parsed in seconds. The kit's continuous models carry every W and L bin in each instance, and only ngspice's `ngbehavior=hs` mode drops the unused bins early. Any run outside signoff needs `set ngbehavior=hs` in its .spiceinit.
 - The first standby run at tt read 139 nA against the 100 nA limit, while a one-column slice predicted about 33 nA. The supply current rang point to point at about 53 uA on the long idle steps of the trapezoidal rule, and the late average kept a residue of that ringing. The standby deck now uses Gear integration and reads 24.2 nA at tt (CI run of commit 35242b7). At ff_hot it reads 1.81 uA, over the 1.5 uA stretch row, which gates nothing.
+- A 10 ns bound on the step in macro_rw cut its run from 250 s to 224 s at tt, but the supply current fell from 33.25 to 31.72 uA and the read energy from 5.76 to 5.59 pJ, so the coarse steps lost charge in the 100 ns cycles. macro_rw keeps its 5 ns bound. macro_standby, which uses Gear, takes a 20 ns bound in its long idle with the leakage unchanged (24.28 and 24.27 nA).
 
 ## Stability and start-up
 
