@@ -16,6 +16,7 @@ set num_threads=1
 * event nodes of the bridges and the controller are not kept
 esave none
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) i(vcore)
+* 1,760 ns of idle after the stop, the same as at the old 20 ns clock
 tran 1n 1880n 0 20n
 .endc
 .include macro_probes.inc
