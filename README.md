@@ -92,6 +92,6 @@ The figures below are from development runs on commit a4b0167, not from a CI run
 | cell_snm | 5 | 1.7 s | 0.1 | 0.10 GB |
 | total | | | 162.0 | 17.4 GB at five whole-macro runs |
 
-On 2 cores this is about 81 minutes if the runs kept their single-run speed, against the 120-minute limit; the longest single run is a macro run at ss_cold, about 10 minutes. A column run spends about 9 s reading the netlist and the kit's models, under 1 s on its operating point and about 24 s in the transient (doc/notes/column.md), so it was not shortened.
+On 2 cores this is about 81 minutes if the runs kept their single-run speed, against the 120-minute limit; the longest single run is a macro run, about 8 minutes (486 s at tt and 430 s at ss_cold). A column run spends about 9 s reading the netlist and the kit's models, under 1 s on its operating point and about 24 s in the transient (doc/notes/column.md), so it was not shortened.
 
 The sweeps outside CI are `make column-both-states` (60 column runs of about 80 s, three at once) and `make crossings` (doc/notes/crossings.md).

@@ -22,7 +22,7 @@ Development runs at tt, each `/usr/bin/time -v signoff sim signoff/cupsenseram.t
 | macro_rw | 289 s | 250 s | supply_ua 33.05 | supply_ua 33.25 |
 | macro_standby | 227 s | 230 s | leakage_na 24.15 | leakage_na 24.27 |
 
-Every run peaked at 3.47 GB. The read energy moved by 0.012 pJ, more than the leakage of the 10 ns that left each read's window (about 0.0004 pJ), so a small part of the restore after a read now falls into the next cycle. Calibration at 10 ns saved macro_standby almost nothing, because its Gear integration needs about 120 time points a 10 ns cycle of calibration (the function bench about 75 with the trapezoidal rule), and the clock edges of calibration hold most of its points at either period.
+The function bench at ss_cold after the change read every word right (errors 0, fire_errors 0) with access_ns 2.992 in 430 s (`signoff sim signoff/cupsenseram.toml macro --corner ss_cold`); the CI run of commit 35242b7 had 3.00 ns there at the 20 ns period. Every run peaked at 3.47 GB. The read energy moved by 0.012 pJ, more than the leakage of the 10 ns that left each read's window (about 0.0004 pJ), so a small part of the restore after a read now falls into the next cycle. Calibration at 10 ns saved macro_standby almost nothing, because its Gear integration needs about 120 time points a 10 ns cycle of calibration (the function bench about 75 with the trapezoidal rule), and the clock edges of calibration hold most of its points at either period.
 
 ## Design failures
 
