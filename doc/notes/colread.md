@@ -50,7 +50,16 @@ Schematic, tt unless noted. Offsets over seeds 1 to 30 by `signoff sim -j 2 buil
 
 The energy is taken from a lone amplifier on its own supply over one decision and its node precharge (build/colread/sa_char.sp). These figures were taken before the energy changes below. One sa_offset run takes about 13 s of CPU.
 
-Without mismatch the bench returns offsets within 0.2 mV of zero at every corner except ss_cold, where the large amplifier shows 1.7 mV. The cause is not yet known (it is not the unequal start of the amplifier nodes).
+### Offset without mismatch
+
+With the first bench, the large amplifier showed 1.7 mV without mismatch at ss_cold and 0.2 mV elsewhere, and after the read sizing 1.5 mV at tt, 6.7 mV at ss_cold, 3.9 mV at sf_hot and no result at fs_cold (`signoff sim signoff/cupsenseram.toml sa_offset --corner CORNER --samples 0`, schematic). Both causes were in the bench:
+
+- The bench precharged for only 1 ns from its unequal start (l_out at 0 V). The node precharge, two hvt devices in series, had brought l_out only to about 1.23 V when pge opened, against 1.93 V on l_outb at tt. Shared onto the bitlines, this step still left bl about 0.6 mV below blb when sae fired, because the 15 kOhm and 45 fF source settles with a 0.7 ns time constant. The slow-PMOS corners restore more slowly, so they showed more.
+- sae was high for 1.9 ns. Near zero input both large-amplifier nodes sit near 0.7 V after the tail fires and split with a time constant near 0.29 ns at fs_cold, so an input below about 1.3 mV had not resolved when sae fell. Both fa and fb were high at that point, so set_b and reset_b were both low, and the SR latch was decided by its own race when they were released together (q = 0.34 of vdd at the end of one such step).
+
+The bench now holds pch_b low for 3 ns and sae high for 6 ns. Without mismatch the large amplifier then gives 0.024 mV at tt, ff_hot, fs_cold and sf_hot and 0.073 mV at ss_cold, and the small one -0.12, -0.42, -0.07, -0.12 and 0.02 mV (the bisection's final step is 0.05 mV). With 30 samples at tt the large amplifier's sigma is 5.93 mV and the small one's 19.5 mV (`signoff sim signoff/cupsenseram.toml sa_offset --corner tt`, schematic).
+
+The design itself is not at fault for read-level inputs, because a normal read gives the amplifier more than 100 mV and the nodes split within about 0.5 ns at fs_cold. Note that the node precharge needs about 2 ns at ss_cold to restore a node from 0 V, which the cycle gives after every read.
 
 ## Energy
 
