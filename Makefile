@@ -5,9 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim
 TB_SOURCES := tb/macro_top.sv tb/macro_preset.svh rtl/cupsenseram_cal.sv
 
-.PHONY: all netlists generate cosim test unit signoff pending clean
+.PHONY: all netlists generate cosim layout test unit signoff pending clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 # GENERATED NETLISTS
 # The committed outputs are typed out again into build/ and compared, so a
@@ -31,6 +31,10 @@ generate:
 	tclsh scripts/gen_core.tcl spice/cupsenseram_core.spice
 	tclsh scripts/gen_macro_harness.tcl benches/macro_harness.inc tb/macro_preset.svh
 	tclsh scripts/gen_column_stimulus.tcl benches/column_stimulus.inc benches/column_reads.txt
+
+# LAYOUT
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/colread.tcl
 
 # CO-SIMULATION
 cosim: $(COSIM)/macro.vvp $(COSIM)/macro_rw.vvp $(COSIM)/macro_standby.vvp

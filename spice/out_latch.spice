@@ -1,5 +1,5 @@
 * out_latch
-.subckt out_latch s_out s_outb l_out l_outb sel_s sae q vdd vss
+.subckt out_latch s_out s_outb l_out l_outb sel_s sae q qi vdd vss
 
 * SELECT INVERT
 XPSI sel_s_b sel_s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

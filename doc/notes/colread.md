@@ -1,6 +1,6 @@
 # Column read path
 
-Every figure in this note is from the schematic: the hand-written netlists with estimated wire loads, simulated in ngspice with the kit's models; no block is drawn or extracted. A figure that names no run comes from a development run during the design of the block, on the deck its section describes, at tt unless a corner is given. A deck under build/ was a development copy and is not kept, and such figures were not run again in CI; the figures that CI reproduces are in the README's results table, with the run that made them.
+Figures in this note are from the schematic (the hand-written netlists, simulated in ngspice with the kit's models) unless they are marked extracted, in which case they come from the drawn colread of layout/colread.tcl, extracted by Magic with capacitance only. A figure that names no run comes from a development run during the design of the block, on the deck its section describes, at tt unless a corner is given. A deck under build/ was a development copy and is not kept, and such figures were not run again in CI.
 
 The column read path (colread) contains the bitline precharge, a small and a large cross-coupled voltage-latch sense amplifier, the select gating and an SR output latch. Both amplifiers sit behind their own PMOS pass gates and are fired by an NMOS tail switch. After calibration a column reads with the small amplifier where it passed both polarities and with the large one elsewhere (Sharma, Catthoor and Dehaene, SRAM Design for Wireless Sensor Networks, sections 6.1, 6.2.5 and 7.2).
 
@@ -57,9 +57,9 @@ With the first bench, the large amplifier showed 1.7 mV without mismatch at ss_c
 - The bench precharged for only 1 ns from its unequal start (l_out at 0 V). The node precharge, two hvt devices in series, had brought l_out only to about 1.23 V when pge opened, against 1.93 V on l_outb at tt. Shared onto the bitlines, this step still left bl about 0.6 mV below blb when sae fired, because the 15 kOhm and 45 fF source settles with a 0.7 ns time constant. The slow-PMOS corners restore more slowly, so they showed more.
 - sae was high for 1.9 ns. Near zero input both large-amplifier nodes sit near 0.7 V after the tail fires and split with a time constant near 0.29 ns at fs_cold, so an input below about 1.3 mV had not resolved when sae fell. Both fa and fb were high at that point, so set_b and reset_b were both low, and the SR latch was decided by its own race when they were released together (q = 0.34 of vdd at the end of one such step).
 
-The bench now holds pch_b low for 3 ns and sae high for 6 ns. Without mismatch the large amplifier then gives 0.024 mV at tt, ff_hot, fs_cold and sf_hot and 0.073 mV at ss_cold, and the small one -0.12, -0.42, -0.07, -0.12 and 0.02 mV (the bisection's final step is 0.05 mV). With 30 samples at tt the large amplifier's sigma is 5.93 mV and the small one's 19.5 mV (`signoff sim signoff/cupsenseram.toml sa_offset --corner tt`, schematic).
+The bench was changed to hold pch_b low for 3 ns and sae high for 6 ns (commit aa54387). With that bench and without mismatch the large amplifier then gives 0.024 mV at tt, ff_hot, fs_cold and sf_hot and 0.073 mV at ss_cold, and the small one -0.12, -0.42, -0.07, -0.12 and 0.02 mV (the bisection's final step is 0.05 mV). With 30 samples at tt the large amplifier's sigma is 5.93 mV and the small one's 19.5 mV (`signoff sim signoff/cupsenseram.toml sa_offset --corner tt`, schematic).
 
-The design itself is not at fault for read-level inputs, because a normal read gives the amplifier more than 100 mV and the nodes split within about 0.5 ns at fs_cold. Note that the node precharge needs about 2 ns at ss_cold to restore a node from 0 V, which the cycle gives after every read.
+The design itself is not at fault for read-level inputs, because a normal read gives the amplifier more than 100 mV and the nodes split within about 0.5 ns at fs_cold. The precharge was later lengthened to 6 ns for the extracted block (see Layout), and the schematic figures above were not run again with it.
 
 ## Energy
 
@@ -84,6 +84,49 @@ The remaining colread energy is mostly switched gate capacitance: the amplifier 
 
 Checks after the change: large amplifier offset sigma 5.90 mV and small 19.4 mV over 30 samples at tt, tests/test_sa_offset.tcl passes, and the column bench at ff_hot gives read_failures 0. The column bench at ss_cold stops with "sae never rose in the read at 10.00 ns" with the original colread blocks too, and with the committed timing_ctrl and column slice. The write cycle before that read does not end within the 8 ns period, so the read at ss_cold still has to be checked once that is fixed.
 
+## Layout
+
+layout/colread.tcl draws colread in Magic from the kit's device generators (nfet_01v8, pfet_01v8 and pfet_01v8_hvt, one finger, no guard ring, gate contact on top), and `make layout` writes build/layout/colread.mag with one cell for each device size. The script holds its own device list with the schematic's instance names and nets, and LVS checks it against spice/.
+
+Placement and routing follow one pattern:
+
+- Every device sits in one column, stacked from top to bottom, with its left diffusion edge on one line. PMOS and NMOS devices alternate in groups, each group with its own tap strip and metal1 rail on the left (ntap and vdd inside the group's nwell, ptap and vss outside). Two metal2 rails over the taps join the vdd and vss segments.
+- Every device has three metal1 stubs at separate heights: the source below the diffusion, the drain at mid diffusion and the gate at its contact. Power goes left to the rail, and every signal goes right to its own vertical metal2 track. Tracks are shared along the column by the left-edge method.
+- The two input pairs are common-centroid along the column (dummy, L1, R1, R2, L2, dummy), with the dummies' gate, source and drain on vss. The large amplifier's latch pull-ups are placed L1, R1, R2, L2 too, and every left-right pair of precharge, pass gates and output-latch gates is placed as mirrored neighbours.
+- The bitlines and the amplifier outputs have a group of tracks of their own at the right: vss shield, l_out (s_out further down), bl, blb, l_outb (s_outb), vss shield. Every stub of these six nets runs to the far track of the group, so both sides of a pair carry the same metal1 and cross the same tracks.
+- The NAND that drives pg_l_b sits beside the large amplifier, and the output latch's input gates (fa and fb) sit between the two amplifiers, to keep those nets short.
+
+Every port and every net that a bench probes or sets (sae_l, sae_s, l_out, l_outb, s_out, s_outb, qi) is labelled on metal2 in the top cell. The SR latch node qi is a port of out_latch for this reason, so that the same name exists in the schematic and in the flat extracted netlist.
+
+| Figure | Value |
+|---|---|
+| width (column pitch) | 7.87 um of metal, 8.1 um with the nwell |
+| height | 173.6 um |
+| area (signoff figure colread.area_um2) | 1410.5 um2 |
+| devices | 94, and 4 dummies |
+| metal2 tracks | 11 shared, 6 in the bitline and output group |
+| wiring capacitance (colread.wiring_fF) | 325.9 fF |
+
+The pitch is 7.87 um, far wider than the 2.5 um that the global-line wire estimates assumed. The single column of devices leaves the width to the tracks (0.34 um pitch), and the placement needs 17 of them. We did not reach the 5 um aim. A second column of devices or a second routing layer over the devices would be the next step.
+
+DRC, LVS, extraction and the offset row were run by `signoff run signoff/colread.toml -j 2` (SIGNOFF PASS, all five items). KLayout's deck and Magic's full rules report no violation, LVS matches 94 devices and 10 ports, and the planted fault tests/faults/centroid_gate.patch (gate of xsal/XNL1 tied to l_out) is caught by LVS.
+
+### Offset on the extracted block
+
+| Figure, extracted | Large | Small |
+|---|---|---|
+| offset sigma, tt, 30 samples (mV) | 8.42 | 16.7 |
+| offset mean, tt, 30 samples (mV) | 3.0 | 10.1 |
+| offset without mismatch, tt (mV) | 3.30 | 10.9 |
+| offset without mismatch, ff_hot (mV) | 3.00 | 12.1 |
+| offset without mismatch, fs_cold (mV) | 2.76 | 9.45 |
+| offset without mismatch, sf_hot (mV) | 6.47 | 9.79 |
+| offset without mismatch, ss_cold (mV) | no result, near 9.9 | no result |
+
+The sigma and mean are from the `signoff run` above (the row large_sa_offset, 8.42 mV against 12 mV); the mean and the small amplifier's figures are taken from the same 30 run logs. The figures without mismatch are from `signoff sim signoff/colread.toml sa_offset --corner CORNER --samples 0`. On the schematic the same bench gives a sigma of 5.93 mV for the large amplifier.
+
+The remaining offset without mismatch is systematic. The extracted netlist still shows 0.16 fF more from the large tail to l_out than to l_outb, and about 0.4 fF more from l_out to vss, so l_out falls first when the tail fires. At ss_cold neither amplifier gives a result. For the large amplifier the bisection reached 9.9 mV, where the last step left q at 0.78 of vdd, so the decision near threshold had not resolved within the 6 ns of sae. The small amplifier's search at ss_cold was not traced.
+
 ## Design failures
 
 - Small amplifier offset sigma was near 60 mV, and 6 of 30 samples fell outside the +-100 mV bracket. The input pair was at L = 0.15, where the kit's Vt sigma is near 60 mV a device. Longer input devices were used.
@@ -92,3 +135,10 @@ Checks after the change: large amplifier offset sigma 5.90 mV and small 19.4 mV 
 - `.ic` with a `{vdd}` value failed to parse in the bench. Only the low node of each latch is set now.
 - A single sae switch shared by both node precharge devices joined the two latch nodes through its source node while pch_b was low and sae high, so the crowbar stayed (44 fJ instead of 26 fJ). Each side now has its own switch.
 - Closing the pass gates on sae as well as pge (a NAND3 in sa_select) saved only 8 fJ of bitline restore and cost 12 fJ more in sa_select, because the cell keeps discharging the bitline until the wordline closes. It was returned to the NAND2.
+- The pg_l_b NAND in the first layout sat with the rest of sa_select, 100 um from the large amplifier. Its 0.42 um pull-up then closed the pass gates after the tail fired, and the extracted large amplifier gave no decision at +-100 mV. The NAND was moved beside the amplifier.
+- With the amplifier outputs packed among the other tracks, pge coupled 6.7 fF onto l_outb and nothing onto l_out, and l_out and l_outb coupled 16 fF to each other over 120 um. The extracted offset without mismatch was 49 mV. The output-latch inputs were moved between the amplifiers to shorten these nets, and the outputs were given shielded tracks of their own.
+- blb then sat next to pg_l_b (2.3 fF) while bl sat next to pch_b, so the bitlines joined the outputs' group in mirrored order.
+- Stubs to l_outb crossed three more tracks than stubs to l_out, which gave l_outb about 0.35 fF more to vss and an offset of 18.7 mV without mismatch. Every stub of the group now runs to the far track (3.3 mV).
+- The extracted amplifier nodes carry more capacitance, so a 3 ns precharge in the bench still left l_out 0.3 V low and the bitlines 9 mV apart at sae. The bench now precharges for 6 ns.
+- Metal1 ringed the channel of each dummy (source and drain tied above and below), and KLayout flagged the enclosed hole as under the minimum area (m1.7). The ties are one solid block.
+- The vss shield's via on the left rail had no extra metal1 enclosure (via.5a). The metal1 is widened there.
