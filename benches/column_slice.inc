@@ -3,8 +3,8 @@
 * columns appear as estimated loads on the wordlines and the global lines.
 .subckt column_slice clk en we cal a0 a1 a2 a3 d sel q bl blb vdd vss
 * TIMING AND DECODE
-xtc clk en we cal wl_rep wlen pch_b pge sae wde cal_l vdd vss timing_ctrl
-xrd clk a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_rep vdd vss row_decoder
+xtc clk en we cal wl_rep wlen wlend pch_b pge sae wde cal_l wclk vdd vss timing_ctrl
+xrd clk a0 a1 a2 a3 wlen wlend wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_rep vdd vss row_decoder
 
 * COLUMN
 xc0 bl blb wl0 vdd vss sram_cell
@@ -23,7 +23,7 @@ xc12 bl blb wl12 vdd vss sram_cell
 xc13 bl blb wl13 vdd vss sram_cell
 xc14 bl blb wl14 vdd vss sram_cell
 xc15 bl blb wl15 vdd vss sram_cell
-xwd clk d wde bl blb vdd vss write_driver
+xwd wclk d wde bl blb vdd vss write_driver
 xcol bl blb pch_b pge sae sel cal_l q vdd vss colread
 xload q vss vss vdd vdd qload sky130_fd_sc_hd__buf_2
 
@@ -92,4 +92,5 @@ cpge pge vss 75f
 csae sae vss 90f
 cwde wde vss 105f
 ccal cal_l vss 75f
+cwclk wclk vss 42f
 .ends column_slice

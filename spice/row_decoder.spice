@@ -68,7 +68,7 @@ xn pa pb wlen wlb vdd vss rowdec_nand3 wn=1.26 wp=0.84
 xd wlb wl vdd vss rowdec_inv wn=1.5 wp=2.5
 .ends rowdec_driver
 
-.subckt row_decoder clk a0 a1 a2 a3 wlen wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_rep vdd vss
+.subckt row_decoder clk a0 a1 a2 a3 wlen wlend wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_rep vdd vss
 
 * ADDRESS FLOPS
 xf0 clk a0 r0 r0b vdd vss rowdec_flop
@@ -98,22 +98,23 @@ xib2 pbb2 pb2 vdd vss rowdec_inv wn=0.84 wp=1.68
 xib3 pbb3 pb3 vdd vss rowdec_inv wn=0.84 wp=1.68
 
 * WORDLINES
-xw0 pa0 pb0 wlen wl0 vdd vss rowdec_driver
-xw1 pa1 pb0 wlen wl1 vdd vss rowdec_driver
-xw2 pa2 pb0 wlen wl2 vdd vss rowdec_driver
-xw3 pa3 pb0 wlen wl3 vdd vss rowdec_driver
-xw4 pa0 pb1 wlen wl4 vdd vss rowdec_driver
-xw5 pa1 pb1 wlen wl5 vdd vss rowdec_driver
-xw6 pa2 pb1 wlen wl6 vdd vss rowdec_driver
-xw7 pa3 pb1 wlen wl7 vdd vss rowdec_driver
-xw8 pa0 pb2 wlen wl8 vdd vss rowdec_driver
-xw9 pa1 pb2 wlen wl9 vdd vss rowdec_driver
-xw10 pa2 pb2 wlen wl10 vdd vss rowdec_driver
-xw11 pa3 pb2 wlen wl11 vdd vss rowdec_driver
-xw12 pa0 pb3 wlen wl12 vdd vss rowdec_driver
-xw13 pa1 pb3 wlen wl13 vdd vss rowdec_driver
-xw14 pa2 pb3 wlen wl14 vdd vss rowdec_driver
-xw15 pa3 pb3 wlen wl15 vdd vss rowdec_driver
+* wlend closes the data rows early in a read, wlen the replica.
+xw0 pa0 pb0 wlend wl0 vdd vss rowdec_driver
+xw1 pa1 pb0 wlend wl1 vdd vss rowdec_driver
+xw2 pa2 pb0 wlend wl2 vdd vss rowdec_driver
+xw3 pa3 pb0 wlend wl3 vdd vss rowdec_driver
+xw4 pa0 pb1 wlend wl4 vdd vss rowdec_driver
+xw5 pa1 pb1 wlend wl5 vdd vss rowdec_driver
+xw6 pa2 pb1 wlend wl6 vdd vss rowdec_driver
+xw7 pa3 pb1 wlend wl7 vdd vss rowdec_driver
+xw8 pa0 pb2 wlend wl8 vdd vss rowdec_driver
+xw9 pa1 pb2 wlend wl9 vdd vss rowdec_driver
+xw10 pa2 pb2 wlend wl10 vdd vss rowdec_driver
+xw11 pa3 pb2 wlend wl11 vdd vss rowdec_driver
+xw12 pa0 pb3 wlend wl12 vdd vss rowdec_driver
+xw13 pa1 pb3 wlend wl13 vdd vss rowdec_driver
+xw14 pa2 pb3 wlend wl14 vdd vss rowdec_driver
+xw15 pa3 pb3 wlend wl15 vdd vss rowdec_driver
 
 * REPLICA
 * Same gate and driver as a real row, selected by wlen alone.

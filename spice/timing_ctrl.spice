@@ -37,6 +37,14 @@ XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends timing_nand2s
 
+* Standard-Vt PMOS where the rising output is timed.
+.subckt timing_nor2s a b y vdd vss wn=0.42 wp=1.68
+XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA mid a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB y b mid vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends timing_nor2s
+
 .subckt timing_nor2 a b y vdd vss wn=0.42 wp=1.68
 XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -95,7 +103,22 @@ XKSN1 ksn sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 xq sb q vdd vss timing_inv wn=0.64 wp=1.28
 .ends timing_flop
 
-.subckt timing_ctrl clk en we cal wl_rep wlen pch_b pge sae wde cal_l vdd vss
+* WRITE CLOCK LATCH
+* Transparent while clk is low. d enters through the pass gates directly,
+* because its source is a gate output, and q = NOT(d).
+.subckt timing_latch clk d q vdd vss
+xck1 clk ckb vdd vss timing_inv
+xck2 ckb ck vdd vss timing_inv
+XTN d ckb m vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XTP d ck m vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+xm m q vdd vss timing_inv
+XKP1 kp q vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKP2 m ckb kp vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKN2 m ck kn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XKN1 kn q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+.ends timing_latch
+
+.subckt timing_ctrl clk en we cal wl_rep wlen wlend pch_b pge sae wde cal_l wclk vdd vss
 
 * INPUT FLOPS
 * The en flop is the access flop act. done resets it at the end of the
@@ -105,6 +128,15 @@ xfw clk we vss wel vdd vss timing_flop
 xfc clk cal vss call vdd vss timing_flop
 xwb wel welb vdd vss timing_inv
 xcb call calb vdd vss timing_inv
+
+* WRITE CLOCK
+* en and we are caught while clk is low and gate clk, so the 16 write-driver
+* flops clock only in a write cycle. Every write_driver delays d by two
+* stages to match the gate, which keeps the hold at the pins.
+xgn en we gwb vdd vss timing_nand2
+xgl clk gwb gw vdd vss timing_latch
+xgc clk gw wclkb vdd vss timing_nand2 wn=2.0 wp=1.0
+xgd wclkb wclk vdd vss timing_invs wn=1.0 wp=4.0
 
 * READ TAP SELECT
 xs1 call welb sel1b vdd vss timing_nand2
@@ -138,7 +170,7 @@ xpd3 pchi pch_b vdd vss timing_inv wn=3.0 wp=6.0
 * sae driver alone take longer than the whole tap1 window.
 xt1 wlen t1 vdd vss timing_invs
 * The 0.6 um PMOS of the second stage trims the tap1 swing.
-xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.6
+xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.45
 
 * REPLICA CHAIN
 * Long-channel stages set the write tap late enough for a write at fs_cold.
@@ -188,8 +220,18 @@ xwt4 wstop wstopn vdd vss timing_inv
 xwe act act_dd wstopn wlenp vdd vss timing_nand3
 xwei wlenp wlenq vdd vss timing_inv wn=0.84 wp=1.68
 xwes wlenq saen wlenb vdd vss timing_nand2s wn=2.0 wp=2.0
-* 4 um NMOS for a fast fall into 17 decoder inputs
-xwld wlenb wlen vdd vss timing_inv wn=4.0 wp=6.0
+* replica row and tap1 only
+xwld wlenb wlen vdd vss timing_inv wn=0.5 wp=0.8
+
+* DATA WORDLINE CLOSE
+* In a read, wl_rep sets a latch that closes the 16 data wordlines, and
+* act_dd clears it. wlen itself still follows saen, because closing wlen
+* from wl_rep would ring through the replica row.
+xcs wl_rep welb closesb vdd vss timing_nand2 wn=2.0 wp=0.42
+xcl closesb closehb close vdd vss timing_nand2s wn=1.0 wp=2.0
+xch close act_dd closehb vdd vss timing_nand2
+* 3 um NMOS for a fast fall into 16 decoder inputs
+xwdl close wlenb wlend vdd vss timing_nor2s wn=3.0 wp=8.0
 
 * PGE
 xpg act welb sae2 pgeb vdd vss timing_nand3 wn=3.0 wp=2.0

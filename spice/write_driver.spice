@@ -12,10 +12,15 @@ XNCK2 clki clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 XPCK2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * DATA INPUT
-* The input inverter delays d by one stage against the master's close,
-* which keeps the hold time near zero.
-XNIN dn d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPIN dn d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* clk comes through the write clock gate in timing_ctrl, two stages late,
+* so d passes three inverters against the master's close, which keeps the
+* hold time near zero. The middle stage is long to match the gate's load.
+XNIN1 d1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPIN1 d1 d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNIN2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPIN2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNIN dn d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPIN dn d2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * MASTER LATCH
 * Transparent while clk is low. Minimum devices are enough because the
