@@ -86,11 +86,14 @@ cwl14 wl14 vss 23f
 cwl15 wl15 vss 23f
 
 * GLOBAL LINES
-* Gate load of the other 15 columns and about 60 fF of wire on each.
-cpch pch_b vss 105f
-cpge pge vss 75f
-csae sae vss 90f
+* Gate load of the other 15 columns at 1.3 fF per um of gate width, and
+* 12 fF of wire (60 um of met2 at 0.2 fF/um, a 2.5 um column pitch). Gate
+* width in a column: pch_b 3.1 um, pge 1.7 um, sae 5.0 um, wclk 1.3 um.
+* wde and cal_l keep their earlier, larger estimates.
+cpch pch_b vss 72f
+cpge pge vss 45f
+csae sae vss 110f
 cwde wde vss 105f
 ccal cal_l vss 75f
-cwclk wclk vss 42f
+cwclk wclk vss 37f
 .ends column_slice

@@ -6,11 +6,14 @@ set columns 16
 set rows 16
 
 # GLOBAL LINE LOADS
-# Each column is 2.5 um wide, so a line across the 16 columns and into the
-# timing block is about 60 um of met2 at 0.2 fF/um. clk also runs along the
-# decoder, about 30 um more.
-set line_ff 12.0
-set clock_ff 18.0
+# Wire only, the columns' own gates are in the netlist. The column pitch is
+# an estimate until colread is drawn. A line crosses the 16 columns and
+# 20 um into the timing block, and clk also runs 30 um along the decoder.
+set column_pitch_um 2.5
+set met2_ff_per_um 0.2
+set line_um [expr {$columns * $column_pitch_um + 20}]
+set line_ff [format %.1f [expr {$line_um * $met2_ff_per_um}]]
+set clock_ff [format %.1f [expr {($line_um + 30) * $met2_ff_per_um}]]
 
 # The replica row copies a real wordline: 16 cells and the same wire share
 # as gen_array.tcl gives a row. Each replica cell keeps its own unconnected

@@ -158,19 +158,19 @@ xad4 ad3 act_dd vdd vss timing_inv
 
 * PCH_B
 * pch_b rises with act and falls behind sae, when act_dd has fallen. The
-* 3/6 um output stage drives about 110 fF of global line, and the 1.5/3 um
-* stage ahead of it keeps a taper near three.
+* 2/4 um output stage drives about 80 fF of global line and precharge
+* gates, and the stages ahead of it keep a taper near three.
 xpn act act_dd pchn vdd vss timing_nor2 wn=0.84 wp=3.0
-xpd1 pchn pch1 vdd vss timing_inv wn=1.0 wp=2.0
-xpd2 pch1 pchi vdd vss timing_inv wn=1.5 wp=3.0
-xpd3 pchi pch_b vdd vss timing_inv wn=3.0 wp=6.0
+xpd1 pchn pch1 vdd vss timing_inv wn=0.5 wp=1.0
+xpd2 pch1 pchi vdd vss timing_inv wn=1.0 wp=2.0
+xpd3 pchi pch_b vdd vss timing_inv wn=2.0 wp=4.0
 
 * TAP1
 * Taken from wlen, ahead of the replica row, because the select gate and the
 * sae driver alone take longer than the whole tap1 window.
 xt1 wlen t1 vdd vss timing_invs
 * The 0.6 um PMOS of the second stage trims the tap1 swing.
-xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.45
+xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.5
 
 * REPLICA CHAIN
 * Long-channel stages set the write tap late enough for a write at fs_cold.
@@ -234,8 +234,9 @@ xch close act_dd closehb vdd vss timing_nand2
 xwdl close wlenb wlend vdd vss timing_nor2s wn=3.0 wp=8.0
 
 * PGE
-xpg act welb sae2 pgeb vdd vss timing_nand3 wn=3.0 wp=2.0
-xpgd pgeb pge vdd vss timing_inv wn=3.0 wp=6.0
+* sized for about 50 fF of line and minimum pass-gate enables
+xpg act welb sae2 pgeb vdd vss timing_nand3 wn=2.0 wp=1.4
+xpgd pgeb pge vdd vss timing_inv wn=2.0 wp=4.0
 
 * WDE
 xwd act wel wstopn wdeb vdd vss timing_nand3 wn=3.0 wp=2.0
