@@ -169,7 +169,7 @@ xpd3 pchi pch_b vdd vss timing_inv wn=2.0 wp=4.0
 * Taken from wlen, ahead of the replica row, because the select gate and the
 * sae driver alone take longer than the whole tap1 window.
 xt1 wlen t1 vdd vss timing_invs
-* The 0.6 um PMOS of the second stage trims the tap1 swing.
+* The 0.5 um PMOS of the second stage trims the tap1 swing.
 xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.5
 
 * REPLICA CHAIN

@@ -14,7 +14,27 @@ Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt` on
 | 2 | replica cells with their own unconnected bitlines; amplifier precharge switched off by sae; write-tap stages idle during reads; smaller pch_b predriver and q inverter | 6.35 pJ |
 | 3 | wlen falls two stages after the sae select, so the wordline closes about 190 ps after sae instead of 310 ps | 6.11 pJ |
 
-After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit, so the row stays on the pending list.
+| 4 | write-only clock for the 16 write-driver flops; data wordlines closed by a latch that wl_rep sets in a read | 5.552 pJ, with 71 data errors (see timing.md) |
+| 5 | attempt 4 with pch_b and pge drivers sized for the lighter colread lines and the tap1 trim at 0.5 um | 5.475 pJ |
+
+After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit. Attempt 5 meets the limit at 5.475 pJ with errors = 0, access_ns = 1.821 and fire_errors = 0 at tt, but not the 4.8 pJ design target, which keeps room for the extracted colread.
+
+Attempts 4 and 5 ran with the colread of commit 8559423 (1.0 um precharge pull-ups and the earlier pge and sae inputs). The lighter colread lines that the pch_b and pge drivers of attempt 5 are sized for will lower the figure further once that colread is in the macro, and attempt 5 has to be run again with it.
+
+We integrated the supply current of the attempt 5 run (the macro_wave.txt of that run, tt) in windows after each read's clock edge and averaged over the 17 reads:
+
+| Window after the rising edge | Attempt 5 (pJ) |
+|---|---|
+| 0 to 0.8 ns | 0.70 |
+| 0.8 to 1.6 ns | 1.85 |
+| 1.6 to 3.2 ns | 1.42 |
+| 3.2 to 5.0 ns | 1.15 |
+| 5.0 to 9.5 ns | 0.01 |
+| 9.5 to 13 ns (falling edge) | 0.17 |
+| 13 to 20 ns (inputs change for the next edge) | 0.18 |
+| total | 5.47 |
+
+The write clock took about 0.5 pJ off the rising edge and 0.26 pJ off the falling edge. The windows that hold the wordline, sae and the restore did not shrink.
 
 A one-column slice with a supply for each block (build-only deck, tt, small amplifier, one read) gave the split behind attempt 2:
 
@@ -33,3 +53,7 @@ A one-column slice with a supply for each block (build-only deck, tt, small ampl
 - The long-channel write-tap chain toggled on every read. Its second stage is now gated by the latched write enable.
 - The wordline closes about 260 ps after sae at tt, so the bitline swing grows from about 260 mV at sae to about 730 mV before it closes, and every column restores that. This is the largest remaining part of the column's energy.
 - The pch_b, pge and sae lines alone need about 0.9 pJ (about 270 fF at 1.8 V).
+- A macro debug copy (`signoff sim build/h1/dev.toml mdbg --corner tt`, the macro deck cut at 320 ns with the wordlines and two bitline pairs saved, attempt 5 with the tap1 trim still at 0.45 um) shows why the close latch saved less in the macro than in the slice. In the read of word 9 at 270 ns the low bitline of column 2 falls to 1.29 V, and the high one falls by 130 mV after sae. Both fall while the amplifiers' pass gates are still open, because pge falls one stage after sae and the pass gates close a stage later, when the tail is already on.
+- Taking pge from the first sae stage through one NOR3 (NOT act, wel, sae1), so that the pass gates close ahead of the tail, cut the one-column estimate from 6.55 to 6.06 pJ (`signoff sim build/h1/dev2.toml energy --corner tt`, a build-only copy of the netlists). It loads sae1 with 6 um of gate, and sae came 53 ps later at tt (tap1 74.7 mV, tap2 229.4 mV, ratio 0.326, swing at close 363 mV), so the taps need a new trim and every corner a new run. It is not in the design yet.
+- The one-column deck (build/h1/energy.sp with `signoff sim build/h1/dev.toml energy --corner tt`, its macro estimate the slice's supply plus 15 times the column supply over the tap2 read) went from 6.94 pJ at commit 8559423 to 6.74 pJ with the write clock and the first close latch, 6.59 pJ with the latch resized and 6.50 pJ with the lighter line estimates. It reads about 0.9 pJ above the macro, because its own column fires the large amplifier and its line loads are estimates, so only its changes are used.
+

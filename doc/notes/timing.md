@@ -4,11 +4,15 @@ Every figure in this note is from the schematic: the hand-written netlists with 
 
 ## Design
 
-The row decoder latches a0 to a3 in four master-slave flops, predecodes them in two 2-to-4 NAND2 groups and opens one of 16 wordlines through a NAND3 (predecode A, predecode B, wlen) and an inverter sized for about 25 fF. A seventeenth driver of the same sizes, with its predecode inputs tied high, drives wl_rep whenever wlen is high.
+The row decoder latches a0 to a3 in four master-slave flops, predecodes them in two 2-to-4 NAND2 groups and opens one of 16 wordlines through a NAND3 (predecode A, predecode B, wlend) and an inverter sized for about 25 fF. A seventeenth driver of the same sizes, with its predecode inputs tied high, drives wl_rep whenever wlen is high. wlen and wlend rise together, and in a write they also fall together.
 
 timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the access flop act, and the end of the delay chain (done) clears its master and slave together. A reset while clk is still high therefore holds, and a flop that powers up set runs one access and clears itself. pch_b rises two stages after act and falls after act_dd, so it falls behind sae. wlen waits for act_dd so that the predecoders have settled before any wordline opens.
 
-sae comes from an AOI222 gate and a three-stage driver skewed for the rising edge. Its terms are tap1 with cal_l, tap2 with a read, and sae itself with act, which holds sae after wlen has closed the replica row. wlen falls two stages after the AOI output, level with sae, through a NAND with a standard-Vt PMOS and a 4 um pull-down. In the decoder the wlen input of each NAND3 has a 1.26 um standard-Vt PMOS and the row inverter a 1.5 um NMOS, so wl_rep falls to half supply about 190 ps after sae at fs_cold (it was about 310 ps after sae at tt). pge still falls two stages after the second driver stage.
+sae comes from an AOI222 gate and a three-stage driver skewed for the rising edge. Its terms are tap1 with cal_l, tap2 with a read, and sae itself with act, which holds sae after wlen has closed the replica row. wlen falls two stages after the AOI output, level with sae, through a NAND with a standard-Vt PMOS. pge still falls two stages after the second driver stage.
+
+In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row and tap1, so tap2, the sae hold term and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver. At tt wl_rep reaches half supply 1.07 ns after the clock, the latch 100 ps later, and the selected wordline falls through half supply about 110 ps after sae.
+
+The write-driver flops run on wclk, not clk. A latch in timing_ctrl, transparent while clk is low, holds NAND(en, we), and wclk is clk ANDed with it (NAND2 and a 1/4 um standard-Vt inverter for about 38 fF), so wclk pulses only in a write cycle. The gate delays the clock edge at the write-driver master by 85 ps at ff_hot to 156 ps at ss_cold. Each write_driver therefore passes d through three inverters instead of one, the middle one with 0.4 um channels, and d still reaches the master later than the clock closes it at every corner (d to master minus clock to master: 18 ps at tt, 53 ps at ss_cold, 7 ps at ff_hot, 31 ps at fs_cold, 38 ps at sf_hot, build-only deck with timing_ctrl, one write_driver and 37 fF on wclk).
 
 For a write, a latched write stop at the end of the long-channel chain closes wlen and wde and raises done directly. act_dd clears the stop latch, so done falls a few stages after act. A read raises done through eight stages behind sae. Both chains are long only on the device that switches on the forward edge, so each recovers within about 1.2 ns at ss_cold and the next access cannot see a stale tap.
 
@@ -16,17 +20,21 @@ For a write, a latched write stop at the end of the long-channel chain closes wl
 
 We could not reach a tap1 ratio under 0.45 with both taps on the replica chain. The AOI and the sae driver take about 170 ps at tt from their input to sae, which is already more than the whole tap1 window at about 1.5 mV/ps. With tap1 at the far end of wl_rep the tap1 swing was 216 mV at tt. tap2 is therefore the far end of wl_rep itself and tap1 is wlen delayed by two inverters, which fires ahead of the wordline by about the decoder delay. The 0.6 um PMOS of the second inverter sets the tap1 swing and is sensitive (0.42 um gave 125 mV, 1.0 um gave 53 mV at tt).
 
-Results of `signoff sim build/dev_int.toml taps --corner CORNER` on the schematic, without mismatch, with the real colread and write_driver and a column of 16 sram_cell instances:
+The tap1 trim is now a 0.5 um PMOS, because wlen carries only the replica row and rises earlier than the data wordlines.
 
-| Corner | tap1_swing_mv | tap2_swing_mv | tap_ratio | clk to wl (ns) | clk to sae (ns) | clk to pch_b fall (ns) |
-|---|---|---|---|---|---|---|
-| tt | 70.2 | 221.1 | 0.317 | 1.030 | 1.232 | 2.749 |
-| ss_cold | 72.1 | 216.1 | 0.334 | 1.673 | 1.983 | 4.393 |
-| ff_hot | 50.9 | 226.9 | 0.224 | 0.804 | 0.958 | 2.085 |
-| fs_cold | 61.8 | 191.0 | 0.324 | 1.254 | 1.503 | 3.369 |
-| sf_hot | 55.5 | 217.1 | 0.256 | 1.293 | 1.548 | 3.504 |
+Results of `signoff sim signoff/cupsenseram.toml taps --corner CORNER` on the schematic (commit 5df7b15, without mismatch, one column slice with the real colread and write_driver and a column of 16 sram_cell instances). The swing at close is taken as the data wordline falls through half supply, and the sae width is the high time of sae, both in the tap2 read.
 
-The delays are those of the tap2 read, from the clock at 50% to the signal at 50%.
+| Corner | tap1_swing_mv | tap2_swing_mv | tap_ratio | close_swing_mv | sae_width_ns | clk to wl (ns) | clk to sae (ns) | clk to pch_b fall (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 66.4 | 218.2 | 0.304 | 331 | 2.08 | 1.052 | 1.251 | 2.799 |
+| ss_cold | 79.9 | 223.9 | 0.357 | 326 | 3.26 | 1.698 | 2.013 | 4.467 |
+| ff_hot | 50.5 | 229.9 | 0.220 | 356 | 1.55 | 0.807 | 0.961 | 2.111 |
+| fs_cold | 43.6 | 175.2 | 0.249 | 273 | 2.51 | 1.278 | 1.512 | 3.424 |
+| sf_hot | 66.5 | 226.8 | 0.293 | 329 | 2.64 | 1.315 | 1.576 | 3.551 |
+
+The delays are those of the tap2 read, from the clock at 50% to the signal at 50%. The rows close_swing (at most 400 mV) and sae_width (at least 1.0 ns) are judged at fs_cold and ss_cold. The largest swing at close is at ff_hot, 356 mV.
+
+The taps bench runs with a 50 ps maximum step and trtol=1 (26 s of CPU at tt, against 61 s with a forced 5 ps step). At tt it gave tap1 69.9 mV, tap2 220.9 mV and ratio 0.316 against 70.2 mV, 221.1 mV and 0.317 with the 5 ps step, on the design before the close latch. A 50 ps step at the default trtol gave 96.6 mV for tap1 and was not used.
 
 ## Read energy
 
@@ -57,6 +65,12 @@ Attempts, energy of the read of word 2 at tt from the split deck:
 - With the done chain skewed at 0.35 um, sae to done at tt fell from 0.81 to 0.72 ns, so its long devices are now 0.4 um to keep the time for the large amplifier.
 - A first version of that NAND had a 1.0 um NMOS. It delayed wlen, and so every wordline, by 84 ps at tt, and it was widened to 2.0 um.
 
+- The data wordlines now close from the wl_rep latch (see Design). In the first version the latch NAND had a 0.84 um hvt PMOS driving the 12 um NOR input, and the latch output took 250 ps to rise, so the wordlines still closed on wlen. A standard-Vt 2 um PMOS in the latch, a 2 um NMOS in the set NAND and a standard-Vt NOR brought the latch to 100 ps after wl_rep. A 2.5 um NMOS in the row inverter gained only 12 ps on the close and cost 14 ps on the opening, so the row inverter stays at 1.5 um.
+- wlen first kept its 4/6 um driver for the replica row alone, so it rose earlier than wlend and tap1 fell to 45 mV at tt. A 0.5/0.42 um driver that matched the old wlen timing delayed wl_rep, and with it the close latch, and the swing at close rose to 433 mV. wlen now has a 0.5/0.8 um driver and the tap1 trim PMOS went from 0.6 to 0.5 um.
+- pch_b and pge drive lighter lines (precharge pull-ups of 0.5 um and minimum pge inputs in colread), so their output stages are 2/4 um, the stages ahead of pch_b 0.5/1 and 1/2 um, and the pge NAND3 2/1.4 um. The sae driver is unchanged: it was sized for about 110 fF, which is what the lighter sae line comes to (16 columns of 5.0 um of gate at 1.3 fF/um and 12 fF of wire).
+
+These figures come from a build-only one-column deck (build/h1/energy.sp, the taps stimulus with colread and write_driver on their own supply, integrated from 21 to 36 ns over the tap2 read) with `signoff sim build/h1/dev.toml energy --corner tt`. Its macro estimate, the slice's supply plus 15 times the column supply, fell from 6.94 pJ (commit 8559423) to 6.50 pJ. It overstates the macro figure by about 0.9 pJ, because its own column fires the large amplifier and the slice's line loads are estimates, so only its changes are used.
+
 We left the flops and the address path of the decoder alone. The address flops switch because the address changes, and the other decoder stages drive real wordline load, so none of them offered a cheap saving.
 
 ## Failures met
@@ -69,6 +83,8 @@ We left the flops and the address path of the decoder alone. The address flops s
 
 - The column bench (8 ns period) failed at ss_cold and fs_cold with no sae in the read at 10 ns. The write stop held until the symmetric long stages had recovered (about 12.3 ns at ss_cold), and done then held act in reset across the 10 ns edge. The write stop now raises done directly and act_dd clears it, and both delay chains recover fast. At fs_cold the write tap comes 2.0 ns after wl_rep (it was 2.7 ns), while the cell flips 0.12 ns after its wordline rises, and done falls 4.6 ns after the write's edge.
 - At ss_cold the column bench then fails one read (read_failures = 1, word 15 at 154 ns). sae stays high until about 5.4 ns after the edge, because its driver is slow to fall, and sel changes at 158 ns while the small amplifier's result is still being taken. The large amplifier then fires on precharged nodes and q flips. sel is not latched, and in the macro it is static after calibration. The column bench now moves sel only after an idle cycle, as the controller does, and the datasheet requires sel to change only while no access is active.
+
+- The first whole-macro run with the write clock gate and the close latch (the design before the lighter pch_b and pge drivers, tap1 trim 0.45 um) read wrong data in 8 of 17 reads at tt: `signoff sim signoff/cupsenseram.toml macro --corner tt` gave errors = 71, fire_errors = 0 and read_energy_pj = 5.552. The reads from 310 to 590 ns failed and the later reads were correct. The same design with the lighter drivers and a 0.5 um tap1 trim passed (errors = 0). A 320 ns debug copy with the lighter drivers and the 0.45 um trim read correctly at 310 ns, with clean wordlines and the right bitline pairs. The cause of the first failure was not found, so it is an open risk.
 
 ## Not yet done
 
