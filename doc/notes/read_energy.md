@@ -21,6 +21,18 @@ After attempt 3 the bench stopped toggling d through reads, because a read ignor
 
 Attempts 4 and 5 ran with the colread of commit 8559423 (1.0 um precharge pull-ups and the earlier pge and sae inputs). The lighter colread lines that the pch_b and pge drivers of attempt 5 are sized for will lower the figure further once that colread is in the macro, and attempt 5 has to be run again with it.
 
+Attempt 5 at the other corners (`signoff sim signoff/cupsenseram.toml macro --corner CORNER`, schematic):
+
+| Corner | errors | fire_errors | access_ns | read_energy_pj |
+|---|---|---|---|---|
+| tt | 0 | 0 | 1.821 | 5.475 |
+| ss_cold | 0 | 0 | 2.988 | 4.266 |
+| ff_hot | 0 | 0 | 1.364 | 7.336 |
+| fs_cold | 0 | 0 | 2.265 | 4.361 |
+| sf_hot | 0 | 0 | 2.269 | 4.353 |
+
+The same design gave supply_ua = 34.42 in `signoff sim signoff/cupsenseram.toml macro_rw --corner tt` (33.1 uA before), and the column bench read every word without failure at ss_cold and fs_cold (`signoff sim signoff/cupsenseram.toml column --corner CORNER --samples 0`: read_failures = 0, smallest tap2 swing 197.0 and 209.9 mV). Standby leakage rose from 24.2 to 27.1 nA at tt and from 1.81 to 2.20 uA at ff_hot (`signoff sim signoff/cupsenseram.toml macro_standby --corner CORNER`). The rise comes from the standard-Vt PMOS that are off in standby: the wclk inverter (4 um), the wlend NOR (8 um) and the close latch NAND (2 x 2 um). Making them hvt, widened to keep their edges, is the next step for the hot standby row.
+
 We integrated the supply current of the attempt 5 run (the macro_wave.txt of that run, tt) in windows after each read's clock edge and averaged over the 17 reads:
 
 | Window after the rising edge | Attempt 5 (pJ) |

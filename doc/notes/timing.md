@@ -34,7 +34,7 @@ Results of `signoff sim signoff/cupsenseram.toml taps --corner CORNER` on the sc
 
 The delays are those of the tap2 read, from the clock at 50% to the signal at 50%. The rows close_swing (at most 400 mV) and sae_width (at least 1.0 ns) are judged at fs_cold and ss_cold. The largest swing at close is at ff_hot, 356 mV.
 
-The taps bench runs with a 50 ps maximum step and trtol=1 (26 s of CPU at tt, against 61 s with a forced 5 ps step). At tt it gave tap1 69.9 mV, tap2 220.9 mV and ratio 0.316 against 70.2 mV, 221.1 mV and 0.317 with the 5 ps step, on the design before the close latch. A 50 ps step at the default trtol gave 96.6 mV for tap1 and was not used.
+The taps bench runs with a 50 ps maximum step and trtol=1 (26 s of CPU at tt, against 61 s with a forced 5 ps step). At tt it gave tap1 69.9 mV, tap2 220.9 mV and ratio 0.316 against 70.2 mV, 221.1 mV and 0.317 with the 5 ps step, on the design before the close latch. A 50 ps step at the default trtol gave 96.6 mV for tap1 and was not used. On commit 5df7b15 a build-only copy of the bench with the forced 5 ps step (`signoff sim build/h1/dev.toml ta --corner tt`) gave 66.3 mV, 217.5 mV, ratio 0.305, 331 mV at close and a 2.06 ns sae width, against 66.4 mV, 218.2 mV, 0.304, 331 mV and 2.08 ns from the bench.
 
 ## Read energy
 
@@ -85,6 +85,8 @@ We left the flops and the address path of the decoder alone. The address flops s
 - At ss_cold the column bench then fails one read (read_failures = 1, word 15 at 154 ns). sae stays high until about 5.4 ns after the edge, because its driver is slow to fall, and sel changes at 158 ns while the small amplifier's result is still being taken. The large amplifier then fires on precharged nodes and q flips. sel is not latched, and in the macro it is static after calibration. The column bench now moves sel only after an idle cycle, as the controller does, and the datasheet requires sel to change only while no access is active.
 
 - The first whole-macro run with the write clock gate and the close latch (the design before the lighter pch_b and pge drivers, tap1 trim 0.45 um) read wrong data in 8 of 17 reads at tt: `signoff sim signoff/cupsenseram.toml macro --corner tt` gave errors = 71, fire_errors = 0 and read_energy_pj = 5.552. The reads from 310 to 590 ns failed and the later reads were correct. The same design with the lighter drivers and a 0.5 um tap1 trim passed (errors = 0). A 320 ns debug copy with the lighter drivers and the 0.45 um trim read correctly at 310 ns, with clean wordlines and the right bitline pairs. The cause of the first failure was not found, so it is an open risk.
+
+- Standby leakage at ff_hot rose from 1.81 to 2.20 uA with the write clock gate and the close latch (`signoff sim signoff/cupsenseram.toml macro_standby --corner ff_hot`), and at tt from 24.2 to 27.1 nA. The standard-Vt PMOS of the wclk inverter, the wlend NOR and the close latch NAND are off in standby. They have not yet been changed to hvt, because each sets a timed edge (the write-clock hold, the wordline opening and the close).
 
 ## Not yet done
 
