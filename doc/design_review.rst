@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Their findings were worked by hand from the kit's models and Liberty, and the plan was fixed for each before any block was sized. A second reading of the plan added two more cases (S1 and S2). We also list the cases that the first transistor runs found in the fixed plan (D1 to D3).
+The plan was reviewed before design work by reviewers who had no part in it and saw only the requirements and the plan. Their findings were worked by hand from the kit's models and Liberty, and the plan was fixed for each before any block was sized. A second reading of the plan added two more cases (S1 and S2). We also list the cases that the first transistor runs found in the fixed plan (D1 to D5). The first landing was then read as a design review with its waveforms and a clean-clone CI run (L1 to L4), and the revision that followed was read by a reviewer who had no part in it (A1 to A4).
 
 A test or run named below is the one that covers the finding in this project. Where the part that carries it is not built yet, the finding stays open and its part is on the pending list (signoff/pending).
 
@@ -99,4 +99,43 @@ A test or run named below is the one that covers the finding in this project. Wh
      - minor
      - sel is static after calibration, and the controller changes it 1.5 cycles after its last access. The datasheet requires sel to change only while no access is active, and the column bench moves sel only after an idle cycle.
      - column bench (forced large-amplifier reads after an idle cycle); macro bench at five corners
-
+   * - L1
+     - A clean-clone CI run on 8 cores and 24 GB lost the ss_cold whole-macro run to the kernel's out-of-memory killer, because signoff started eight 3.5 GB runs at once. The run took about 330 CPU-minutes, about 165 minutes on 2 cores.
+     - blocker
+     - scripts/jobs.tcl sets `signoff run -j` from MemAvailable at 3.6 GB a run, capped by the core count and by a 20 GB peak (5 runs on this machine). The whole-macro benches run at a 10 ns clock with fewer saved vectors, macro_rw calibrates at the fast clock, and the taps bench steps at 50 ps.
+     - clean-clone CI run with its CPU and peak-memory table in the README
+   * - L2
+     - read_energy was 6.05 pJ against the 6 pJ limit. The falling clock edge cost 0.43 pJ in every cycle, the wordline closed 190 to 260 ps after sae, and the global lines carried precharge and gating devices sized for a write.
+     - major
+     - Write-only clock for the write-driver flops, data wordlines closed by a latch set by wl_rep, and read-sized precharge, pge and sae loads with lighter drivers. On the schematic the figure fell to 5.48 pJ. With the drawn colread inside, its wiring adds far more than the 0.3 to 0.6 pJ budgeted, so the row stays on the pending list (doc/notes/read_energy.md).
+     - read_energy at tt; project rows close_swing and sae_width at fs_cold and ss_cold
+   * - L3
+     - R5 said that the column bench reads every word in both polarities, but it reads each word once, in the state that word mod 2 gives it.
+     - minor
+     - R5 and the bench now say what is read. `make column-both-states` reads every word in both states, 30 samples at tt and fs_cold, outside CI.
+     - doc/notes/column.md, with its run
+   * - L4
+     - Without mismatch the large amplifier showed 1.7 mV of offset at ss_cold and 0.2 mV elsewhere, with no known cause.
+     - minor
+     - The cause was the offset bench. Its 1 ns precharge left the amplifier nodes unequal, and its 1.9 ns sae window was too short for a decision near zero input. The bench now precharges for 6 ns and holds sae for 6 ns. The drawn colread has common-centroid input pairs and mirrored out and outb tracks, and still shows a few millivolts of systematic offset from its wiring (doc/notes/colread.md).
+     - sa_offset at five corners; large_sa_offset on the extracted colread in signoff/colread.toml
+   * - A1
+     - Closing wlen straight from wl_rep makes a loop that rings near 0.6 ns and hangs the first write.
+     - blocker
+     - A latch set by wl_rep during a read and cleared by act_dd drives a separate enable (wlend) for the 16 data rows. wl_rep stays on wlen, and saen carries no extra load.
+     - macro at five corners; taps rows at five corners
+   * - A2
+     - Reading every word in both states and a 10 ns macro period do not close the CPU budget.
+     - blocker
+     - Both states are a make target outside CI. Each bench was measured alone and in the clean-clone run.
+     - README table of CPU minutes and peak memory by bench
+   * - A3
+     - A write-only clock gate adds 85 to 190 ps in front of the write-driver flops, against the 0.2 ns hold at the pins.
+     - major
+     - en and we are latched while clk is low and ANDed with clk (wclk). d reaches each write-driver master through three inverters, matching the gate's delay.
+     - macro at five corners with every input valid only from 1.0 ns before to 0.2 ns after its edge
+   * - A4
+     - The planned energy cut counted savings with no source, and the extracted colread adds energy of its own.
+     - major
+     - The target on the schematic was 4.8 pJ, and the split was measured again after each change (doc/notes/read_energy.md).
+     - read_energy at tt with the extracted colread

@@ -21,8 +21,12 @@ set groups {
         {xpre/XPBLB   ph 0.5  0.15 blb     pch_b   vdd}
         {xsal/XPGL    p  0.84 0.15 l_out   pg_l_b  bl}
         {xsal/XPGR    p  0.84 0.15 l_outb  pg_l_b  blb}
+        {xsas/XPGL    p  0.42 0.15 s_out   pg_s_b  bl}
+        {xsas/XPGR    p  0.42 0.15 s_outb  pg_s_b  blb}
         {xsel/XPGL1   p  0.42 0.15 pg_l_b  pge     vdd}
         {xsel/XPGL2   ph 0.42 0.15 pg_l_b  xsel/sel_s_b vdd}
+        {xsel/XPGS1   p  0.42 0.15 pg_s_b  pge     vdd}
+        {xsel/XPGS2   ph 0.42 0.15 pg_s_b  sel_s   vdd}
         {xsal/XPSL    ph 0.42 0.15 xsal/npl sae_l  vdd}
         {xsal/XPPL    ph 0.42 0.15 l_out   pch_b   xsal/npl}
         {xsal/XPPR    ph 0.42 0.15 l_outb  pch_b   xsal/npr}
@@ -31,10 +35,18 @@ set groups {
         {xsal/XPR1    p  0.5  0.3  l_outb  l_out   vdd}
         {xsal/XPR2    p  0.5  0.3  l_outb  l_out   vdd}
         {xsal/XPL2    p  0.5  0.3  l_out   l_outb  vdd}
+        {xsas/XPL     p  0.42 0.15 s_out   s_outb  vdd}
+        {xsas/XPR     p  0.42 0.15 s_outb  s_out   vdd}
+        {xsas/XPSL    ph 0.42 0.15 xsas/npl sae_s  vdd}
+        {xsas/XPPL    ph 0.42 0.15 s_out   pch_b   xsas/npl}
+        {xsas/XPPR    ph 0.42 0.15 s_outb  pch_b   xsas/npr}
+        {xsas/XPSR    ph 0.42 0.15 xsas/npr sae_s  vdd}
     }
     n {
         {xsel/XNGL1   n  0.42 0.15 pg_l_b  pge     xsel/ngl}
         {xsel/XNGL2   n  0.42 0.15 xsel/ngl xsel/sel_s_b vss}
+        {xsel/XNGS1   n  0.42 0.15 pg_s_b  pge     xsel/ngs}
+        {xsel/XNGS2   n  0.42 0.15 xsel/ngs sel_s  vss}
         {xsal/dum1    n  1.0  0.5  vss     vss     vss}
         {xsal/XNL1    n  1.0  0.5  l_out   l_outb  xsal/tail}
         {xsal/XNR1    n  1.0  0.5  l_outb  l_out   xsal/tail}
@@ -43,38 +55,6 @@ set groups {
         {xsal/dum2    n  1.0  0.5  vss     vss     vss}
         {xsal/XNT1    n  1.0  0.15 xsal/tail sae_l vss}
         {xsal/XNT2    n  1.0  0.15 xsal/tail sae_l vss}
-        {xlat/XNA4    n  0.42 0.15 xlat/na2 l_out  vss}
-        {xlat/XNB4    n  0.42 0.15 xlat/nb2 l_outb vss}
-        {xlat/XNA3    n  0.42 0.15 xlat/fa xlat/sel_s_b xlat/na2}
-        {xlat/XNB3    n  0.42 0.15 xlat/fb xlat/sel_s_b xlat/nb2}
-    }
-    p {
-        {xlat/XPA4    ph 0.84 0.15 xlat/fa l_out   xlat/pa1}
-        {xlat/XPB4    ph 0.84 0.15 xlat/fb l_outb  xlat/pb1}
-        {xlat/XPA3    ph 0.84 0.15 xlat/fa xlat/sel_s_b xlat/pa1}
-        {xlat/XPB3    ph 0.84 0.15 xlat/fb xlat/sel_s_b xlat/pb1}
-        {xlat/XPA1    ph 0.84 0.15 xlat/pa1 sel_s  vdd}
-        {xlat/XPB1    ph 0.84 0.15 xlat/pb1 sel_s  vdd}
-        {xlat/XPA2    ph 0.84 0.15 xlat/pa1 s_out  vdd}
-        {xlat/XPB2    ph 0.84 0.15 xlat/pb1 s_outb vdd}
-        {xsas/XPL     p  0.42 0.15 s_out   s_outb  vdd}
-        {xsas/XPR     p  0.42 0.15 s_outb  s_out   vdd}
-        {xsas/XPSL    ph 0.42 0.15 xsas/npl sae_s  vdd}
-        {xsas/XPPL    ph 0.42 0.15 s_out   pch_b   xsas/npl}
-        {xsas/XPPR    ph 0.42 0.15 s_outb  pch_b   xsas/npr}
-        {xsas/XPSR    ph 0.42 0.15 xsas/npr sae_s  vdd}
-        {xsas/XPGL    p  0.42 0.15 s_out   pg_s_b  bl}
-        {xsas/XPGR    p  0.42 0.15 s_outb  pg_s_b  blb}
-        {xsel/XPGS1   p  0.42 0.15 pg_s_b  pge     vdd}
-        {xsel/XPGS2   ph 0.42 0.15 pg_s_b  sel_s   vdd}
-    }
-    n {
-        {xlat/XNA1    n  0.42 0.15 xlat/fa sel_s   xlat/na1}
-        {xlat/XNB1    n  0.42 0.15 xlat/fb sel_s   xlat/nb1}
-        {xlat/XNA2    n  0.42 0.15 xlat/na1 s_out  vss}
-        {xlat/XNB2    n  0.42 0.15 xlat/nb1 s_outb vss}
-        {xsel/XNGS1   n  0.42 0.15 pg_s_b  pge     xsel/ngs}
-        {xsel/XNGS2   n  0.42 0.15 xsel/ngs sel_s  vss}
         {xsas/XNT     n  0.84 0.15 xsas/tail sae_s vss}
         {xsas/dum1    n  0.5  0.4  vss     vss     vss}
         {xsas/XNL1    n  0.5  0.4  s_out   s_outb  xsas/tail}
@@ -82,14 +62,30 @@ set groups {
         {xsas/XNR2    n  0.5  0.4  s_outb  s_out   xsas/tail}
         {xsas/XNL2    n  0.5  0.4  s_out   s_outb  xsas/tail}
         {xsas/dum2    n  0.5  0.4  vss     vss     vss}
-        {xlat/XNSI    n  0.42 0.15 xlat/sel_s_b sel_s vss}
+        {xlat/XNA4    n  0.42 0.15 xlat/na2 l_out  vss}
+        {xlat/XNB4    n  0.42 0.15 xlat/nb2 l_outb vss}
+        {xlat/XNA3    n  0.42 0.15 xlat/fa xlat/sel_s_b xlat/na2}
+        {xlat/XNB3    n  0.42 0.15 xlat/fb xlat/sel_s_b xlat/nb2}
+        {xlat/XNA2    n  0.42 0.15 xlat/na1 s_out  vss}
+        {xlat/XNB2    n  0.42 0.15 xlat/nb1 s_outb vss}
+        {xlat/XNA1    n  0.42 0.15 xlat/fa sel_s   xlat/na1}
+        {xlat/XNB1    n  0.42 0.15 xlat/fb sel_s   xlat/nb1}
     }
     p {
+        {xlat/XPA4    ph 0.84 0.15 xlat/fa l_out   xlat/pa1}
+        {xlat/XPB4    ph 0.84 0.15 xlat/fb l_outb  xlat/pb1}
+        {xlat/XPA3    ph 0.84 0.15 xlat/fa xlat/sel_s_b xlat/pa1}
+        {xlat/XPB3    ph 0.84 0.15 xlat/fb xlat/sel_s_b xlat/pb1}
+        {xlat/XPA2    ph 0.84 0.15 xlat/pa1 s_out  vdd}
+        {xlat/XPB2    ph 0.84 0.15 xlat/pb1 s_outb vdd}
+        {xlat/XPA1    ph 0.84 0.15 xlat/pa1 sel_s  vdd}
+        {xlat/XPB1    ph 0.84 0.15 xlat/pb1 sel_s  vdd}
         {xlat/XPSI    ph 0.42 0.15 xlat/sel_s_b sel_s vdd}
         {xsel/XPO1    ph 0.84 0.15 xsel/no sel     vdd}
         {xsel/XPO2    ph 0.84 0.15 xsel/sel_s_b cal_l xsel/no}
     }
     n {
+        {xlat/XNSI    n  0.42 0.15 xlat/sel_s_b sel_s vss}
         {xsel/XNO1    n  0.42 0.15 xsel/sel_s_b sel vss}
         {xsel/XNO2    n  0.42 0.15 xsel/sel_s_b cal_l vss}
         {xsel/XNS     n  0.42 0.15 sel_s   xsel/sel_s_b vss}
@@ -307,7 +303,7 @@ foreach item [lsort -real -decreasing -index 2 $order] {
 }
 
 # The bitlines and the amplifier outputs run at the right in the order
-# shield, l_out over s_out, bl, blb, l_outb over s_outb, shield, so that the
+# shield, s_out, l_out, bl, blb, l_outb, s_outb, shield, so that the
 # two sides of each pair see mirrored neighbours over the same length. An
 # early cut with these tracks packed among the others coupled 6.7 fF of pge
 # onto l_outb alone and 2.3 fF of pg_l_b onto blb alone.
@@ -337,12 +333,12 @@ foreach item [lsort -real -decreasing -index 2 $order] {
     dict set spans2 $net [dict get $spans $net]
 }
 set shield [llength $tracks]
-foreach {net t span} [list l_out 1 $lspan l_outb 4 $lspan s_out 1 $sspan s_outb 4 $sspan bl 2 $bspan blb 3 $bspan] {
+foreach {net t span} [list s_out 1 $sspan l_out 2 $lspan bl 3 $bspan blb 4 $bspan l_outb 5 $lspan s_outb 6 $sspan] {
     dict set trackof $net [expr {$shield + $t}]
     dict set spans2 $net $span
 }
 set spans $spans2
-set ntracks [expr {$shield + 6}]
+set ntracks [expr {$shield + 8}]
 
 proc trackx {t} {
     global xtrack0 pitch
@@ -371,7 +367,7 @@ foreach dev $devices {
         set xend [expr {$x + 0.16}]
         # Every stub of the paired nets runs to the far track of the group, so
         # that both sides of a pair carry the same metal1 and the same crossings.
-        if {$net in $outputs} { set xend [expr {[trackx [expr {$shield + 4}]] + 0.16}] }
+        if {$net in $outputs} { set xend [expr {[trackx [expr {$shield + 6}]] + 0.16}] }
         rect metal1 $tx1 [expr {$ty - 0.07}] $xend [expr {$ty + 0.07}]
         rect metal1 [expr {$x - 0.16}] [expr {$ty - 0.13}] [expr {$x + 0.16}] [expr {$ty + 0.13}]
         rect metal2 [expr {$x - 0.13}] [expr {$ty - 0.16}] [expr {$x + 0.13}] [expr {$ty + 0.16}]
@@ -410,7 +406,7 @@ foreach span $groupspans {
 }
 rect metal2 0 0.2 0.26 [expr {$bottom - 0.2}]
 
-foreach t {0 5} {
+foreach t {0 7} {
 set x [trackx [expr {$shield + $t}]]
 rect metal2 [expr {$x - 0.07}] $ylo [expr {$x + 0.07}] $yhi
 foreach span $groupspans {
