@@ -8,7 +8,8 @@ cupsenseram is a 256-bit SRAM hard macro, 16 words of 16 bits, on SKY130. It is 
 - The decoded wordline and a replica wordline open together. The replica's far end fires sae (tap2), and sae closes the wordline, so a read swings a bitline by about 200 mV only (the column bench's smallest swing at sae is 202 mV at tt over 30 samples, on the schematic, in the CI run of commit 35242b7).
 - The selected amplifier's pass gates open during the read and close at sae while its tail fires. The output latch takes the decision only while sae is high, so q holds through writes and idle cycles.
 - Both amplifiers' latch nodes and both bitlines are precharged at the end of every access, selected or not.
-- A write pulls bl (d = 0) or blb (d = 1) to ground while the wordline is open, and a later tap closes it.
+- A write pulls bl (d = 0) or blb (d = 1) to ground while the wordline is open, and a later tap closes it. The write drivers' flops are clocked only in a write cycle (wclk), and d reaches them through a delay that matches the clock gate, so the hold time at the pins is unchanged.
+- In a read, a latch set by the replica wordline closes the 16 data wordlines (wlend) while the replica row stays open until the end of the access.
 
 ## Ports
 
@@ -41,9 +42,9 @@ The controller cupsenseram_cal adds rst_n (active low) and ready, and owns en, w
 |---|---|---|
 | input setup to clk rising | 1.0 ns | en, we, a, d; the whole-macro benches hold every input valid only from this point |
 | input hold after clk rising | 0.2 ns | the benches drive the complement from this point on |
-| clock period in the benches | 20 ns (50 MHz) and 100 ns (10 MHz) | reads are self-timed and do not depend on the period |
+| clock period in the benches | 10 ns (100 MHz), and 100 ns (10 MHz) for the supply current after calibration at 10 ns | reads are self-timed and do not depend on the period |
 | sel change | only while no access is active | sel is not latched; the controller moves it 1.5 cycles after its last access |
 
 ## Figures
 
-Each figure names its source. Schematic means the hand-written transistor netlists with estimated wire loads and junction areas, simulated in ngspice with the kit's models. No block is drawn yet, so no figure is extracted. The runs are listed in the README's results table, which is the one place the figures are kept.
+Each figure names its source. Schematic means the hand-written transistor netlists with estimated wire loads and junction areas, simulated in ngspice with the kit's models. Extracted means that the drawn column read path (colread, layout/colread.tcl) is simulated from its capacitance-only extraction inside the array, with every other block on the schematic. The runs are listed in the README's results table, which is the one place the figures are kept.

@@ -93,25 +93,30 @@ Placement and routing follow one pattern:
 - Every device sits in one column, stacked from top to bottom, with its left diffusion edge on one line. PMOS and NMOS devices alternate in groups, each group with its own tap strip and metal1 rail on the left (ntap and vdd inside the group's nwell, ptap and vss outside). Two metal2 rails over the taps join the vdd and vss segments.
 - Every device has three metal1 stubs at separate heights: the source below the diffusion, the drain at mid diffusion and the gate at its contact. Power goes left to the rail, and every signal goes right to its own vertical metal2 track. Tracks are shared along the column by the left-edge method.
 - The two input pairs are common-centroid along the column (dummy, L1, R1, R2, L2, dummy), with the dummies' gate, source and drain on vss. The large amplifier's latch pull-ups are placed L1, R1, R2, L2 too, and every left-right pair of precharge, pass gates and output-latch gates is placed as mirrored neighbours.
-- The bitlines and the amplifier outputs have a group of tracks of their own at the right: vss shield, l_out (s_out further down), bl, blb, l_outb (s_outb), vss shield. Every stub of these six nets runs to the far track of the group, so both sides of a pair carry the same metal1 and cross the same tracks.
+- The bitlines and the amplifier outputs have a group of tracks of their own at the right: vss shield, s_out, l_out, bl, blb, l_outb, s_outb, vss shield. Every stub of these six nets runs to the far track of the group, so both sides of a pair carry the same metal1 and cross the same tracks.
+- The bitline devices (precharge, equalize and both pairs of pass gates) sit together at the top, with the two amplifiers' PMOS below them, so the bitline tracks are short.
 - The NAND that drives pg_l_b sits beside the large amplifier, and the output latch's input gates (fa and fb) sit between the two amplifiers, to keep those nets short.
 
 Every port and every net that a bench probes or sets (sae_l, sae_s, l_out, l_outb, s_out, s_outb, qi) is labelled on metal2 in the top cell. The SR latch node qi is a port of out_latch for this reason, so that the same name exists in the schematic and in the flat extracted netlist.
 
 | Figure | Value |
 |---|---|
-| width (column pitch) | 7.87 um of metal, 8.1 um with the nwell |
-| height | 173.6 um |
-| area (signoff figure colread.area_um2) | 1410.5 um2 |
+| width (column pitch) | 8.21 um of metal |
+| height | 172.0 um |
+| area (signoff figure colread.area_um2) | 1456.2 um2 |
 | devices | 94, and 4 dummies |
-| metal2 tracks | 11 shared, 6 in the bitline and output group |
-| wiring capacitance (colread.wiring_fF) | 325.9 fF |
+| metal2 tracks | 10 shared, 6 in the bitline and output group, 2 shields |
+| wiring capacitance (colread.wiring_fF) | 318.9 fF |
 
-The pitch is 7.87 um, far wider than the 2.5 um that the global-line wire estimates assumed. The single column of devices leaves the width to the tracks (0.34 um pitch), and the placement needs 17 of them. We did not reach the 5 um aim. A second column of devices or a second routing layer over the devices would be the next step.
+The figures are from `signoff run -j 3 signoff/colread.toml` in the working tree on the placement above (SIGNOFF PASS, large_sa_offset 6.21 mV, development run before the CI run that the README names). The pitch is 8.21 um, far wider than the 2.5 um that the global-line wire estimates assumed. The single column of devices leaves the width to the tracks (0.34 um pitch), and the placement needs 18 of them. We did not reach the 5 um aim.
 
-DRC, LVS, extraction and the offset row were run by `signoff run signoff/colread.toml -j 2` (SIGNOFF PASS, all five items). KLayout's deck and Magic's full rules report no violation, LVS matches 94 devices and 10 ports, and the planted fault tests/faults/centroid_gate.patch (gate of xsal/XNL1 tied to l_out) is caught by LVS.
+The layout is a first cut, and it is not fit for the macro yet. Its nets are tens of micrometres long, so the amplifier nodes carry 19 to 30 fF, fa and fb about 20 fF and sae_l about 29 fF of wiring, and the whole-macro read energy at tt rises from 5.00 pJ on the schematic to 11.69 pJ with this colread extracted (doc/notes/read_energy.md). The next layout places the devices in two dimensions, each amplifier as a compact block with its pass gates, so that a net is a few micrometres long.
+
+On the first placement (bitline devices spread over the column), DRC, LVS, extraction and the offset row were run by `signoff run signoff/colread.toml -j 2` (SIGNOFF PASS, all five items). KLayout's deck and Magic's full rules report no violation, LVS matches 94 devices and 10 ports, and the planted fault tests/faults/centroid_gate.patch (gate of xsal/XNL1 tied to l_out) is caught by LVS.
 
 ### Offset on the extracted block
+
+The table below was measured on the first placement. On the current placement the row large_sa_offset gives 6.21 mV (the run above); its offsets without mismatch were not run again outside CI.
 
 | Figure, extracted | Large | Small |
 |---|---|---|
@@ -142,3 +147,7 @@ The remaining offset without mismatch is systematic. The extracted netlist still
 - The extracted amplifier nodes carry more capacitance, so a 3 ns precharge in the bench still left l_out 0.3 V low and the bitlines 9 mV apart at sae. The bench now precharges for 6 ns.
 - Metal1 ringed the channel of each dummy (source and drain tied above and below), and KLayout flagged the enclosed hole as under the minimum area (m1.7). The ties are one solid block.
 - The vss shield's via on the left rail had no extra metal1 enclosure (via.5a). The metal1 is widened there.
+- The first placement ran the bitline tracks from the precharge at the top to the small amplifier's pass gates a third of the way down, which put 21 fF of wiring on each bitline. The tap2 swing at fs_cold fell to 111 mV against the 120 mV row (`signoff sim signoff/cupsenseram.toml taps --corner fs_cold`). The bitline devices now sit together (7 fF a bitline), and the same run gives 150.5 mV.
+- Sharing one track between l_out and s_out (and between l_outb and s_outb) shorted them once their spans overlapped after the reorder, which LVS reported. Each of the four nets now has its own track.
+- A trial that placed each amplifier's NMOS and PMOS on either side of the bitline devices shortened the amplifier nodes (s_out 30 to 19 fF) but lengthened pge (9 to 22 fF) and the output-latch nets and widened the block to 9.9 um, so it was not kept.
+- Standard-Vt 0.84 um node precharge devices, tried against the slow restore of the drawn nodes, raised the read energy to 12.3 pJ and gave 7 selection errors in the macro at tt, so they were returned to 0.42 um hvt.

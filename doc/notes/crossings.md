@@ -57,3 +57,31 @@ Every block worked at every crossing and no row was missed: read_snm at least 10
 - The large amplifier shows 6.3 mV of offset without mismatch at ss_cold (and at ss_rc_low), 2.4 mV at ss with 1.98 V and under 1 mV elsewhere. It is a systematic offset on top of the 12 mV sigma row, and it is largest at the slow, cold, low-supply end.
 - No device in these benches takes the kit's resistor or capacitor corner, because the wire loads are plain capacitors. ss_rc_low therefore repeats ss_cold figure for figure, and the passives-against-transistors cases will only mean something once extracted capacitance is in.
 - Without mismatch the column keeps its small amplifier at both ends, so the carried decision was 1 in both directions and each carried run equals the direct run at its corner. A carried decision of 0 needs mismatch samples whose calibration differs between the two ends, and that was not run.
+
+## Second run, with the drawn colread
+
+The same `make crossings` ran again on commit e9c6f1b, where the macro and the column slice simulate the drawn colread from its capacitance-only extraction (every other block on the schematic), and where the write clock, the data wordline close and the read-sized global lines of doc/notes/read_energy.md are in. It took about 13 minutes beside a CI run.
+
+| Case | read_snm_mv | large_offset_mv | small_offset_mv | tap_ratio | tap2_swing_mv (taps) | close_swing_mv |
+|---|---|---|---|---|---|---|
+| ss_cold | 414.5 | 17.51 | 5.44 | 0.382 | 192.4 | 269.8 |
+| ss_cold at 1.98 V | 486.3 | 3.64 | 14.48 | 0.436 | 213.8 | 315.1 |
+| ff_hot at 1.62 V | 385.6 | 2.17 | 12.57 | 0.179 | 165.5 | 229.0 |
+| ff_rc_high | 429.7 | 1.39 | 15.65 | 0.231 | 191.1 | 262.2 |
+| ss_rc_low | 414.5 | 17.51 | 5.44 | 0.382 | 192.4 | 269.8 |
+
+| Case (column) | read_failures | small_selected | min_tap2_swing_mv | min_tap1_swing_mv |
+|---|---|---|---|---|
+| ss_cold | 9 | 1 | 40.4 | 49.6 |
+| ss_cold at 1.98 V | 0 | 1 | 155.3 | 150.5 |
+| ff_hot at 1.62 V | 0 | 1 | 123.3 | 67.6 |
+| ff_rc_high | 0 | 1 | 199.0 | 74.0 |
+| ss_rc_low | 9 | 1 | 40.4 | 49.6 |
+| tt_low | 1 | 1 | 3.2 | 91.6 |
+| tt_high | 0 | 1 | 169.9 | 94.9 |
+| calibrated at tt_low, read at tt_high | 0 | 1 (carried) | 169.9 | 94.9 |
+| calibrated at tt_high, read at tt_low | 1 | 1 (carried) | 3.2 | 91.6 |
+
+With the drawn colread the column stops reading correctly at the low supply and cold end: 9 read failures at ss_cold and 1 at tt with 1.62 V and 0 C, with the smallest swing at sae down to a few millivolts. The taps bench at the same corner still gives 192 mV, so the window itself holds. The column bench runs an 8 ns clock and reads after writes and after reads of the opposite value, and the drawn amplifier nodes (19 to 30 fF) are restored through two 0.42 um hvt devices in series, which takes about 3 ns at fs_cold and longer at ss_cold. A node that is still low when the pass gates open shares its charge onto the bitline. The same case fails read_after_calibration at ss_cold in CI, and it stays on the pending list with the drawn colread until the layout is compacted and the node restore is sized for the drawn nodes. The large amplifier's offset without mismatch also grows to 17.5 mV at ss_cold (6.3 mV on the schematic).
+
+ss_rc_low repeats ss_cold figure for figure again, so the res and cap setting of the corner did not move the extracted colread in these runs either. The cause was not traced.

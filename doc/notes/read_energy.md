@@ -1,23 +1,37 @@
 # Read energy
 
-Every figure in this note is from the schematic: the hand-written netlists with estimated wire loads, simulated in ngspice with the kit's models; no block is drawn or extracted. A figure that names no run comes from a development run during the design of the block, on the deck its section describes, at tt unless a corner is given. A deck under build/ was a development copy and is not kept, and such figures were not run again in CI; the figures that CI reproduces are in the README's results table, with the run that made them.
+Figures in this note are from the schematic (the hand-written netlists with estimated wire loads, simulated in ngspice with the kit's models) unless a row says extracted, which means the drawn colread extracted by signoff with capacitance only and every other block on the schematic. A figure that names no run comes from a development run during the design of the block, on the deck its section describes, at tt unless a corner is given. A deck under build/ was a development copy and is not kept, and such figures were not run again in CI; the figures that CI reproduces are in the README's results table, with the run that made them.
 
-Read energy is taken in the macro bench as the charge drawn from the core supply over each read's own 20 ns cycle, times vdd, averaged over the 17 user reads. The kit buffers that drive the pins and load q have their own supply and are not counted. Four columns run on the large amplifier in that bench, the other twelve on the small one.
+Read energy is taken in the macro bench as the charge drawn from the core supply over each read's own cycle (20 ns up to attempt 5, 10 ns since the macro bench runs at 100 MHz), times vdd, averaged over the 17 user reads. The kit buffers that drive the pins and load q have their own supply and are not counted. Four columns run on the large amplifier in that bench, the other twelve on the small one.
 
 ## Attempts
 
-Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt` on the schematic.
+Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt`, on the schematic up to attempt 5 and with the extracted colread from attempt 6 on.
 
 | Attempt | Change | Read energy at tt |
 |---|---|---|
 | 1 | first cut | 9.17 pJ |
 | 2 | replica cells with their own unconnected bitlines; amplifier precharge switched off by sae; write-tap stages idle during reads; smaller pch_b predriver and q inverter | 6.35 pJ |
 | 3 | wlen falls two stages after the sae select, so the wordline closes about 190 ps after sae instead of 310 ps | 6.11 pJ |
-
 | 4 | write-only clock for the 16 write-driver flops; data wordlines closed by a latch that wl_rep sets in a read | 5.552 pJ, with 71 data errors (see timing.md) |
 | 5 | attempt 4 with pch_b and pge drivers sized for the lighter colread lines and the tap1 trim at 0.5 um | 5.475 pJ |
+| 6 | attempt 5 with the lighter colread (0.5 um bitline pull-ups, minimum pge and sae inputs) on the schematic, `--schematic`, 10 ns bench clock | 5.003 pJ |
+| 7 | attempt 6 with the first drawn colread extracted inside the macro | 11.67 pJ |
+| 8 | attempt 7 with the bitline devices of the layout placed together (bitline wiring from 21 to 7 fF a line) | 11.69 pJ, errors 0, access 3.16 ns |
+| 9 | attempt 8 with 0.84 um standard-Vt node precharge in both amplifiers, to restore the drawn nodes faster | 12.3 pJ with 7 selection errors; reverted |
 
 After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit. Attempt 5 meets the limit at 5.475 pJ with errors = 0, access_ns = 1.821 and fire_errors = 0 at tt, but not the 4.8 pJ design target, which keeps room for the extracted colread.
+
+## With the drawn colread
+
+On the schematic the design of attempt 6 meets the specification's 6 pJ with 17% of margin, but the first drawn colread more than doubles the figure, so read_energy stays on the pending list. Attempts 7 to 9 are the new recorded attempts against the row with the extracted column inside. The drawn colread carries about 320 fF of extracted wiring (signoff figure colread.wiring_fF), against the few femtofarads a net that the schematic's estimates assumed, because its 94 devices sit in one column 172 um tall and most nets run a long metal2 track with metal1 stubs (doc/notes/colread.md).
+
+The supply current of attempt 8, integrated over the 17 reads (its macro_wave.txt, tt), puts 4.65 pJ between 1.6 and 3.2 ns after the edge, 3.73 pJ between 3.2 and 5.0 ns and 2.85 pJ between 5 and 10 ns, against 0.01 pJ after 5 ns on the schematic. The core draws about 1 mA for about 3 ns after sae. A one-column slice with the extracted colread (the taps deck at fs_cold with every node saved, build-only copy) shows what part of it comes from:
+
+- The pass gates close while the tail is already on, because the drawn pg_s_b and pg_l_b nets (10 fF each) rise slowly through the minimum pge inputs. In the slice pg_s_b rises between 23.9 and 24.2 ns while sae_s rises between 23.8 and 24.1 ns, and the low bitline keeps falling (from 1.53 V at sae to 1.39 V) while s_outb falls.
+- The drawn amplifier nodes (19 to 30 fF each) are restored through the two 0.42 um hvt precharge devices in series, which takes about 3 ns at fs_cold. During that time the node sits at mid-rail on the OAI gates of the output latch.
+
+Attempt 9 sped up the node restore and raised the figure, so the time the nodes spend at mid-rail does not explain the current on its own. Its selection errors were not traced. What remains is a compact colread, whose nets are a few micrometres long (the layout is the next step, see doc/notes/colread.md), and pass gates that close ahead of the tail (pge from the first sae stage, below).
 
 Attempts 4 and 5 ran with the colread of commit 8559423 (1.0 um precharge pull-ups and the earlier pge and sae inputs). The lighter colread lines that the pch_b and pge drivers of attempt 5 are sized for will lower the figure further once that colread is in the macro, and attempt 5 has to be run again with it.
 
