@@ -114,6 +114,23 @@ The layout is a first cut, and it is not fit for the macro yet. Its nets are ten
 
 On the first placement (bitline devices spread over the column), DRC, LVS, extraction and the offset row were run by `signoff run signoff/colread.toml -j 2` (SIGNOFF PASS, all five items). KLayout's deck and Magic's full rules report no violation, LVS matches 94 devices and 10 ports, and the planted fault tests/faults/centroid_gate.patch (gate of xsal/XNL1 tied to l_out) is caught by LVS.
 
+### Inside the array
+
+With the drawn colread extracted in place of its schematic in every column of the macro and the column slice, a clean-clone CI run of commit e9c6f1b (`bash .ci/run`, `signoff run signoff/cupsenseram.toml`) gave:
+
+| Row | Figure with the drawn colread | Limit |
+|---|---|---|
+| read_energy | 11.69 pJ at tt | at most 6 pJ |
+| supply_current | 53.66 uA at tt | at most 40 uA |
+| function_corners | 0 at tt, fs_cold and sf_hot, 7 at ss_cold, 14 at ff_hot | 0 |
+| read_after_calibration | 0 at tt, ff_hot and fs_cold, 9 in every sample at ss_cold, 9 or 10 at sf_hot | 0 |
+| access_time | 5.18 ns at ss_cold (2.34 to 5.18) | at most 12 ns |
+| large_sa_offset | 6.21 mV, sigma of 30 samples at tt | at most 12 mV |
+| column_tap2_swing | 127 mV at tt (127 to 178 over 30 samples) | at least 120 mV |
+| tap2_swing | 150.7 mV at fs_cold | at least 120 mV |
+
+The macro therefore keeps the colread schematic in signoff/cupsenseram.toml, and the drawn colread is signed off alone in signoff/colread.toml. Moving the macro onto it is on the pending list. Note that the schematic colread now carries no estimated wire loads of its own, because capacitors in the schematic would fail LVS against the layout, so the macro's schematic figures leave out the colread's local wiring. The layout also sets the column pitch at 8.21 um against the 2.5 um that the global-line estimates in scripts/gen_core.tcl assume, which the next layout must resolve with the bitcell's own pitch.
+
 ### Offset on the extracted block
 
 The table below was measured on the first placement. On the current placement the row large_sa_offset gives 6.21 mV (the run above); its offsets without mismatch were not run again outside CI.

@@ -24,7 +24,7 @@ After attempt 3 the bench stopped toggling d through reads, because a read ignor
 
 ## With the drawn colread
 
-On the schematic the design of attempt 6 meets the specification's 6 pJ with 17% of margin, but the first drawn colread more than doubles the figure, so read_energy stays on the pending list. Attempts 7 to 9 are the new recorded attempts against the row with the extracted column inside. The drawn colread carries about 320 fF of extracted wiring (signoff figure colread.wiring_fF), against the few femtofarads a net that the schematic's estimates assumed, because its 94 devices sit in one column 172 um tall and most nets run a long metal2 track with metal1 stubs (doc/notes/colread.md).
+On the schematic the design of attempt 6 meets the specification's 6 pJ with 17% of margin, but the first drawn colread more than doubles the figure. The macro therefore keeps the colread schematic, where read_energy is met, and the move onto the drawn colread stays on the pending list with these figures. Attempts 7 to 9 are the recorded attempts with the extracted column inside. The drawn colread carries about 320 fF of extracted wiring (signoff figure colread.wiring_fF), against the few femtofarads a net that the schematic's estimates assumed, because its 94 devices sit in one column 172 um tall and most nets run a long metal2 track with metal1 stubs (doc/notes/colread.md).
 
 The supply current of attempt 8, integrated over the 17 reads (its macro_wave.txt, tt), puts 4.65 pJ between 1.6 and 3.2 ns after the edge, 3.73 pJ between 3.2 and 5.0 ns and 2.85 pJ between 5 and 10 ns, against 0.01 pJ after 5 ns on the schematic. The core draws about 1 mA for about 3 ns after sae. A one-column slice with the extracted colread (the taps deck at fs_cold with every node saved, build-only copy) shows what part of it comes from:
 
