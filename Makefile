@@ -58,9 +58,11 @@ $(COSIM)/macro_standby.vvp: $(TB_SOURCES)
 # TESTS
 # signoff/pending is printed whatever the verdict
 # Runs at once are bounded by memory (scripts/jobs.tcl), not by cores.
+RUN_SIGNOFF = jobs=$$(tclsh scripts/jobs.tcl) || exit 1; \
+	status=0; for c in $(CONFIGS); do signoff run -j $$jobs $$c || status=1; done
+
 test: all unit
-	@jobs=$$(tclsh scripts/jobs.tcl) || exit 1; \
-	status=0; for c in $(CONFIGS); do signoff run -j $$jobs $$c || status=1; done; \
+	@$(RUN_SIGNOFF); \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 unit:
@@ -75,20 +77,21 @@ unit:
 	done; echo "unit: $$passed passed, $$failed failed"; exit $$status
 
 signoff: all
-	@jobs=$$(tclsh scripts/jobs.tcl) || exit 1; \
-	status=0; for c in $(CONFIGS); do signoff run -j $$jobs $$c || status=1; done; exit $$status
+	@$(RUN_SIGNOFF); exit $$status
 
 # SWEEPS OUTSIDE CI
 # Long runs whose results are recorded in doc/notes/column.md and
 # doc/notes/crossings.md. At most three column runs at once.
 column-both-states: all
 	@mkdir -p build/sweeps
-	signoff sim sweeps/sweeps.toml column_both --corner tt,fs_cold --samples 30 -j 3 \
-	    --out build/sweeps/column_both 2>&1 | tee build/sweeps/column_both.log
+	@status=0; signoff sim sweeps/sweeps.toml column_both --corner tt,fs_cold --samples 30 -j 3 \
+	    --out build/sweeps/column_both > build/sweeps/column_both.log 2>&1 || status=1; \
+	cat build/sweeps/column_both.log; exit $$status
 
 crossings: all
 	@mkdir -p build/sweeps
-	tclsh scripts/crossings.tcl build/sweeps/crossings 2>&1 | tee build/sweeps/crossings.log
+	@status=0; tclsh scripts/crossings.tcl build/sweeps/crossings > build/sweeps/crossings.log 2>&1 || status=1; \
+	cat build/sweeps/crossings.log; exit $$status
 
 pending:
 	@echo "== signoff/pending"
