@@ -34,8 +34,9 @@ cblb blb vss 36f
 
 * WORDLINE LOADS
 * Row 5 and the replica carry 16 real cells, the other rows one cell and a
-* capacitor for the other 15. Wire is 0.4 fF a cell. Replica cells keep
-* unconnected bitlines so that they draw no read current, as in the core.
+* capacitor for the other 15. Wire is 3.14 fF a cell (the 19.6 um column
+* pitch at 0.16 fF/um), access gates 1.15 fF. Replica cells keep unconnected
+* bitlines so that they draw no read current, as in the core.
 xw5c0 vdd vdd wl5 vdd vss sram_cell
 xrepc0 repbl0 repblb0 wl_rep vdd vss sram_cell
 xw5c1 vdd vdd wl5 vdd vss sram_cell
@@ -67,33 +68,36 @@ xrepc13 repbl13 repblb13 wl_rep vdd vss sram_cell
 xw5c14 vdd vdd wl5 vdd vss sram_cell
 xrepc14 repbl14 repblb14 wl_rep vdd vss sram_cell
 xrepc15 repbl15 repblb15 wl_rep vdd vss sram_cell
-cwl5 wl5 vss 6.4f
-cwlrep wl_rep vss 6.4f
-cwl0 wl0 vss 23f
-cwl1 wl1 vss 23f
-cwl2 wl2 vss 23f
-cwl3 wl3 vss 23f
-cwl4 wl4 vss 23f
-cwl6 wl6 vss 23f
-cwl7 wl7 vss 23f
-cwl8 wl8 vss 23f
-cwl9 wl9 vss 23f
-cwl10 wl10 vss 23f
-cwl11 wl11 vss 23f
-cwl12 wl12 vss 23f
-cwl13 wl13 vss 23f
-cwl14 wl14 vss 23f
-cwl15 wl15 vss 23f
+cwl5 wl5 vss 50.2f
+cwlrep wl_rep vss 50.2f
+cwl0 wl0 vss 64.3f
+cwl1 wl1 vss 64.3f
+cwl2 wl2 vss 64.3f
+cwl3 wl3 vss 64.3f
+cwl4 wl4 vss 64.3f
+cwl6 wl6 vss 64.3f
+cwl7 wl7 vss 64.3f
+cwl8 wl8 vss 64.3f
+cwl9 wl9 vss 64.3f
+cwl10 wl10 vss 64.3f
+cwl11 wl11 vss 64.3f
+cwl12 wl12 vss 64.3f
+cwl13 wl13 vss 64.3f
+cwl14 wl14 vss 64.3f
+cwl15 wl15 vss 64.3f
 
 * GLOBAL LINES
-* Gate load of the other 15 columns at 1.3 fF per um of gate width, and
-* 12 fF of wire (60 um of met2 at 0.2 fF/um, a 2.5 um column pitch). Gate
-* width in a column: pch_b 3.1 um, pge 1.7 um, sae 5.0 um, wclk 1.3 um.
-* wde and cal_l keep their earlier, larger estimates.
-cpch pch_b vss 72f
-cpge pge vss 45f
-csae sae vss 110f
-cwde wde vss 105f
-ccal cal_l vss 75f
-cwclk wclk vss 37f
+* The other 15 columns each add their gates at 1.3 fF per um of gate width
+* and the drawn colread's own tracks on the line (from its extraction: pch_b
+* 3.1 fF, pge 7.8 fF, sae 17.1 fF, cal_l 3.0 fF). The line itself is 334 um of
+* met2 at 0.2 fF/um (16 pitches of 19.6 um and 20 um into the timing block),
+* 66.7 fF. Gate width in a column: pch_b 4.8 um, pge 1.7 um, sae 5.0 um,
+* wclk 1.3 um. wde and cal_l keep their earlier gate estimates, and every
+* line gains the 54.7 fF of wire that the wider pitch adds.
+cpch pch_b vss 206f
+cpge pge vss 217f
+csae sae vss 421f
+cwde wde vss 160f
+ccal cal_l vss 175f
+cwclk wclk vss 92f
 .ends column_slice

@@ -107,7 +107,7 @@ A test or run named below is the one that covers the finding in this project. Wh
    * - L2
      - read_energy was 6.05 pJ against the 6 pJ limit. The falling clock edge cost 0.43 pJ in every cycle, the wordline closed 190 to 260 ps after sae, and the global lines carried precharge and gating devices sized for a write.
      - major
-     - Write-only clock for the write-driver flops, data wordlines closed by a latch set by wl_rep, and read-sized precharge, pge and sae loads with lighter drivers. On the schematic the figure fell to 5.00 pJ. The first drawn colread inside the array raised it to 11.69 pJ, far more than the 0.3 to 0.6 pJ budgeted, so the macro keeps the colread schematic and its move to the drawn colread stays on the pending list (doc/notes/read_energy.md).
+     - Write-only clock for the write-driver flops, data wordlines closed by a latch set by wl_rep, and read-sized precharge, pge and sae loads with lighter drivers. On the schematic the figure fell to 5.00 pJ. The drawn colread inside the array adds far more than the 0.3 to 0.6 pJ budgeted: about 4.4 pJ of switched wiring in the compact layout and 1.8 pJ from the 19.6 um column pitch it sets. The macro simulates the drawn colread, and read_energy and supply_current stay on the pending list with their attempts and analysis (doc/notes/read_energy.md).
      - read_energy at tt; project rows close_swing and sae_width at fs_cold and ss_cold
    * - L3
      - R5 said that the column bench reads every word in both polarities, but it reads each word once, in the state that word mod 2 gives it.
@@ -138,4 +138,4 @@ A test or run named below is the one that covers the finding in this project. Wh
      - The planned energy cut counted savings with no source, and the extracted colread adds energy of its own.
      - major
      - The target on the schematic was 4.8 pJ, and the split was measured again after each change (doc/notes/read_energy.md).
-     - read_energy at tt; the CI run of commit e9c6f1b with the extracted colread inside the macro
+     - read_energy at tt with the extracted colread in every column; the switched-wiring sum of each trial layout (doc/notes/colread.md)

@@ -14,9 +14,11 @@ set columns 16
 set bitline_um_per_cell 2.5
 set bitline_ff_per_um 0.9
 
-# A wordline spans 16 cell pitches of about 2.5 um at 0.16 fF/um. With the
-# two access gates (about 1.15 fF a cell at L = 0.40) a row is near 25 fF.
-set wordline_um_per_cell 2.5
+# A wordline spans 16 column pitches at 0.16 fF/um. The pitch is set by the
+# drawn colread and is far wider than a cell, so a row carries about 54 fF of
+# wire beside its access gates (about 1.15 fF a cell at L = 0.40).
+source [file join [file dirname [info script]] column_pitch.tcl]
+set wordline_um_per_cell $column_pitch_um
 set wordline_ff_per_um 0.16
 
 source [file join [file dirname [info script]] outputs.tcl]

@@ -6,10 +6,11 @@ set columns 16
 set rows 16
 
 # GLOBAL LINE LOADS
-# Wire only, the columns' own gates are in the netlist. The column pitch is
-# an estimate until colread is drawn. A line crosses the 16 columns and
-# 20 um into the timing block, and clk also runs 30 um along the decoder.
-set column_pitch_um 2.5
+# Wire only, the columns' own gates and the drawn colread's own tracks are in
+# the netlist. A line crosses the 16 columns and 20 um into the timing block,
+# and clk also runs 30 um along the decoder. The crossing is counted over the
+# whole pitch although part of it is a colread track, so the load errs high.
+source [file join [file dirname [info script]] column_pitch.tcl]
 set met2_ff_per_um 0.2
 set line_um [expr {$columns * $column_pitch_um + 20}]
 set line_ff [format %.1f [expr {$line_um * $met2_ff_per_um}]]
@@ -19,7 +20,7 @@ set clock_ff [format %.1f [expr {($line_um + 30) * $met2_ff_per_um}]]
 # as gen_array.tcl gives a row. Each replica cell keeps its own unconnected
 # bitline pair, because bitlines tied to vdd draw the read current of all
 # 16 cells for as long as wl_rep is high (about 0.9 pJ an access).
-set wordline_ff_per_cell 0.400
+set wordline_ff_per_cell [format %.3f [expr {$column_pitch_um * 0.16}]]
 
 source [file join [file dirname [info script]] outputs.tcl]
 set output [outputs "tclsh scripts/gen_core.tcl ?output?" {spice cupsenseram_core.spice}]

@@ -61,11 +61,14 @@ xqb q qb vdd vss rowdec_inv wn=0.64 wp=1.28
 
 * WORDLINE DRIVER
 * NAND3 stack at three times minimum to match its parallel PMOS, inverter
-* sized to raise about 25 fF in about 50 ps at tt. The 1.5 um NMOS closes
-* the wordline quickly, because the bitlines discharge until it does.
+* sized to raise about 66 fF (16 access-gate pairs and 16 column pitches of
+* wire) in about 50 ps at tt. A slower edge leaves the bitlines with almost
+* no swing at tap1. The 4 um NMOS closes the wordline quickly, because the
+* bitlines discharge until it does. The NAND3 keeps its size, so that wlend
+* and the predecoders see the load they were timed for.
 .subckt rowdec_driver pa pb wlen wl vdd vss
 xn pa pb wlen wlb vdd vss rowdec_nand3 wn=1.26 wp=0.84
-xd wlb wl vdd vss rowdec_inv wn=1.5 wp=2.5
+xd wlb wl vdd vss rowdec_inv wn=4.0 wp=6.5
 .ends rowdec_driver
 
 .subckt row_decoder clk a0 a1 a2 a3 wlen wlend wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_rep vdd vss

@@ -27,9 +27,11 @@ XNT tail sae vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.
 * Each node precharges through its own sae switch, because pch_b falls while
 * the tail still holds the low node and would otherwise draw a crowbar current.
 * A shared switch node would short the two latch nodes, and both nodes reach
-* the rail anyway, so no equalize is used.
-XPSL npl sae vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPPL out pch_b npl vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPSR npr sae vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPPR outb pch_b npr vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* the rail anyway, so no equalize is used. The restore starts only when sae falls,
+* about 2.7 ns before the next pge at ss_cold in an 8 ns cycle, so the series pair
+* is 0.84 um of standard-Vt PMOS. They conduct in standby and leak nothing there.
+XPSL npl sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPPL out pch_b npl vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPSR npr sae vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XPPR outb pch_b npr vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 .ends sense_amp_small

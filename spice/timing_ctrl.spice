@@ -135,8 +135,8 @@ xcb call calb vdd vss timing_inv
 * stages to match the gate, which keeps the hold at the pins.
 xgn en we gwb vdd vss timing_nand2
 xgl clk gwb gw vdd vss timing_latch
-xgc clk gw wclkb vdd vss timing_nand2 wn=2.0 wp=1.0
-xgd wclkb wclk vdd vss timing_invs wn=1.0 wp=4.0
+xgc clk gw wclkb vdd vss timing_nand2 wn=4.0 wp=2.0
+xgd wclkb wclk vdd vss timing_invs wn=2.5 wp=10.0
 
 * READ TAP SELECT
 xs1 call welb sel1b vdd vss timing_nand2
@@ -145,9 +145,9 @@ xs1i sel1b sel1 vdd vss timing_inv
 xs2i sel2b sel2 vdd vss timing_inv
 
 * CAL_L DRIVER
-* Tapered to drive cal_l across 16 columns (about 75 fF).
+* Tapered to drive cal_l across 16 columns (about 175 fF).
 xcd1 call cald vdd vss timing_inv wn=0.84 wp=1.68
-xcd2 cald cal_l vdd vss timing_inv wn=1.5 wp=3.0
+xcd2 cald cal_l vdd vss timing_inv wn=3.0 wp=6.0
 
 * ACCESS DELAYS
 * wlen waits for act_d so that the predecoders settle before any wordline opens.
@@ -158,12 +158,12 @@ xad4 ad3 act_dd vdd vss timing_inv
 
 * PCH_B
 * pch_b rises with act and falls behind sae, when act_dd has fallen. The
-* 2/4 um output stage drives about 80 fF of global line and precharge
+* 5/10 um output stage drives about 210 fF of global line and precharge
 * gates, and the stages ahead of it keep a taper near three.
 xpn act act_dd pchn vdd vss timing_nor2 wn=0.84 wp=3.0
 xpd1 pchn pch1 vdd vss timing_inv wn=0.5 wp=1.0
-xpd2 pch1 pchi vdd vss timing_inv wn=1.0 wp=2.0
-xpd3 pchi pch_b vdd vss timing_inv wn=2.0 wp=4.0
+xpd2 pch1 pchi vdd vss timing_inv wn=1.6 wp=3.2
+xpd3 pchi pch_b vdd vss timing_inv wn=5.0 wp=10.0
 
 * TAP1
 * Taken from wlen, ahead of the replica row, because the select gate and the
@@ -197,12 +197,12 @@ xr14 c13 wtap vdd vss timing_inv lenp=0.5
 * SAE
 * tap2 is the far end of wl_rep itself. The third term holds sae after wlen
 * has closed the replica row. The driver stages are skewed for the rising
-* edge only (fall is not timed), ending in 16 um of PMOS for about 110 fF of
-* global line.
+* edge only (fall is not timed), ending in 48 um of PMOS for about 440 fF of
+* global line: 16 columns of gates and drawn colread tracks at 19.6 um pitch.
 xsa tap1 sel1 wl_rep sel2 sae act saen vdd vss timing_aoi222 wn=2.0 wp=0.84
-xsd1 saen sae1 vdd vss timing_invs wn=0.5 wp=3.0
-xsd2 sae1 sae2 vdd vss timing_invs wn=4.0 wp=1.0
-xsd3 sae2 sae vdd vss timing_invs wn=2.0 wp=16.0
+xsd1 saen sae1 vdd vss timing_invs wn=1.0 wp=6.0
+xsd2 sae1 sae2 vdd vss timing_invs wn=12.0 wp=2.0
+xsd3 sae2 sae vdd vss timing_invs wn=4.0 wp=48.0
 xsh sae saeh vdd vss timing_inv
 
 * WRITE STOP
@@ -234,13 +234,14 @@ xch close act_dd closehb vdd vss timing_nand2
 xwdl close wlenb wlend vdd vss timing_nor2s wn=3.0 wp=8.0
 
 * PGE
-* sized for about 50 fF of line and minimum pass-gate enables
-xpg act welb sae2 pgeb vdd vss timing_nand3 wn=2.0 wp=1.4
-xpgd pgeb pge vdd vss timing_inv wn=2.0 wp=4.0
+* sized for about 220 fF of line, drawn colread tracks and minimum pass-gate
+* enables, so that pge still falls ahead of the tails
+xpg act welb sae2 pgeb vdd vss timing_nand3 wn=4.0 wp=2.8
+xpgd pgeb pge vdd vss timing_inv wn=8.0 wp=12.0
 
 * WDE
 xwd act wel wstopn wdeb vdd vss timing_nand3 wn=3.0 wp=2.0
-xwdd wdeb wde vdd vss timing_inv wn=3.0 wp=6.0
+xwdd wdeb wde vdd vss timing_inv wn=4.5 wp=9.0
 
 * DONE DELAY
 * Eight stages, long only on the device that switches as sae rises, hold done

@@ -45,6 +45,10 @@ The controller cupsenseram_cal adds rst_n (active low) and ready, and owns en, w
 | clock period in the benches | 10 ns (100 MHz), and 100 ns (10 MHz) for the supply current after calibration at 10 ns | reads are self-timed and do not depend on the period |
 | sel change | only while no access is active | sel is not latched; the controller moves it 1.5 cycles after its last access |
 
+## Physical
+
+The column read path is drawn (layout/colread.tcl, doc/colread_layout.png). One colread is 18.85 um wide and 50.4 um tall (949 um2), and with a gutter for the spacing to its neighbours it sets the array's column pitch at 19.6 um, because every column has its own read path and no column multiplexer. The 16 columns are therefore about 314 um wide, and the wordlines and global lines are estimated at that length. The bitcell array and the other peripheral blocks are not drawn.
+
 ## Figures
 
 Each figure names its source. Schematic means the hand-written transistor netlists with estimated wire loads and junction areas, simulated in ngspice with the kit's models. Extracted means that the drawn column read path (colread, layout/colread.tcl) is simulated from its capacitance-only extraction inside the array, with every other block on the schematic. The runs are listed in the README's results table, which is the one place the figures are kept.

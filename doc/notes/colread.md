@@ -24,7 +24,7 @@ The column read path (colread) contains the bitline precharge, a small and a lar
 | sense_amp_small | input pair | 2 x 0.5/0.4 a side | offset sigma near 20 mV at about half the large amplifier's switched capacitance |
 | sense_amp_small | pull-up, pass gate | 0.42/0.15 | minimum |
 | sense_amp_small | tail | 0.84/0.15 | resolve time close to the large amplifier's |
-| both | node precharge and its sae switch, hvt | 0.42/0.15 | few femtofarads to restore |
+| both | node precharge and its sae switch, standard Vt | 0.84/0.15 | restores a drawn node from 0 V within the 2.7 ns between sae falling and the next pge at ss_cold; on in standby, so no leakage cost |
 | out_latch | output inverter (hvt PMOS) | 1.0/0.15 and 0.5/0.15 | drives the 10 fF q load |
 | sa_select, out_latch | every NAND input on pge or sae, and its stack partner | 0.42/0.15 | global lines across 16 columns; the pass gates still close about 60 ps before the large tail fires at fs_cold |
 
@@ -88,66 +88,71 @@ Checks after the change: large amplifier offset sigma 5.90 mV and small 19.4 mV 
 
 layout/colread.tcl draws colread in Magic from the kit's device generators (nfet_01v8, pfet_01v8 and pfet_01v8_hvt, one finger, no guard ring, gate contact on top), and `make layout` writes build/layout/colread.mag with one cell for each device size. The script holds its own device list with the schematic's instance names and nets, and LVS checks it against spice/.
 
-Placement and routing follow one pattern:
+The devices sit in nine rows, each of one kind, with the small amplifier's devices on the left, the large amplifier's on the right and the shared devices between them:
 
-- Every device sits in one column, stacked from top to bottom, with its left diffusion edge on one line. PMOS and NMOS devices alternate in groups, each group with its own tap strip and metal1 rail on the left (ntap and vdd inside the group's nwell, ptap and vss outside). Two metal2 rails over the taps join the vdd and vss segments.
-- Every device has three metal1 stubs at separate heights: the source below the diffusion, the drain at mid diffusion and the gate at its contact. Power goes left to the rail, and every signal goes right to its own vertical metal2 track. Tracks are shared along the column by the left-edge method.
-- The two input pairs are common-centroid along the column (dummy, L1, R1, R2, L2, dummy), with the dummies' gate, source and drain on vss. The large amplifier's latch pull-ups are placed L1, R1, R2, L2 too, and every left-right pair of precharge, pass gates and output-latch gates is placed as mirrored neighbours.
-- The bitlines and the amplifier outputs have a group of tracks of their own at the right: vss shield, s_out, l_out, bl, blb, l_outb, s_outb, vss shield. Every stub of these six nets runs to the far track of the group, so both sides of a pair carry the same metal1 and cross the same tracks.
-- The bitline devices (precharge, equalize and both pairs of pass gates) sit together at the top, with the two amplifiers' PMOS below them, so the bitline tracks are short.
-- The NAND that drives pg_l_b sits beside the large amplifier, and the output latch's input gates (fa and fb) sit between the two amplifiers, to keep those nets short.
+| Row | Kind | Devices |
+|---|---|---|
+| 1 | NMOS | sa_select: pass-gate and tail-enable NANDs, sae_s and sae_l inverters, select NOR and inverter |
+| 2 | PMOS | the same gates' PMOS |
+| 3 | PMOS | node precharge of both amplifiers, with the bitline precharge and equalize between them |
+| 4 | PMOS | pass gates and latch pull-ups of both amplifiers |
+| 5 | NMOS | both input pairs, each common-centroid (dummy, L1, R1, R2, L2, dummy) |
+| 6 | NMOS | the three tail devices and the output latch's input gates |
+| 7 | PMOS | the output latch's input gates |
+| 8 | PMOS | set and reset NANDs, SR latch and q inverter |
+| 9 | NMOS | the same gates' NMOS |
+
+Routing follows one pattern, so the script routes every net itself:
+
+- Every diffusion in a row starts on one baseline. A device's two contacts drop on metal1 into the channel below its row, and its gate rises into the channel above it.
+- A channel holds horizontal metal2 tracks at 0.42 um pitch, packed by the left-edge method. A contact from the row above that lands within one pad of a gate from the row below must take the higher track. Each row is shifted right by up to 2 um, to the first place where no two nets are ordered both ways.
+- A net that reaches more than one channel joins its tracks by vertical segments on metal3, or on metal4 through a via stack where a segment passes two channels or more or no metal3 slot is free. The slots are 0.64 um apart. Two nets can share a slot when one ends in the channel where the other starts, two tracks apart.
+- vdd and vss are routed like the other nets. Every row has a tap at each end, so that every diffusion lies within the latch-up distance.
+- Contacts of one net that land within a pad of each other share one via, and the metal2 between neighbouring pads of a track is filled to pad height to avoid notches.
+
+The script stops when the block is wider than the column pitch in scripts/column_pitch.tcl (19.6 um, the width with a gutter for the spacing between neighbouring columns), because the array, the global lines and the wordlines are estimated at that pitch.
 
 Every port and every net that a bench probes or sets (sae_l, sae_s, l_out, l_outb, s_out, s_outb, qi) is labelled on metal2 in the top cell. The SR latch node qi is a port of out_latch for this reason, so that the same name exists in the schematic and in the flat extracted netlist.
 
-| Figure | Value |
+| Figure | First layout (one device column) | Current layout |
+|---|---|---|
+| width | 8.21 um | 18.85 um (19.6 um column pitch) |
+| height | 172.0 um | 50.4 um |
+| area (signoff figure colread.area_um2) | 1456.2 um2 | 949.4 um2 |
+| devices | 94, and 4 dummies | 94, and 4 dummies |
+| wiring capacitance (colread.wiring_fF) | 318.9 fF | 199.5 fF |
+| large_sa_offset, extracted, 30 samples at tt | 6.21 mV | 7.04 mV |
+
+The current figures are from `signoff run -j 3 signoff/colread.toml` in the working tree (SIGNOFF PASS: DRC clean in KLayout and Magic, LVS match, the planted centroid fault caught by LVS), a development run before the CI run that the README names.
+
+### Switched wiring
+
+What the layout costs in read energy is the wiring of the nets that switch in every read. We sum the extracted capacitance of each such net (its coupling included) with the share of reads in which it toggles: pch_b, pge, sae, pg_s_b, sae_s, sae_s_b and the small tail in every read, one of each complementary pair (s_out or s_outb, fa or fb, set_b or reset_b, pa1 or pb1) and a quarter of qi, qbi and q, for a column on the small amplifier. At 16 columns and 1.8 V each femtofarad of it costs about 52 fJ a read. Added to the 5.0 pJ of the schematic, that rule gives the macro runs of attempts 10 to 12 in doc/notes/read_energy.md (2.5 um pitch estimates) to within 2%. The sum was taken from `signoff extract signoff/colread.toml colread` for each trial placement:
+
+| Placement | Switched wiring a column |
 |---|---|
-| width (column pitch) | 8.21 um of metal |
-| height | 172.0 um |
-| area (signoff figure colread.area_um2) | 1456.2 um2 |
-| devices | 94, and 4 dummies |
-| metal2 tracks | 10 shared, 6 in the bitline and output group, 2 shields |
-| wiring capacitance (colread.wiring_fF) | 318.9 fF |
+| first layout, one device column 172 um tall | 130 fF |
+| 13 rows, amplifiers one above the other, 12.8 um wide | 129 fF |
+| 9 rows, amplifiers side by side (kept) | 85 fF |
+| the same rows in four other orders | 88 to 93 fF |
+| set and reset gated by sae_s and sae_l instead of sae (OAI21, not kept) | 85 fF |
 
-The figures are from `signoff run -j 3 signoff/colread.toml` in the working tree on the placement above (SIGNOFF PASS, large_sa_offset 6.21 mV, development run before the CI run that the README names). The pitch is 8.21 um, far wider than the 2.5 um that the global-line wire estimates assumed. The single column of devices leaves the width to the tracks (0.34 um pitch), and the placement needs 18 of them. We did not reach the 5 um aim.
-
-The layout is a first cut, and it is not fit for the macro yet. Its nets are tens of micrometres long, so the amplifier nodes carry 19 to 30 fF, fa and fb about 20 fF and sae_l about 29 fF of wiring, and the whole-macro read energy at tt rises from 5.00 pJ on the schematic to 11.69 pJ with this colread extracted (doc/notes/read_energy.md). The next layout places the devices in two dimensions, each amplifier as a compact block with its pass gates, so that a net is a few micrometres long.
-
-On the first placement (bitline devices spread over the column), DRC, LVS, extraction and the offset row were run by `signoff run signoff/colread.toml -j 2` (SIGNOFF PASS, all five items). KLayout's deck and Magic's full rules report no violation, LVS matches 94 devices and 10 ports, and the planted fault tests/faults/centroid_gate.patch (gate of xsal/XNL1 tied to l_out) is caught by LVS.
+The largest shares in the kept placement are sae (17 fF, it reaches the select rows at the top and the set and reset NANDs at the bottom), s_out and s_outb (11 fF each), fa and fb (9 fF each), pge and sae_s (8 fF each) and qbi (8 fF). The OAI21 trial cut sae to 6 fF but moved the same length onto sae_s (19 fF), so it was returned to the NANDs.
 
 ### Inside the array
 
-With the drawn colread extracted in place of its schematic in every column of the macro and the column slice, a clean-clone CI run of commit e9c6f1b (`bash .ci/run`, `signoff run signoff/cupsenseram.toml`) gave:
+With the drawn colread in every column of the macro and the column slice, the array's column pitch is 19.6 um (scripts/column_pitch.tcl), so every wordline carries 16 column pitches of wire (about 50 fF) and every global line 334 um. The wordline drivers, the sae, pge, pch_b, wde, wclk and cal_l drivers and the column slice's line estimates were sized again for these loads (doc/notes/timing.md). Development runs with `signoff sim signoff/cupsenseram.toml BENCH --corner CORNER --samples 0`:
 
-| Row | Figure with the drawn colread | Limit |
-|---|---|---|
-| read_energy | 11.69 pJ at tt | at most 6 pJ |
-| supply_current | 53.66 uA at tt | at most 40 uA |
-| function_corners | 0 at tt, fs_cold and sf_hot, 7 at ss_cold, 14 at ff_hot | 0 |
-| read_after_calibration | 0 at tt, ff_hot and fs_cold, 9 in every sample at ss_cold, 9 or 10 at sf_hot | 0 |
-| access_time | 5.18 ns at ss_cold (2.34 to 5.18) | at most 12 ns |
-| large_sa_offset | 6.21 mV, sigma of 30 samples at tt | at most 12 mV |
-| column_tap2_swing | 127 mV at tt (127 to 178 over 30 samples) | at least 120 mV |
-| tap2_swing | 150.7 mV at fs_cold | at least 120 mV |
+| Bench | tt | ss_cold | ff_hot | fs_cold | sf_hot |
+|---|---|---|---|---|---|
+| column, read_failures | 0 | 0 | 0 | 0 | 0 |
+| column, smallest tap2 swing (mV) | 200.0 | 226.2 | 215.5 | 166.6 | 206.2 |
+| taps, tap_ratio | 0.202 | 0.282 | 0.128 | 0.125 | 0.225 |
+| taps, tap2_swing (mV) | 182.3 | 181.9 | 197.5 | 146.8 | 186.5 |
+| macro, errors | 0 | 16 (see below) | | | |
+| macro, read_energy (pJ) | 11.07 | 8.85 | | | |
 
-The macro therefore keeps the colread schematic in signoff/cupsenseram.toml, and the drawn colread is signed off alone in signoff/colread.toml. Moving the macro onto it is on the pending list. Note that the schematic colread now carries no estimated wire loads of its own, because capacitors in the schematic would fail LVS against the layout, so the macro's schematic figures leave out the colread's local wiring. The layout also sets the column pitch at 8.21 um against the 2.5 um that the global-line estimates in scripts/gen_core.tcl assume, which the next layout must resolve with the bitcell's own pitch.
-
-### Offset on the extracted block
-
-The table below was measured on the first placement. On the current placement the row large_sa_offset gives 6.21 mV (the run above); its offsets without mismatch were not run again outside CI.
-
-| Figure, extracted | Large | Small |
-|---|---|---|
-| offset sigma, tt, 30 samples (mV) | 8.42 | 16.7 |
-| offset mean, tt, 30 samples (mV) | 3.0 | 10.1 |
-| offset without mismatch, tt (mV) | 3.30 | 10.9 |
-| offset without mismatch, ff_hot (mV) | 3.00 | 12.1 |
-| offset without mismatch, fs_cold (mV) | 2.76 | 9.45 |
-| offset without mismatch, sf_hot (mV) | 6.47 | 9.79 |
-| offset without mismatch, ss_cold (mV) | no result, near 9.9 | no result |
-
-The sigma and mean are from the `signoff run` above (the row large_sa_offset, 8.42 mV against 12 mV); the mean and the small amplifier's figures are taken from the same 30 run logs. The figures without mismatch are from `signoff sim signoff/colread.toml sa_offset --corner CORNER --samples 0`. On the schematic the same bench gives a sigma of 5.93 mV for the large amplifier.
-
-The remaining offset without mismatch is systematic. The extracted netlist still shows 0.16 fF more from the large tail to l_out than to l_outb, and about 0.4 fF more from l_out to vss, so l_out falls first when the tail fires. At ss_cold neither amplifier gives a result. For the large amplifier the bisection reached 9.9 mV, where the last step left q at 0.78 of vdd, so the decision near threshold had not resolved within the 6 ns of sae. The small amplifier's search at ss_cold was not traced.
+The ss_cold macro errors are two reads right after writes that return 0000 in every column, a race that is still open (doc/notes/timing.md and signoff/pending). The figures that CI reproduces are in the README.
 
 ## Design failures
 
@@ -167,4 +172,7 @@ The remaining offset without mismatch is systematic. The extracted netlist still
 - The first placement ran the bitline tracks from the precharge at the top to the small amplifier's pass gates a third of the way down, which put 21 fF of wiring on each bitline. The tap2 swing at fs_cold fell to 111 mV against the 120 mV row (`signoff sim signoff/cupsenseram.toml taps --corner fs_cold`). The bitline devices now sit together (7 fF a bitline), and the same run gives 150.5 mV.
 - Sharing one track between l_out and s_out (and between l_outb and s_outb) shorted them once their spans overlapped after the reorder, which LVS reported. Each of the four nets now has its own track.
 - A trial that placed each amplifier's NMOS and PMOS on either side of the bitline devices shortened the amplifier nodes (s_out 30 to 19 fF) but lengthened pge (9 to 22 fF) and the output-latch nets and widened the block to 9.9 um, so it was not kept.
-- Standard-Vt 0.84 um node precharge devices, tried against the slow restore of the drawn nodes, raised the read energy to 12.3 pJ and gave 7 selection errors in the macro at tt, so they were returned to 0.42 um hvt.
+- Standard-Vt 0.84 um node precharge devices, tried against the slow restore of the drawn nodes of the first layout, raised the read energy to 12.3 pJ and gave 7 selection errors in the macro at tt, so they were returned to 0.42 um hvt at the time.
+- The first layout stacked every device in one column 172 um tall. Its nets ran tens of micrometres, and inside the macro it gave 11.69 pJ a read and read failures at ss_cold and sf_hot (CI run of commit e9c6f1b). The devices now sit in nine rows with the two amplifiers side by side, which cut the switched wiring from 130 to 85 fF a column.
+- With the compact layout and the 0.42 um hvt node precharge, the low node of the small amplifier had reached only 1.35 V when pge opened the next read at ss_cold (the restore starts when sae_s falls, 2.7 ns before the next pge in the column bench's 8 ns cycle). Sharing that node with the bitline pulled the high bitline to 1.54 V, and the column gave one read failure and a smallest tap2 swing of 91 mV (`signoff sim signoff/cupsenseram.toml column --corner ss_cold --samples 0`, development run). With 0.84 um standard-Vt node precharge the same run gives no failure and 184 mV.
+- After the drivers were sized for the 19.6 um pitch, a pge pull-up of 4 um left pge at 0.93 V when sae closed the pass gates in the calibration read at ff_hot, so the small amplifier saw almost no input, read the checkerboard wrong and was dropped without mismatch. The pge inverter's PMOS is 12 um.

@@ -85,3 +85,19 @@ The same `make crossings` ran again on commit e9c6f1b, where the macro and the c
 With the drawn colread the column stops reading correctly at the low supply and cold end: 9 read failures at ss_cold and 1 at tt with 1.62 V and 0 C, with the smallest swing at sae down to a few millivolts. The taps bench at the same corner still gives 192 mV, so the window itself holds. The column bench runs an 8 ns clock and reads after writes and after reads of the opposite value, and the drawn amplifier nodes (19 to 30 fF) are restored through two 0.42 um hvt devices in series, which takes about 3 ns at fs_cold and longer at ss_cold. A node that is still low when the pass gates open shares its charge onto the bitline. The same case fails read_after_calibration at ss_cold in CI, and it stays on the pending list with the drawn colread until the layout is compacted and the node restore is sized for the drawn nodes. The large amplifier's offset without mismatch also grows to 17.5 mV at ss_cold (6.3 mV on the schematic).
 
 ss_rc_low repeats ss_cold figure for figure again, so the res and cap setting of the corner did not move the extracted colread in these runs either. The cause was not traced.
+
+## Third run, compact drawn colread
+
+`make crossings` ran again on the working tree that became the commit after 75fd62d, with the nine-row drawn colread extracted in the column slice, the 19.6 um column pitch and the drivers sized for it (doc/notes/timing.md), one run at a time beside two whole-macro runs. It took about 10 minutes. Every row of every case was met:
+
+| Case | read_snm (mV) | large / small offset, no mismatch (mV) | tap_ratio | tap2 swing (mV) | swing at close (mV) | column read_failures |
+|---|---|---|---|---|---|---|
+| ss_cold, 1.62 V | 414.5 | -9.6 / -17.7 | 0.282 | 181.9 | 279.4 | 0 |
+| ss_cold at 1.98 V | 486.3 | -17.5 / -20.8 | 0.361 | 205.1 | 324.9 | 0 |
+| ff_hot at 1.62 V | 385.6 | -14.3 / -17.7 | 0.067 | 167.5 | 267.4 | 0 |
+| ff_rc_high | 429.7 | -21.8 / -20.6 | 0.128 | 197.5 | 325.7 | 0 |
+| ss_rc_low | 414.5 | -9.6 / -17.7 | 0.282 | 181.9 | 279.4 | 0 |
+| tt_low (column), tt_high (column) | | | | | | 0, 0 |
+| calibration at tt_low, reads at tt_high, and the reverse | | | | | | 0, 0 |
+
+Without mismatch the drawn amplifiers show 10 to 22 mV of systematic offset at these corners, against 3 mV on the first layout at tt. Every read still sees more than 140 mV, so no row moves, but the asymmetry of the compact layout's amplifier wiring has not been traced. ss_rc_low still repeats ss_cold exactly.

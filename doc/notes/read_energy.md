@@ -19,19 +19,40 @@ Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt`, o
 | 7 | attempt 6 with the first drawn colread extracted inside the macro | 11.67 pJ |
 | 8 | attempt 7 with the bitline devices of the layout placed together (bitline wiring from 21 to 7 fF a line) | 11.69 pJ, errors 0, access 3.16 ns |
 | 9 | attempt 8 with 0.84 um standard-Vt node precharge in both amplifiers, to restore the drawn nodes faster | 12.3 pJ with 7 selection errors; reverted |
+| 10 | second layout, 13 rows with the amplifiers one above the other (12.8 um wide), 2.5 um pitch estimates | 11.79 pJ, errors 91 |
+| 11 | third layout, 9 rows with the amplifiers side by side, 2.5 um pitch estimates | 9.60 pJ, errors 0 |
+| 12 | attempt 11 in its kept row order with 0.84 um standard-Vt node precharge | 9.57 pJ, errors 3 |
+| 13 | attempt 12 at the 19.6 um column pitch that the drawn colread sets, with the wordline and global-line drivers sized for it | 11.07 pJ, errors 0 |
 
 After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit. Attempt 5 meets the limit at 5.475 pJ with errors = 0, access_ns = 1.821 and fire_errors = 0 at tt, but not the 4.8 pJ design target, which keeps room for the extracted colread.
 
 ## With the drawn colread
 
-On the schematic the design of attempt 6 meets the specification's 6 pJ with 17% of margin, but the first drawn colread more than doubles the figure. The macro therefore keeps the colread schematic, where read_energy is met, and the move onto the drawn colread stays on the pending list with these figures. Attempts 7 to 9 are the recorded attempts with the extracted column inside. The drawn colread carries about 320 fF of extracted wiring (signoff figure colread.wiring_fF), against the few femtofarads a net that the schematic's estimates assumed, because its 94 devices sit in one column 172 um tall and most nets run a long metal2 track with metal1 stubs (doc/notes/colread.md).
+Attempts 10 to 13 are development runs of `signoff sim signoff/cupsenseram.toml macro --corner tt --samples 0` with the drawn colread extracted in every column; attempt 10 ran in a separate work tree of commit 75fd62d with its own layout script. The figures that CI reproduces are in the README. Attempt 13 is the design that is signed off, and read_energy stays on the pending list.
+
+### What remains
+
+The energy of a read follows the wiring of the colread's nets that switch in every read, at about 52 fJ a read for each femtofarad in a column (16 columns at 1.8 V). Attempts 10 to 12 (129, 92 and 85 fF a column, doc/notes/colread.md, Switched wiring) came within 2% of that rule. The figure splits about as follows at tt:
+
+| Part | pJ |
+|---|---|
+| the schematic design (attempt 6) | 5.0 |
+| switched wiring inside the 16 colreads, 85 fF each | 4.4 |
+| 19.6 um pitch: wordlines, global lines and their larger drivers | 1.8 |
+| total (attempt 13) | 11.1 |
+
+The specification's 6 pJ therefore needs the switched wiring below about 20 fF a column and the pitch near the 2.5 um that the first estimates assumed. Neither is within reach of this colread: 94 devices a column need about 950 um2 (the layout is 18.85 um by 50.4 um), every net that switches in a read reaches two or more of the nine rows, and the select and latch nets alone (sae, pge, pch_b, pg_s_b, sae_s, fa or fb) cover the block's height. Sharing diffusion between neighbouring devices would shorten the rows, but the kit generator's gate contacts collide at the 0.44 um pitch of two abutted minimum-length devices. Only an organisation with fewer read-path devices a column (for example one amplifier pair shared by several columns, which this macro's one-row-a-word organisation excludes) would bring the figure back near the limit. The supply current at 10 MHz follows the read energy and is pending for the same reason.
+
+### The first layout
+
+On the schematic the design of attempt 6 meets the specification's 6 pJ with 17% of margin, but the first drawn colread more than doubled the figure (attempts 7 to 9). The drawn colread carries about 320 fF of extracted wiring (signoff figure colread.wiring_fF), against the few femtofarads a net that the schematic's estimates assumed, because its 94 devices sit in one column 172 um tall and most nets run a long metal2 track with metal1 stubs (doc/notes/colread.md).
 
 The supply current of attempt 8, integrated over the 17 reads (its macro_wave.txt, tt), puts 4.65 pJ between 1.6 and 3.2 ns after the edge, 3.73 pJ between 3.2 and 5.0 ns and 2.85 pJ between 5 and 10 ns, against 0.01 pJ after 5 ns on the schematic. The core draws about 1 mA for about 3 ns after sae. A one-column slice with the extracted colread (the taps deck at fs_cold with every node saved, build-only copy) shows what part of it comes from:
 
 - The pass gates close while the tail is already on, because the drawn pg_s_b and pg_l_b nets (10 fF each) rise slowly through the minimum pge inputs. In the slice pg_s_b rises between 23.9 and 24.2 ns while sae_s rises between 23.8 and 24.1 ns, and the low bitline keeps falling (from 1.53 V at sae to 1.39 V) while s_outb falls.
 - The drawn amplifier nodes (19 to 30 fF each) are restored through the two 0.42 um hvt precharge devices in series, which takes about 3 ns at fs_cold. During that time the node sits at mid-rail on the OAI gates of the output latch.
 
-Attempt 9 sped up the node restore and raised the figure, so the time the nodes spend at mid-rail does not explain the current on its own. Its selection errors were not traced. What remains is a compact colread, whose nets are a few micrometres long (the layout is the next step, see doc/notes/colread.md), and pass gates that close ahead of the tail (pge from the first sae stage, below).
+Attempt 9 sped up the node restore and raised the figure, so the time the nodes spend at mid-rail does not explain the current on its own. Its selection errors were not traced. The compact layout of attempts 11 to 13 followed from these findings, together with node precharge sized for the drawn nodes and a pge driver sized for the drawn lines.
 
 Attempts 4 and 5 ran with the colread of commit 8559423 (1.0 um precharge pull-ups and the earlier pge and sae inputs). The lighter colread lines that the pch_b and pge drivers of attempt 5 are sized for will lower the figure further once that colread is in the macro, and attempt 5 has to be run again with it.
 

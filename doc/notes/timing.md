@@ -73,6 +73,29 @@ These figures come from a build-only one-column deck (build/h1/energy.sp, the ta
 
 We left the flops and the address path of the decoder alone. The address flops switch because the address changes, and the other decoder stages drive real wordline load, so none of them offered a cheap saving.
 
+## Loads of the drawn colread
+
+With the drawn colread the array's column pitch is 19.6 um (scripts/column_pitch.tcl), and each column adds its own extracted tracks to the global lines. The lines and the drivers that were sized for them:
+
+| Line | Load before | Load now | Driver now |
+|---|---|---|---|
+| a wordline (16 cells) | about 25 fF | about 68 fF | inverter 4.0/6.5 um, NAND3 unchanged at 1.26/0.84 um |
+| sae | about 110 fF | about 440 fF | 1.0/6.0, 12/2 and 4/48 um stages |
+| pch_b | about 80 fF | about 210 fF | 1.6/3.2 and 5/10 um stages |
+| pge | about 50 fF | about 220 fF | NAND3 4/2.8 um, inverter 8/12 um |
+| wde | about 105 fF | about 160 fF | inverter 4.5/9 um |
+| wclk | about 37 fF | about 92 fF | NAND2 4/2 um, inverter 2.5/10 um |
+| cal_l | about 75 fF | about 175 fF | 3/6 um |
+
+Each step was checked with `signoff sim signoff/cupsenseram.toml taps --corner CORNER --samples 0` at the five corners (development runs):
+
+- The heavier wordlines alone, on the old drivers, rose so slowly that the bitlines had 8 mV at tap1 at fs_cold (tap_ratio 0.05).
+- The wordline driver sized for 68 fF, with the old sae driver on the 4x heavier sae line, moved the taps the other way: tap1 158 mV and tap_ratio 0.68 at fs_cold, 0.79 at ss_cold, because the late sae edge adds to both windows.
+- The sae driver at three times its old size gave tap_ratio 0.50 at ss_cold with the 0.5 um tap1 trim, 0.23 with 0.84 um and 0.35 with 0.64 um.
+- A wlend NOR at twice its size opened the data wordlines ahead of the replica and raised the swing at close to 452 mV at ff_hot (limit 400 mV), so it stays at 3/8 um.
+- The wordline drivers first had their NAND3 doubled as well (2.52/1.68 um). That loaded wlend and the predecoders 1.5 to 2 times more than they were timed for, so the data wordlines opened only about 0.2 ns ahead of wl_rep and its close latch. One whole-macro run at ss_cold then read 0000 in two reads that followed writes (errors = 16, every column at once, with sae firing), and a rerun of the same deck with more nodes saved read everything right, which points at a race. The NAND3 is back at 1.26/0.84 um, which made the wordlines later against tap1 (9.6 mV at fs_cold with the 0.64 um trim), and the tap1 trim is now 0.5 um: tap_ratio 0.28 at ss_cold, 0.20 at tt, 0.12 at fs_cold. A 0.42 um trim gave 0.41 at ss_cold, too close to 0.45. The ss_cold macro run with the restored NAND3 still gave errors = 16, in two other reads right after writes, so the decoder load was not the cause. In a passing read at ss_cold wlend opens the data wordlines only about 0.15 ns before wl_rep and is closed by its latch about 0.5 ns later, and a data wordline that rises late in that window leaves every column without swing, which would read 0000. That race is the suspect, and it is listed in signoff/pending.
+- A pge inverter with a 4 um PMOS opened the pass gates too late for the calibration read at ff_hot (see doc/notes/colread.md). With 12 um the swing at tap2 falls to 134 mV at fs_cold, because the drawn amplifier nodes load the bitline for longer.
+
 ## Failures met
 
 - Static current of 208 uA at the operating point. The 31 load cells on wl5 and wl_rep had no .ic and settled at mid-rail. Every cell in the bench now has an .ic.
