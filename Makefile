@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim
 TB_SOURCES := tb/macro_top.sv tb/macro_preset.svh rtl/cupsenseram_cal.sv
 
-.PHONY: all netlists generate cosim layout test unit signoff pending clean column-both-states crossings
+.PHONY: all netlists generate cosim layout test unit signoff pending clean column-both-states crossings hold-margins
 
 all: netlists cosim layout
 
@@ -81,7 +81,8 @@ signoff: all
 
 # SWEEPS OUTSIDE CI
 # Long runs whose results are recorded in doc/notes/column.md and
-# doc/notes/crossings.md. At most three column runs at once.
+# doc/notes/crossings.md, and the input hold margins in doc/notes/timing.md.
+# At most three column runs at once.
 column-both-states: all
 	@mkdir -p build/sweeps
 	@status=0; signoff sim sweeps/sweeps.toml column_both --corner tt,fs_cold --samples 30 -j 3 \
@@ -92,6 +93,12 @@ crossings: all
 	@mkdir -p build/sweeps
 	@status=0; tclsh scripts/crossings.tcl build/sweeps/crossings > build/sweeps/crossings.log 2>&1 || status=1; \
 	cat build/sweeps/crossings.log; exit $$status
+
+hold-margins: all
+	@mkdir -p build/sweeps
+	@status=0; signoff sim sweeps/sweeps.toml hold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 3 \
+	    --out build/sweeps/hold > build/sweeps/hold.log 2>&1 || status=1; \
+	cat build/sweeps/hold.log; exit $$status
 
 pending:
 	@echo "== signoff/pending"

@@ -100,4 +100,7 @@ csae sae vss 421f
 cwde wde vss 160f
 ccal cal_l vss 175f
 cwclk wclk vss 92f
+* clk runs only from its pin beside the timing block to the decoder and
+* timing flops, 50 um of met2 as in the core.
+cclk clk vss 10f
 .ends column_slice

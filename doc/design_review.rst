@@ -132,8 +132,8 @@ A test or run named below is the one that covers the finding in this project. Wh
    * - A3
      - A write-only clock gate adds 85 to 190 ps in front of the write-driver flops, against the 0.2 ns hold at the pins.
      - major
-     - en and we are latched while clk is low and ANDed with clk (wclk). d reaches each write-driver master through three inverters, matching the gate's delay.
-     - macro at five corners with every input valid only from 1.0 ns before to 0.2 ns after its edge
+     - en and we are latched while clk is low and ANDed with clk (wclk). d reaches each write-driver master through three inverters, the middle one 0.8 um long. With the drawn colread the write at ss_cold first took the complement of d, because the core still carried a clk line across the columns from before the gate; clk now runs only to the decoder and timing flops (doc/notes/timing.md, Failures met).
+     - macro at five corners with every input valid only from 1.0 ns before to 0.2 ns after its edge; make hold-margins outside CI
    * - A4
      - The planned energy cut counted savings with no source, and the extracted colread adds energy of its own.
      - major

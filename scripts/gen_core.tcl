@@ -7,14 +7,17 @@ set rows 16
 
 # GLOBAL LINE LOADS
 # Wire only, the columns' own gates and the drawn colread's own tracks are in
-# the netlist. A line crosses the 16 columns and 20 um into the timing block,
-# and clk also runs 30 um along the decoder. The crossing is counted over the
-# whole pitch although part of it is a colread track, so the load errs high.
+# the netlist. A line crosses the 16 columns and 20 um into the timing block.
+# The crossing is counted over the whole pitch although part of it is a
+# colread track, so the load errs high. clk reaches only the decoder's and
+# timing_ctrl's flops, because the write drivers run on wclk, so the clk pin
+# sits beside the timing block and its line runs 20 um into it and 30 um
+# along the decoder.
 source [file join [file dirname [info script]] column_pitch.tcl]
 set met2_ff_per_um 0.2
 set line_um [expr {$columns * $column_pitch_um + 20}]
 set line_ff [format %.1f [expr {$line_um * $met2_ff_per_um}]]
-set clock_ff [format %.1f [expr {($line_um + 30) * $met2_ff_per_um}]]
+set clock_ff [format %.1f [expr {(20 + 30) * $met2_ff_per_um}]]
 
 # The replica row copies a real wordline: 16 cells and the same wire share
 # as gen_array.tcl gives a row. Each replica cell keeps its own unconnected

@@ -13,12 +13,14 @@ XPCK2 clki clkb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.
 
 * DATA INPUT
 * clk comes through the write clock gate in timing_ctrl, two stages late,
-* so d passes three inverters against the master's close, which keeps the
-* hold time near zero. The middle stage is long to match the gate's load.
+* so d passes three inverters against the master's close. The middle stage
+* is 0.8 um long, so that with the pins' 0.2 ns hold the complement of d
+* reaches the master at least 150 ps after it closes (make hold-margins).
+* At 0.4 um that margin was 58 ps at ss_cold.
 XNIN1 d1 d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPIN1 d1 d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
-XNIN2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-XPIN2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.4 ad=0.244 as=0.244 pd=2.26 ps=2.26
+XNIN2 d2 d1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XPIN2 d2 d1 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.8 ad=0.244 as=0.244 pd=2.26 ps=2.26
 XNIN dn d2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XPIN dn d2 vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

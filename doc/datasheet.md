@@ -41,13 +41,13 @@ The controller cupsenseram_cal adds rst_n (active low) and ready, and owns en, w
 | Parameter | Value | Condition |
 |---|---|---|
 | input setup to clk rising | 1.0 ns | en, we, a, d; the whole-macro benches hold every input valid only from this point |
-| input hold after clk rising | 0.2 ns | the benches drive the complement from this point on |
+| input hold after clk rising | 0.2 ns | the benches drive the complement from this point on; at that hold every input flop has at least 109 ps of margin on the schematic (make hold-margins, doc/notes/timing.md) |
 | clock period in the benches | 10 ns (100 MHz), and 100 ns (10 MHz) for the supply current after calibration at 10 ns | reads are self-timed and do not depend on the period |
 | sel change | only while no access is active | sel is not latched; the controller moves it 1.5 cycles after its last access |
 
 ## Physical
 
-The column read path is drawn (layout/colread.tcl, doc/colread_layout.png). One colread is 18.85 um wide and 50.4 um tall (949 um2), and with a gutter for the spacing to its neighbours it sets the array's column pitch at 19.6 um, because every column has its own read path and no column multiplexer. The 16 columns are therefore about 314 um wide, and the wordlines and global lines are estimated at that length. The bitcell array and the other peripheral blocks are not drawn.
+The column read path is drawn (layout/colread.tcl, doc/colread_layout.png). One colread is 18.85 um wide and 50.4 um tall (949 um2), and with a gutter for the spacing to its neighbours it sets the array's column pitch at 19.6 um, because every column has its own read path and no column multiplexer. The 16 columns are therefore about 314 um wide, and the wordlines and global lines are estimated at that length. The bitcell array and the other peripheral blocks are not drawn. The clk pin sits beside the timing block, because clk reaches only the decoder's and timing_ctrl's flops.
 
 ## Figures
 

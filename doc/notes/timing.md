@@ -12,7 +12,7 @@ sae comes from an AOI222 gate and a three-stage driver skewed for the rising edg
 
 In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row and tap1, so tap2, the sae hold term and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver. At tt wl_rep reaches half supply 1.07 ns after the clock, the latch 100 ps later, and the selected wordline falls through half supply about 110 ps after sae.
 
-The write-driver flops run on wclk, not clk. A latch in timing_ctrl, transparent while clk is low, holds NAND(en, we), and wclk is clk ANDed with it (NAND2 and a 1/4 um standard-Vt inverter for about 38 fF), so wclk pulses only in a write cycle. The gate delays the clock edge at the write-driver master by 85 ps at ff_hot to 156 ps at ss_cold. Each write_driver therefore passes d through three inverters instead of one, the middle one with 0.4 um channels, and d still reaches the master later than the clock closes it at every corner (d to master minus clock to master: 18 ps at tt, 53 ps at ss_cold, 7 ps at ff_hot, 31 ps at fs_cold, 38 ps at sf_hot, build-only deck with timing_ctrl, one write_driver and 37 fF on wclk).
+The write-driver flops run on wclk, not clk. A latch in timing_ctrl, transparent while clk is low, holds NAND(en, we), and wclk is clk ANDed with it (NAND2 and a 1/4 um standard-Vt inverter for about 38 fF), so wclk pulses only in a write cycle. The gate delays the clock edge at the write-driver master by 85 ps at ff_hot to 156 ps at ss_cold. Each write_driver therefore passes d through three inverters instead of one, the middle one with 0.8 um channels, so that the complement of d reaches the master well after the clock has closed it (see Hold at the pins). The first version had 0.4 um channels, which gave 7 to 53 ps of margin with d changing at the clock edge in a build-only deck with timing_ctrl, one write_driver and 37 fF on wclk.
 
 For a write, a latched write stop at the end of the long-channel chain closes wlen and wde and raises done directly. act_dd clears the stop latch, so done falls a few stages after act. A read raises done through eight stages behind sae. Both chains are long only on the device that switches on the forward edge, so each recovers within about 1.2 ns at ss_cold and the next access cannot see a stale tap.
 
@@ -86,6 +86,7 @@ With the drawn colread the array's column pitch is 19.6 um (scripts/column_pitch
 | wde | about 105 fF | about 160 fF | inverter 4.5/9 um |
 | wclk | about 37 fF | about 92 fF | NAND2 4/2 um, inverter 2.5/10 um |
 | cal_l | about 75 fF | about 175 fF | 3/6 um |
+| clk (pin to the decoder and timing flops) | about 73 fF | 10 fF | the bench's library buffer (buf_4) |
 
 Each step was checked with `signoff sim signoff/cupsenseram.toml taps --corner CORNER --samples 0` at the five corners (development runs):
 
@@ -93,8 +94,22 @@ Each step was checked with `signoff sim signoff/cupsenseram.toml taps --corner C
 - The wordline driver sized for 68 fF, with the old sae driver on the 4x heavier sae line, moved the taps the other way: tap1 158 mV and tap_ratio 0.68 at fs_cold, 0.79 at ss_cold, because the late sae edge adds to both windows.
 - The sae driver at three times its old size gave tap_ratio 0.50 at ss_cold with the 0.5 um tap1 trim, 0.23 with 0.84 um and 0.35 with 0.64 um.
 - A wlend NOR at twice its size opened the data wordlines ahead of the replica and raised the swing at close to 452 mV at ff_hot (limit 400 mV), so it stays at 3/8 um.
-- The wordline drivers first had their NAND3 doubled as well (2.52/1.68 um). That loaded wlend and the predecoders 1.5 to 2 times more than they were timed for, so the data wordlines opened only about 0.2 ns ahead of wl_rep and its close latch. One whole-macro run at ss_cold then read 0000 in two reads that followed writes (errors = 16, every column at once, with sae firing), and a rerun of the same deck with more nodes saved read everything right, which points at a race. The NAND3 is back at 1.26/0.84 um, which made the wordlines later against tap1 (9.6 mV at fs_cold with the 0.64 um trim), and the tap1 trim is now 0.5 um: tap_ratio 0.28 at ss_cold, 0.20 at tt, 0.12 at fs_cold. A 0.42 um trim gave 0.41 at ss_cold, too close to 0.45. The ss_cold macro run with the restored NAND3 still gave errors = 16, in two other reads right after writes, so the decoder load was not the cause. In a passing read at ss_cold wlend opens the data wordlines only about 0.15 ns before wl_rep and is closed by its latch about 0.5 ns later, and a data wordline that rises late in that window leaves every column without swing, which would read 0000. That race is the suspect, and it is listed in signoff/pending.
+- The wordline drivers first had their NAND3 doubled as well (2.52/1.68 um). That loaded wlend and the predecoders 1.5 to 2 times more than they were timed for, so the data wordlines opened only about 0.2 ns ahead of wl_rep and its close latch. One whole-macro run at ss_cold then read 0000 in two reads that followed writes (errors = 16, every column at once, with sae firing), and a rerun of the same deck with more nodes saved read everything right, which points at a race. The NAND3 is back at 1.26/0.84 um, which made the wordlines later against tap1 (9.6 mV at fs_cold with the 0.64 um trim), and the tap1 trim is now 0.5 um: tap_ratio 0.28 at ss_cold, 0.20 at tt, 0.12 at fs_cold. A 0.42 um trim gave 0.41 at ss_cold, too close to 0.45. The ss_cold macro run with the restored NAND3 still gave errors = 16, in two other reads right after writes, so the decoder load was not the cause. We first suspected a race between the data wordline and its close latch, but the cause was the hold of the write-driver flops (see Failures met): the failing reads returned what the writes had stored.
 - A pge inverter with a 4 um PMOS opened the pass gates too late for the calibration read at ff_hot (see doc/notes/colread.md). With 12 um the swing at tap2 falls to 134 mV at fs_cold, because the drawn amplifier nodes load the bitline for longer.
+
+## Hold at the pins
+
+The whole-macro harness drives every input through a library buffer and changes it to its complement 0.2 ns after the source clock edge. At the pins that is 0.2 ns less the extra delay of the clk buffer, which carries the macro's whole clock load. `make hold-margins` (benches/hold.sp, one column slice without mismatch, library buffers as in the harness) writes 1 to word 5 and reads it back, and takes the time from each input flop's master closing to the complement reaching the master's input. It runs outside CI. Development run on the design of this section, `make hold-margins`, margins in ps:
+
+| Corner | clk pin to d pin | write driver (d) | address (a0) | en | we in the write | we in the read | smallest |
+|---|---|---|---|---|---|---|---|
+| tt | 171.2 | 189.1 | 161.9 | 174.4 | 173.9 | 141.4 | 141.4 |
+| ss_cold | 173.2 | 178.7 | 153.2 | 169.8 | 169.4 | 109.3 | 109.3 |
+| ff_hot | 165.2 | 200.0 | 168.8 | 172.8 | 172.7 | 153.3 | 153.3 |
+| fs_cold | 164.8 | 154.4 | 146.9 | 153.9 | 153.6 | 137.9 | 137.9 |
+| sf_hot | 167.9 | 209.8 | 168.4 | 180.2 | 179.8 | 118.9 | 118.9 |
+
+The row input_hold_margin in sweeps/sweeps.toml asks for at least 50 ps at every corner, and hold_write_read for the write and the read to have worked. Each flop is taken on one edge only: d, a0, en and we falling after the write, we rising after the read. With the 0.4 um middle stage in the write driver its margin was 57.8 ps at ss_cold, 58.4 ps at fs_cold and 100.9 ps at tt (same target, development run).
 
 ## Failures met
 
@@ -111,7 +126,9 @@ Each step was checked with `signoff sim signoff/cupsenseram.toml taps --corner C
 
 - Standby leakage at ff_hot rose from 1.81 to 2.20 uA with the write clock gate and the close latch (`signoff sim signoff/cupsenseram.toml macro_standby --corner ff_hot`), and at tt from 24.2 to 27.1 nA. The standard-Vt PMOS of the wclk inverter, the wlend NOR and the close latch NAND are off in standby. They have not yet been changed to hvt, because each sets a timed edge (the write-clock hold, the wordline opening and the close).
 
+- With the drawn colread in the macro, the ss_cold run read 0000 for words 4 and 7 (errors = 16) and the fs_cold run 0069 for word 6 (errors = 4), in the clean-clone CI run of commit 196f611. Each failing word had been written with the right data at the pins, and every read in the bench comes right after a write of its complement to the word with a3 flipped, so we first suspected two rows open at once. A copy of the ss_cold deck with the decoder, wordline, bitline and write-driver nodes saved (`signoff sim` on a build-only copy) showed one row open in every access, and that the write of word 4 at 185 ns had stored 0 in column 8: the write-driver flop had taken the complement of d. The core still carried the clk line of the first cut, 72.7 fF as if clk crossed all 16 columns to reach the write-driver flops, which have run on wclk since the write clock gate. That load slowed the clk pin so much that the inputs changed about 0.1 ns before it reached half supply at ss_cold. clk now runs only from its pin beside the timing block to the decoder and timing flops (10 fF in the core and in the column slice), and the write driver's middle data stage is 0.8 um long. Copies of the macro deck with the 10 fF line alone (middle stage still 0.4 um, build-only, with extra nodes saved) read all 17 words at ss_cold and fs_cold (errors = 0, access 4.62 and 3.48 ns, read energy 8.82 and 8.85 pJ).
+
 ## Not yet done
 
-- The address and control flops have been run in the macro bench with every input valid only from 1.0 ns before to 0.2 ns after the edge, at the five corners of the CI run. A hold shorter than 0.2 ns has not been run.
+- The address and control flops have been run in the macro bench with every input valid only from 1.0 ns before to 0.2 ns after the edge, at the five corners of the CI run, and their margins at that hold are measured by `make hold-margins`. A hold shorter than 0.2 ns at the source has not been run.
 - A write followed by a write at an 8 ns period has not been run.
