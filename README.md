@@ -25,34 +25,34 @@ cupsenseram is a 256-bit SRAM hard macro (16 words of 16 bits) on SKY130, the da
 
 ## Results
 
-The macro rows below are on the schematic (hand-written transistor netlists with estimated wire loads and junction areas, the kit's models in ngspice). The column read path (colread) is drawn (layout/colread.tcl) and signed off on its own in signoff/colread.toml, where large_sa_offset is judged on its extraction. The macro configuration keeps the colread schematic, because the first drawn colread, extracted inside the array, still misses several rows (doc/notes/colread.md), and that move is on the pending list. Every figure comes from one clean-clone run of `.ci/run` on commit 5f0895d (8 cores, verdicts SIGNOFF PASS for colread and SIGNOFF OPEN for cupsenseram) unless a row names another run.
+Every figure below comes from one clean-clone run of `.ci/run` on commit 3244923 (8 cores, 24 GB, empty HOME; verdicts SIGNOFF PASS for colread and SIGNOFF OPEN for cupsenseram, every open item on signoff/pending) unless a row names another source. The column read path (colread) is drawn (layout/colread.tcl) and signed off on its own in signoff/colread.toml. In signoff/cupsenseram.toml colread is a leaf cell with its layout, so the sa_offset, column and macro benches simulate its capacitance-only extraction in every column. Extracted in the table means that; every other block (array, decoder, timing, write drivers) is on the schematic, hand-written transistor netlists with estimated wire loads and junction areas, simulated in ngspice with the kit's models.
 
 | Row | Limit | Value | Corner | Status |
 |---|---|---|---|---|
-| read_energy | at most 6 pJ a word | 5.00 pJ | tt | met on the schematic |
-| access_time | at most 12 ns | 2.98 ns (1.36 to 2.98) | worst ss_cold, all five | met |
-| supply_current, 10 MHz write and read | at most 40 uA | 32.7 uA | tt | met |
-| standby_leakage | at most 100 nA | 27.0 nA | tt | met |
-| large_sa_offset, sigma of 30 samples | at most 12 mV | 5.88 mV on the schematic, 6.21 mV extracted (signoff/colread.toml) | tt | met |
-| read_after_calibration, 30 samples | 0 | 0 in all 150 column runs | all five | met on the schematic; the drawn colread fails it inside the array (pending) |
-| read_snm | at least 100 mV | 355 mV (355 to 440) | worst sf_hot | met |
-| function_typical | 0 errors | 0 | tt | met |
-| function_corners | 0 errors | 0 | all five | met |
+| read_energy | at most 6 pJ a word | 11.11 pJ | tt | missed, extracted colread (pending: three attempts and the analysis in doc/notes/read_energy.md) |
+| access_time | at most 12 ns | 4.59 ns (2.02 to 4.59) | worst ss_cold, all five | met, extracted colread |
+| supply_current, 10 MHz write and read | at most 40 uA | 52.45 uA | tt | missed, extracted colread (pending, same cause as read_energy) |
+| standby_leakage | at most 100 nA | 33.2 nA | tt | met, extracted colread |
+| large_sa_offset, sigma of 30 samples | at most 12 mV | 7.04 mV | tt | met, extracted (both configurations) |
+| read_after_calibration, 30 samples | 0 | 0 in all 150 column runs | all five | met, extracted colread |
+| read_snm | at least 100 mV | 355 mV (355 to 440) | worst sf_hot | met, schematic cell |
+| function_typical | 0 errors | 0 | tt | met, extracted colread |
+| function_corners | 0 errors | 0 | all five | met, extracted colread |
 | model_read_energy | at most 15% | not built | | pending |
 | calibration_logic, reset_unknowns | 0 | not built | | pending |
 | flow rows of the controller | 0 violations, slack at least 0 | not built | | pending |
-| small_sa_selected (stretch) | at least 0.7 | 1.0 | tt, 30 samples | met |
-| standby_leakage_hot (stretch) | at most 1.5 uA | 2.20 uA | ff_hot | missed |
-| tap_ratio (project) | at most 0.45 | 0.342 (0.214 to 0.342) | worst ss_cold | met |
-| tap2_swing (project) | at least 120 mV | 176 mV (176 to 232) | worst fs_cold | met |
-| close_swing (project) | at most 400 mV | 333 mV (279 at fs_cold) | fs_cold, ss_cold | met |
-| sae_width (project) | at least 1.0 ns | 2.51 ns (3.25 at ss_cold) | fs_cold, ss_cold | met |
-| column_tap2_swing (project), 30 samples | at least 120 mV | 203 mV (203 to 254) | tt | met |
-| select_bus_order (project) | 0 | 0 | all five | met |
+| small_sa_selected (stretch) | at least 0.7 | 1.0 | tt, 30 samples | met, extracted colread |
+| standby_leakage_hot (stretch) | at most 1.5 uA | 3.13 uA | ff_hot | missed, extracted colread |
+| tap_ratio (project) | at most 0.45 | 0.286 (0.127 to 0.286) | worst ss_cold | met, extracted colread |
+| tap2_swing (project) | at least 120 mV | 146 mV (146 to 198) | worst fs_cold | met, extracted colread |
+| close_swing (project) | at most 400 mV | 280 mV at ss_cold, 240 mV at fs_cold (326 mV at ff_hot, not judged) | fs_cold, ss_cold | met, extracted colread |
+| sae_width (project) | at least 1.0 ns | 2.88 ns at fs_cold, 3.71 ns at ss_cold | fs_cold, ss_cold | met, extracted colread |
+| column_tap2_swing (project), 30 samples | at least 120 mV | 189 mV (189 to 222) | tt | met, extracted colread |
+| select_bus_order (project) | 0 | 0 | all five | met, extracted colread |
 
-Read energy at the other corners in the same run was 3.93 pJ (ss_cold), 6.60 pJ (ff_hot, at 1.98 V), 3.98 pJ (fs_cold) and 4.01 pJ (sf_hot). The planted faults (large amplifier outputs swapped, tap1 and tap2 swapped, and in the layout a common-centroid gate on the wrong input) were all caught in the same run.
+Read energy at the other corners in the same run was 8.84 pJ (ss_cold), 14.12 pJ (ff_hot, at 1.98 V), 8.87 pJ (fs_cold) and 8.96 pJ (sf_hot). The smallest bitline swing at sae in the column runs was 183 mV at ss_cold, 196 mV at ff_hot, 139 mV at fs_cold and 183 mV at sf_hot (30 samples each). The planted faults were all caught in the same run: the large amplifier's outputs swapped in the extracted colread (no decision in any of the 30 offset samples), tap1 and tap2 swapped (tap_ratio 5.2 to 10.2 against 0.45) and, in the layout, a common-centroid gate on the wrong input (LVS of signoff/colread.toml).
 
-With the drawn colread extracted inside the macro and the column slice, a clean-clone run of commit e9c6f1b gave read_energy 11.69 pJ, supply_current 53.66 uA, function errors at ss_cold (7) and ff_hot (14) and read failures in every column sample at ss_cold and sf_hot, with large_sa_offset at 6.21 mV. Its nets are tens of micrometres long in a single column of devices 172 um tall and 8.21 um wide, and they carry about 320 fF of wiring. A compact layout and a node restore sized for it come next.
+The macro rows came from the schematic colread before the layout was put inside the array: in the clean-clone run of commit 5f0895d read_energy was 5.00 pJ and supply_current 32.7 uA, both met. The drawn colread's switched wiring and the column pitch it sets account for the rise (doc/notes/read_energy.md, What remains). The input hold margins, outside CI, are in doc/notes/timing.md (Hold at the pins).
 
 ## Set-up
 
@@ -76,29 +76,29 @@ Required tools: `signoff` (the project's sign-off command, `signoff help`), ngsp
 | scripts/ | generators and the Tcl post scripts (wave.tcl, snm.tcl, column_post.tcl, macro_post.tcl) |
 | tests/ | tests of the post scripts and of the offset search, with their inputs in tests/cases/ |
 | signoff/ | the configurations (cupsenseram, colread), the locked limits (byte-equal copies) and the pending list |
-| sweeps/ | the configuration of the runs outside CI (make column-both-states, make crossings) |
+| sweeps/ | the configuration of the runs outside CI (make column-both-states, make crossings, make hold-margins) |
 | doc/ | datasheet, design review, design notes with every design failure met |
 
 ## CPU time
 
 CI is bounded by memory as much as by CPU. A whole-macro run holds 3.5 GB and a column run 0.83 GB, so `make test` starts at most as many runs at once as the available memory holds whole-macro runs of 3.6 GB, capped at one a core and at 20 GB (scripts/jobs.tcl): five runs on an 8-core, 24 GB machine.
 
-The clean-clone run of `.ci/run` on commit 5f0895d took 39.2 minutes on 8 cores and 178 CPU-minutes of user time (`/usr/bin/time -v`), and its largest process held 3.55 GB. The table sums each bench's runs from their start and end times in that run, so a run that shared the machine with four others counts its slower time.
+The clean-clone run of `.ci/run` on commit 3244923 took 94 minutes on 8 cores and 442 CPU-minutes of user time (`/usr/bin/time -v`), against the aim of 30 minutes and the budget of 200 CPU-minutes, which it misses. Its largest process held 3.64 GB, and the machine's used memory, sampled every 5 s, peaked at 18.2 GB. The table sums each bench's runs from their start and end times in that run (the time of its run.sp to that of its run.log), so a run that shared the machine with four others counts its slower time; the sum, 444 minutes, matches the user time. Peak memory a run is the largest resident size of the bench's ngspice processes in the same run, sampled every 5 s (cell_snm ends too fast to be sampled).
 
 | Bench | Runs | CPU minutes | Peak memory a run |
 |---|---|---|---|
-| column (30 samples at five corners) | 150 | 96.7 | 0.83 GB |
-| macro (five corners) | 5 | 44.6 | 3.5 GB |
-| sa_offset in colread.toml (30 samples at tt, extracted) | 30 | 10.0 | 0.1 GB |
-| sa_offset in cupsenseram.toml (30 samples at tt) | 30 | 8.7 | 0.1 GB |
-| macro_standby (tt, ff_hot) | 2 | 7.0 | 3.5 GB |
-| fault large_outputs_swapped | 30 | 4.9 | 0.1 GB |
-| macro_rw | 1 | 4.6 | 3.5 GB |
-| taps (five corners) | 5 | 2.1 | 0.83 GB |
-| fault taps_swapped | 5 | 2.1 | 0.83 GB |
-| cell_snm | 5 | 0.1 | 0.1 GB |
-| total | | 180.7 | |
+| column (30 samples at five corners, extracted colread) | 150 | 227.6 | 0.83 GB |
+| macro (five corners, extracted colread) | 5 | 106.3 | 3.47 GB |
+| sa_offset in cupsenseram.toml (30 samples at tt, extracted) | 30 | 31.6 | 0.09 GB |
+| sa_offset in colread.toml (30 samples at tt, extracted) | 30 | 24.0 | 0.09 GB |
+| macro_standby (tt, ff_hot) | 2 | 16.5 | 3.47 GB |
+| macro_rw | 1 | 12.4 | 3.47 GB |
+| fault large_outputs_swapped (sa_offset, 30 samples) | 30 | 10.6 | 0.09 GB |
+| fault taps_swapped (taps, five corners) | 5 | 8.1 | 0.83 GB |
+| taps (five corners) | 5 | 6.5 | 0.83 GB |
+| cell_snm | 5 | 0.1 | not sampled |
+| total | | 443.7 | |
 
-On 2 cores this projects to about 90 minutes, against the 120-minute limit; the longest single run is a whole-macro run of about 9 minutes. Peak memory by bench is from single development runs measured with `/usr/bin/time -v` (doc/notes/integration.md). The clean-clone run of commit e9c6f1b, with the drawn colread extracted inside the macro, took 206 CPU-minutes, and the machine's used memory peaked at 20.7 GB there, sampled every 5 s, with `make crossings` running beside it.
+On 2 cores this projects to about 225 minutes, against the 120-minute limit; the longest single run is a whole-macro run of about 25 minutes. In the clean-clone run of commit 5f0895d (schematic colread, README of commit e246db1) the same benches took 178 CPU-minutes in all: column 96.7, macro 44.6 and macro_rw 4.6 minutes. With the same decks, a column run took 2.4 times and the macro_rw run 2.7 times as long here; the netlists now hold the extracted colread and the drivers resized for it. We have not found out how much of that comes from this machine and how much from the netlists, and the budget stays open.
 
-The sweeps outside CI are `make column-both-states` (60 column runs of about 80 s, three at once) and `make crossings` (doc/notes/crossings.md).
+The sweeps outside CI are `make column-both-states` (60 column runs, three at once), `make crossings` (doc/notes/crossings.md) and `make hold-margins` (five slice runs, doc/notes/timing.md).

@@ -152,7 +152,7 @@ With the drawn colread in every column of the macro and the column slice, the ar
 | macro, errors | 0 | 16 (see below) | | | |
 | macro, read_energy (pJ) | 11.07 | 8.85 | | | |
 
-The ss_cold macro errors are two reads right after writes that return 0000 in every column, a race that is still open (doc/notes/timing.md and signoff/pending). The figures that CI reproduces are in the README.
+The ss_cold macro errors were two words that read 0000 because their writes had stored the complement of d in some columns: the core still carried a clk line across the columns from before the write clock gate, which slowed the clk pin past the inputs' hold. That line is now 10 fF and the write driver's data delay longer (doc/notes/timing.md, Hold at the pins and Failures met). The figures that CI reproduces are in the README.
 
 ## Design failures
 

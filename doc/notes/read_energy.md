@@ -23,6 +23,7 @@ Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt`, o
 | 11 | third layout, 9 rows with the amplifiers side by side, 2.5 um pitch estimates | 9.60 pJ, errors 0 |
 | 12 | attempt 11 in its kept row order with 0.84 um standard-Vt node precharge | 9.57 pJ, errors 3 |
 | 13 | attempt 12 at the 19.6 um column pitch that the drawn colread sets, with the wordline and global-line drivers sized for it | 11.07 pJ, errors 0 |
+| 14 | attempt 13 with the clk line from its pin beside the timing block only and the longer write-driver data delay (doc/notes/timing.md, Hold at the pins), clean-clone CI run of commit 3244923 | 11.11 pJ, errors 0 at all five corners |
 
 After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit. Attempt 5 meets the limit at 5.475 pJ with errors = 0, access_ns = 1.821 and fire_errors = 0 at tt, but not the 4.8 pJ design target, which keeps room for the extracted colread.
 
@@ -31,6 +32,8 @@ After attempt 3 the bench stopped toggling d through reads, because a read ignor
 Attempts 10 to 13 are development runs of `signoff sim signoff/cupsenseram.toml macro --corner tt --samples 0` with the drawn colread extracted in every column; attempt 10 ran in a separate work tree of commit 75fd62d with its own layout script. The figures that CI reproduces are in the README. Attempt 13 is the design that is signed off, and read_energy stays on the pending list.
 
 ### What remains
+
+Attempt 14 is not an energy attempt: it mends the write at ss_cold, and the clk pin's line is charged by the bench's buffer from its own supply, so the core's figure did not fall with it.
 
 The energy of a read follows the wiring of the colread's nets that switch in every read, at about 52 fJ a read for each femtofarad in a column (16 columns at 1.8 V). Attempts 10 to 12 (129, 92 and 85 fF a column, doc/notes/colread.md, Switched wiring) came within 2% of that rule. The figure splits about as follows at tt:
 
