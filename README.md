@@ -99,6 +99,6 @@ The clean-clone run of `.ci/run` on commit 3244923 took 94 minutes on 8 cores an
 | cell_snm | 5 | 0.1 | not sampled |
 | total | | 443.7 | |
 
-On 2 cores this projects to about 225 minutes, against the 120-minute limit; the longest single run is a whole-macro run of about 25 minutes. In the clean-clone run of commit 5f0895d (schematic colread, README of commit e246db1) the same benches took 178 CPU-minutes in all: column 96.7, macro 44.6 and macro_rw 4.6 minutes. With the same decks, a column run took 2.4 times and the macro_rw run 2.7 times as long here; the netlists now hold the extracted colread and the drivers resized for it. A lone run of sa_offset in colread.toml here (`signoff sim signoff/colread.toml sa_offset --corner tt --samples 2 -j 1`, development run) took about 33 s a sample, against about 20 s a sample with four other runs beside it in the run of 5f0895d, on the colread drawn then. We have not found out how much of the rise comes from this machine and how much from the netlists, and the budget stays open.
+On 2 cores this projects to about 225 minutes, against the 120-minute limit; the longest single run is a whole-macro run of about 25 minutes. In the clean-clone run of commit 5f0895d (schematic colread, README of commit e246db1) the same benches took 178 CPU-minutes in all: column 96.7, macro 44.6 and macro_rw 4.6 minutes. With the same decks, a column run took 2.4 times and the macro_rw run 2.7 times as long here; the netlists now hold the extracted colread and the drivers resized for it. A lone run of sa_offset in colread.toml here (`signoff sim signoff/colread.toml sa_offset --corner tt --samples 2 -j 1`, development run) took 71 s for the extraction and two samples, about 35 s a sample, against about 20 s a sample with four other runs beside it in the run of 5f0895d, on the colread drawn then. We have not found out how much of the rise comes from this machine and how much from the netlists, and the budget stays open.
 
 The sweeps outside CI are `make column-both-states` (60 column runs, three at once), `make crossings` (doc/notes/crossings.md) and `make hold-margins` (five slice runs, doc/notes/timing.md).
