@@ -33,6 +33,22 @@ The function bench at ss_cold after the change read every word right (errors 0, 
 - The first standby run at tt read 139 nA against the 100 nA limit, while a one-column slice predicted about 33 nA. The supply current rang point to point at about 53 uA on the long idle steps of the trapezoidal rule, and the late average kept a residue of that ringing. The standby deck now uses Gear integration and reads 24.2 nA at tt (CI run of commit 35242b7). At ff_hot it reads 1.81 uA, over the 1.5 uA stretch row, which gates nothing.
 - A 10 ns bound on the step in macro_rw cut its run from 250 s to 224 s at tt, but the supply current fell from 33.25 to 31.72 uA and the read energy from 5.76 to 5.59 pJ, so the coarse steps lost charge in the 100 ns cycles. macro_rw keeps its 5 ns bound. macro_standby, which uses Gear, takes a 20 ns bound in its long idle with the leakage unchanged (24.28 and 24.27 nA).
 
+## CI time on this machine
+
+The clean-clone run of commit 3244923 took 442 CPU-minutes (README, CPU time), against the 200 that CI is allowed, and its column runs took about 91 s each with five runs at once. One column run at tt without mismatch, with `rusage all` after its transient (build-only copies of benches/column.sp, `signoff sim ... --corner tt --samples 0`, development runs on 3244923's netlists), gave:
+
+| Copy | Runs at once | User time (s) | Transient (s) | Parse and expansion (s) | Smallest tap2 swing (mV) |
+|---|---|---|---|---|---|
+| as in CI | 2 | 66 | 54 | 14 | 209.8 |
+| as in CI | 4 | 69 | 55 | 17 | 209.8 |
+| as in CI, on 196f611's netlists, beside its CI run and two macro runs | 8 | 152 | 113 | 39 | 200.0 |
+| `uic` on the first transient | 4 | 69 | 58 | 14 | not read |
+| Gear integration | 4 | 99 | 86 | 17 | not read |
+| reltol 2e-3 | 4 | 57 | 44 | 17 | 41.0 |
+| the 15 extra wl5 cells and 16 replica cells as 17.25 fF and 18.4 fF | 2 | 55 | 44 | 13 | 205.3 |
+
+The run of 196f611 had 200.0 mV for the same copy (the design before the clk line change). The same deck thus costs more than twice as much with eight runs on the machine as with two, so the CPU-minutes of a CI run depend on how many runs share the machine. Skipping the operating point saves nothing, Gear costs 43%, and a looser reltol cuts the time by 17% but ruins the swing, so none of these is used. Capacitors for the cells that only load wl5 and wl_rep save 16% and move the swing by 2%; that is a change of the bench's model, not made here. On two cores the column bench alone would take about 150 runs of 66 s, 83 minutes, so the 2-core limit of 120 minutes needs the whole-macro benches and the column bench cut further, and that is open.
+
 ## Stability and start-up
 
 The macro contains no feedback amplifier and no self-biased block, so there is no stability or start-up row. The one block that must come up by itself is timing_ctrl: an access flop that powers up set runs one access and clears itself through the end of its chain, so the macro is idle without a clock edge.
