@@ -52,7 +52,7 @@ Every figure below comes from one clean-clone run of `.ci/run` on commit 3244923
 
 Read energy at the other corners in the same run was 8.84 pJ (ss_cold), 14.12 pJ (ff_hot, at 1.98 V), 8.87 pJ (fs_cold) and 8.96 pJ (sf_hot). The smallest bitline swing at sae in the column runs was 183 mV at ss_cold, 196 mV at ff_hot, 139 mV at fs_cold and 183 mV at sf_hot (30 samples each). The planted faults were all caught in the same run: the large amplifier's outputs swapped in the extracted colread (no decision in any of the 30 offset samples), tap1 and tap2 swapped (tap_ratio 5.2 to 10.2 against 0.45) and, in the layout, a common-centroid gate on the wrong input (LVS of signoff/colread.toml).
 
-The macro rows came from the schematic colread before the layout was put inside the array: in the clean-clone run of commit 5f0895d read_energy was 5.00 pJ and supply_current 32.7 uA, both met. The drawn colread's switched wiring and the column pitch it sets account for the rise (doc/notes/read_energy.md, What remains). The input hold margins, outside CI, are in doc/notes/timing.md (Hold at the pins).
+Before the drawn colread was put inside the array, the macro rows were taken with its schematic: in the clean-clone run of commit 5f0895d read_energy was 5.00 pJ and supply_current 32.7 uA, both met. The drawn colread's switched wiring and the column pitch it sets account for the rise (doc/notes/read_energy.md, What remains). The input hold margins, outside CI, are in doc/notes/timing.md (Hold at the pins).
 
 ## Set-up
 
@@ -99,6 +99,6 @@ The clean-clone run of `.ci/run` on commit 3244923 took 94 minutes on 8 cores an
 | cell_snm | 5 | 0.1 | not sampled |
 | total | | 443.7 | |
 
-On 2 cores this projects to about 225 minutes, against the 120-minute limit; the longest single run is a whole-macro run of about 25 minutes. In the clean-clone run of commit 5f0895d (schematic colread, README of commit e246db1) the same benches took 178 CPU-minutes in all: column 96.7, macro 44.6 and macro_rw 4.6 minutes. With the same decks, a column run took 2.4 times and the macro_rw run 2.7 times as long here; the netlists now hold the extracted colread and the drivers resized for it. A lone run of sa_offset in colread.toml here (`signoff sim signoff/colread.toml sa_offset --corner tt --samples 2 -j 1`, development run) took 71 s for the extraction and two samples, about 35 s a sample, against about 20 s a sample with four other runs beside it in the run of 5f0895d, on the colread drawn then. We have not found out how much of the rise comes from this machine and how much from the netlists, and the budget stays open.
+On 2 cores this projects to about 225 minutes, against the 120-minute limit, although a run costs less with fewer runs beside it (a column run took 66 s of CPU with two runs on the machine and 152 s with eight, doc/notes/integration.md); the longest single run is a whole-macro run of about 25 minutes. In the clean-clone run of commit 5f0895d (schematic colread, README of commit e246db1) the same benches took 178 CPU-minutes in all: column 96.7, macro 44.6 and macro_rw 4.6 minutes. With the same decks, a column run took 2.4 times and the macro_rw run 2.7 times as long here; the netlists now hold the extracted colread and the drivers resized for it. A lone run of sa_offset in colread.toml here (`signoff sim signoff/colread.toml sa_offset --corner tt --samples 2 -j 1`, development run) took 71 s for the extraction and two samples, about 35 s a sample, against about 20 s a sample with four other runs beside it in the run of 5f0895d, on the colread drawn then. We have not found out how much of the rise comes from this machine and how much from the netlists, and the budget stays open.
 
 The sweeps outside CI are `make column-both-states` (60 column runs, three at once), `make crossings` (doc/notes/crossings.md) and `make hold-margins` (five slice runs, doc/notes/timing.md).
