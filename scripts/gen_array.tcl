@@ -19,7 +19,6 @@ set bitline_ff_per_um 0.9
 # wire beside its access gates (about 1.15 fF a cell at L = 0.40).
 source [file join [file dirname [info script]] column_pitch.tcl]
 set wordline_um_per_cell $column_pitch_um
-set wordline_ff_per_um 0.16
 
 source [file join [file dirname [info script]] outputs.tcl]
 set output [outputs "tclsh scripts/gen_array.tcl ?output?" {spice sram_array.spice}]

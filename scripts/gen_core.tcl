@@ -15,15 +15,17 @@ set rows 16
 # along the decoder.
 source [file join [file dirname [info script]] column_pitch.tcl]
 set met2_ff_per_um 0.2
-set line_um [expr {$columns * $column_pitch_um + 20}]
+set timing_entry_um 20
+set decoder_clock_um 30
+set line_um [expr {$columns * $column_pitch_um + $timing_entry_um}]
 set line_ff [format %.1f [expr {$line_um * $met2_ff_per_um}]]
-set clock_ff [format %.1f [expr {(20 + 30) * $met2_ff_per_um}]]
+set clock_ff [format %.1f [expr {($timing_entry_um + $decoder_clock_um) * $met2_ff_per_um}]]
 
 # The replica row copies a real wordline: 16 cells and the same wire share
 # as gen_array.tcl gives a row. Each replica cell keeps its own unconnected
 # bitline pair, because bitlines tied to vdd draw the read current of all
 # 16 cells for as long as wl_rep is high (about 0.9 pJ an access).
-set wordline_ff_per_cell [format %.3f [expr {$column_pitch_um * 0.16}]]
+set wordline_ff_per_cell [format %.3f [expr {$column_pitch_um * $wordline_ff_per_um}]]
 
 source [file join [file dirname [info script]] outputs.tcl]
 set output [outputs "tclsh scripts/gen_core.tcl ?output?" {spice cupsenseram_core.spice}]
