@@ -3,7 +3,11 @@
 * SUPPLY
 vsup vdd 0 {vdd}
 vgnd vss 0 0
-.option klu
+
+* Bypass skips a device whose terminal voltages moved by less than the
+* convergence tolerance, which cuts the load time by a third here and moves
+* the swings at sae by less than the run's own timing error (doc/notes/integration.md).
+.option klu bypass=1
 
 * INPUTS
 * 2 kOhm source resistance, 100 ps edges

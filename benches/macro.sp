@@ -6,8 +6,9 @@ cupsenseram whole macro: calibration, 16 writes and 17 reads at 100 MHz
 .include macro_harness.inc
 
 * KLU and the usual trtol keep the 3,600-device run near a minute a 100 ns;
-* XSPICE would otherwise cut trtol to 1.
-.option klu xtrtol=7
+* XSPICE would otherwise cut trtol to 1. Bypass of settled devices saves
+* about 30% of the load time (doc/notes/integration.md).
+.option klu xtrtol=7 bypass=1
 
 .control
 set num_threads=1

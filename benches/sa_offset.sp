@@ -41,6 +41,10 @@ rcal ncal cal_l 2k
 xcol bl blb pch_b pge sae sel cal_l q vdd 0 colread
 cq q 0 10f
 
+* A 20 ps step bound and bypass move the offsets by at most 0.15 mV against
+* 10 ps without bypass; 50 ps moved one by 2.4 mV.
+.option bypass=1
+
 * POWER-UP STATE
 * Amplifier nodes start unequal so that their own precharge must restore them.
 .ic v(xcol.qi)=0 v(xcol.l_out)=0 v(xcol.s_outb)=0
@@ -48,7 +52,7 @@ cq q 0 10f
 .control
 set num_threads=1
 save q
-let sa_tstep = 10p
+let sa_tstep = 20p
 let sa_tstop = 17n
 .include sa_offset_search.inc
 .endc

@@ -5,6 +5,10 @@
 set run_gb 3.6
 set budget_gb 20.0
 
+# Runs here share one 8 MB cache and the memory bus. A column run cost 63 s of
+# CPU with four runs at once and 73 s with five, so more runs buy little time.
+set most_runs 4
+
 proc fail {message} {
     puts stderr "jobs: $message"
     exit 1
@@ -20,6 +24,6 @@ if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} { fail "n
 
 set by_memory [expr {int($available_kb / 1048576.0 / $run_gb)}]
 set by_budget [expr {int($budget_gb / $run_gb)}]
-set jobs [expr {min($cores, $by_memory, $by_budget)}]
+set jobs [expr {min($cores, $by_memory, $by_budget, $most_runs)}]
 if {$jobs < 1} { fail "[format %.1f [expr {$available_kb / 1048576.0}]] GB available, less than one run's $run_gb GB" }
 puts $jobs

@@ -49,6 +49,38 @@ The clean-clone run of commit 3244923 took 442 CPU-minutes (README, CPU time), a
 
 The run of 196f611 had 200.0 mV for the same copy (the design before the clk line change). The same deck thus costs more than twice as much with eight runs on the machine as with two, so the CPU-minutes of a CI run depend on how many runs share the machine. Skipping the operating point saves nothing, Gear costs 43%, and a looser reltol cuts the time by 17% but ruins the swing, so none of these is used. Capacitors for the cells that only load wl5 and wl_rep save 16% and move the swing by 2%; that is a change of the bench's model, not made here. On two cores the column bench alone would take about 150 runs of 66 s, 83 minutes, so the 2-core limit of 120 minutes needs the whole-macro benches and the column bench cut further, and that is open.
 
+### Bypass, the offset step and runs at once
+
+Where the CPU goes was read with `rusage all` in copies of the CI run folders of commit 3244923 (/work/cc5), run by hand with the same .spiceinit. A column run at tt with mismatch spent 36 s of its 54 s loading the devices (12,211 iterations over 2,304 time points, 1,028 MOSFETs), 11 s parsing and expanding the netlist, and 6 s factoring and solving. A whole-macro run at tt spent 75 s of user time on parsing alone (about 4,400 MOSFETs), and most of the rest loading. The load time is thus the cost of a BSIM4 evaluation a device an iteration. Mismatch off changed neither the time nor the memory. abstol 1e-10 changed neither the iterations nor the time.
+
+ngspice's bypass (`.option bypass=1`) skips a device whose terminal voltages moved by less than the convergence tolerance. Each pair below ran at the same time on the same folder copy, so that both saw the same load on the machine:
+
+| Deck (copy of the 3244923 run) | Without bypass | With bypass | Figures without, with |
+|---|---|---|---|
+| column tt sample 1, four runs at once | 74.7 s (two runs) | 63.0 s (two runs) | min_tap2_swing_mv 206.1, 206.0; read_failures 0, 0 |
+| macro tt, with other runs | 1,035 s | 736 s | access_ns 2.762, 2.774; read_energy_pj 11.11, 11.11; errors 0, 0 |
+| macro_rw tt, with other runs | 692 s | 433 s | supply_ua 52.45, 52.84; read_energy_pj 11.22, 11.17 |
+| macro_standby tt, with other runs | 609 s | 371 s | leakage_na 33.22, 35.23 |
+| taps tt, with other runs | 60.9 s | 54.6 s | tap1 39.0, 39.3 mV; tap2 182.0, 182.3 mV; sae within 1 ps |
+
+A reference run of the column copy at reltol 1e-4 put the sae edges 50 ps earlier than the default reltol did, and moved single tap2 swings by up to 76 mV, because the bitline slews at about 2 mV/ps when sae fires. The swings with bypass stay within that spread of the deck's own, so the column, taps, macro and macro_rw decks use bypass. The standby deck does not, because bypass moved its leakage by 6%, which is the figure that it exists for.
+
+The offset search (benches/sa_offset.sp) spent its time on a 10 ps step bound over 28 transients of 17 ns. Samples 1 to 3 at tt gave these large and small amplifier offsets (mV):
+
+| Step bound | Sample 1 | Sample 2 | Sample 3 |
+|---|---|---|---|
+| 10 ps | -1.64, 10.82 | -4.91, -45.97 | -16.09, -16.58 |
+| 10 ps, reltol 1e-4 | | -4.96, -45.97 | |
+| 20 ps | -1.54, 10.77 | -4.91, -46.02 | -15.94, -16.58 |
+| 20 ps with bypass | -1.54, 10.72 | -5.00, -46.12 | -15.99, -16.72 |
+| 50 ps | -2.22, 10.82 | -2.51, -46.02 | -16.72, -16.43 |
+
+At 50 ps one offset moved by 2.4 mV, so the search uses 20 ps with bypass, which stays within 0.15 mV of the 10 ps runs.
+
+The same deck costs more CPU the more runs share the machine. The column copy with bypass took 44 to 55 s alone (two runs at different times), 63.7 s with three at once, 63.0 s with four and 72.5 s with five. scripts/jobs.tcl therefore starts at most four runs at once.
+
+Even so the column bench holds about 150 runs of 35 to 45 s of loading and 10 s of parsing, about 110 CPU-minutes alone, and the five whole-macro runs about 50. The 200 CPU-minute budget would need a column slice with fewer devices or fewer column runs, and the runs are set by the 30 samples at five corners of read_after_calibration. Replacing the 31 cells that only load wl5 and wl_rep by capacitors that draw the same charge (20.8 fF and 25.7 fF, from a wordline pulse on 15 and 16 cells at tt, within 0.5% at ss and ff) saved no time that the machine's spread could show in one run and moved single swings by up to 20 mV, so the cells stay.
+
 ## Stability and start-up
 
 The macro contains no feedback amplifier and no self-biased block, so there is no stability or start-up row. The one block that must come up by itself is timing_ctrl: an access flop that powers up set runs one access and clears itself through the end of its chain, so the macro is idle without a clock edge.
