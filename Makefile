@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(SIGNOFF_CONFIGS))
 COSIM := build/cosim
 TB_SOURCES := tb/macro_top.sv tb/macro_preset.svh rtl/cupsenseram_cal.sv
 
-.PHONY: all netlists generate cosim layout test unit signoff pending clean column-both-states crossings hold-margins
+.PHONY: all netlists generate cosim layout test unit signoff pending clean column-both-states crossings hold-margins plots
 
 all: netlists cosim layout
 
@@ -99,6 +99,14 @@ hold-margins: all
 	@status=0; signoff sim sweeps/sweeps.toml hold --corner tt,ss_cold,ff_hot,fs_cold,sf_hot --samples 0 -j 3 \
 	    --out build/sweeps/hold > build/sweeps/hold.log 2>&1 || status=1; \
 	cat build/sweeps/hold.log; exit $$status
+
+# DATASHEET PLOTS
+# From a finished sign-off run: make plots SPEC=<run>/build/signoff/cupsenseram/spec RUN="<run label>"
+SPEC ?= build/signoff/cupsenseram/spec
+RUN ?= sign-off run in build/
+plots:
+	tclsh scripts/plot_figures.tcl $(SPEC) "$(RUN)" build/plots
+	cp build/plots/energy_access.png build/plots/tap_swings.png build/plots/sa_offsets.png doc/
 
 pending:
 	@echo "== signoff/pending"
