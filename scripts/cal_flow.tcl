@@ -37,8 +37,6 @@ proc metric {metrics key} {
 }
 
 # FIGURES FROM THE FLOW
-# route_log and report_log are logs of the route and final report steps,
-# metrics the final report's JSON, sdc the final constraints.
 proc flow_figures {route_log report_log metrics_file sdc_file} {
     set route [read_text $route_log]
     set report [read_text $report_log]

@@ -79,7 +79,8 @@ foreach {name replace missing} {
     slow_only      {6_report.log slow_only.log}       {}
     typical_only   {6_report.log typical_only.log}    {}
     no_derate      {6_final.sdc no_derate.sdc}        {}
-    small_derate   {6_final.sdc small_derate.sdc}     {}
+    small_early    {6_final.sdc small_early_derate.sdc} {}
+    small_late     {6_final.sdc small_late_derate.sdc}  {}
 } {
     lassign [parse [make_case $name $replace $missing]] status figures
     check "$name fails" {$status != 0}

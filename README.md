@@ -40,7 +40,7 @@ Every figure below comes from one clean-clone run of `.ci/run` on commit 3244923
 | function_corners | 0 errors | 0 | all five | met, extracted colread |
 | model_read_energy | at most 15% | not built | | pending |
 | calibration_logic, reset_unknowns | 0 | not built | | pending |
-| flow rows of the controller | 0 violations, slack at least 0 | not built | | pending |
+| flow rows of the controller | 0 violations, slack at least 0 | 0 route and 0 antenna violations, setup slack 0.00 ns (a borrowing latch), hold slack 0.126 ns | the flow's slow and fast Liberty | met in `signoff sim signoff/cupsenseram.toml cal_flow` on commit 28c7ada, not yet in a clean-clone run (design note Controller through the stock flow) |
 | small_sa_selected (stretch) | at least 0.7 | 1.0 | tt, 30 samples | met, extracted colread |
 | standby_leakage_hot (stretch) | at most 1.5 uA | 3.13 uA | ff_hot | missed, extracted colread |
 | tap_ratio (project) | at most 0.45 | 0.286 (0.127 to 0.286) | worst ss_cold | met, extracted colread |
@@ -62,7 +62,7 @@ make test     # unit tests of the measurement scripts, signoff run on every conf
 make generate # only after changing a generator: types the committed netlists, harness and stimulus out again
 ```
 
-Required tools: `signoff` (the project's sign-off command, `signoff help`), ngspice 45 with XSPICE and the Icarus d_cosim bridge (ivlng), Icarus Verilog 13, Magic, Netgen and KLayout for the drawn colread, tclsh 8.6 with tcllib, make, and the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints after each run.
+Required tools: `signoff` (the project's sign-off command, `signoff help`), ngspice 45 with XSPICE and the Icarus d_cosim bridge (ivlng), Icarus Verilog 13, Magic, Netgen and KLayout for the drawn colread, OpenROAD-flow-scripts under $FLOW_HOME with its Yosys and OpenROAD for the controller, tclsh 8.6 with tcllib, make, and the sky130A kit under $PDK_ROOT. The last line of `signoff run` is its verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, signoff/pending, which CI prints after each run.
 
 ## Layout of the repository
 
@@ -71,6 +71,7 @@ Required tools: `signoff` (the project's sign-off command, `signoff help`), ngsp
 | spice/ | one block a file; sram_array and cupsenseram_core are typed out by scripts/gen_array.tcl and scripts/gen_core.tcl |
 | layout/ | the Magic Tcl script that draws colread from the kit's device generators, and the script for its picture |
 | rtl/ | cupsenseram_cal, the calibration controller |
+| flow/ | the controller's configuration and constraints for the stock OpenROAD flow (scripts/cal_flow.tcl runs it) |
 | tb/ | the whole-macro bench module for d_cosim and its generated preset table |
 | benches/ | ngspice decks, the column slice and the generated stimulus and harness |
 | scripts/ | generators and the Tcl post scripts (wave.tcl, snm.tcl, column_post.tcl, macro_post.tcl) |
@@ -98,6 +99,8 @@ The clean-clone run of `.ci/run` on commit 3244923 took 94 minutes on 8 cores an
 | taps (five corners) | 5 | 6.5 | 0.83 GB |
 | cell_snm | 5 | 0.1 | not sampled |
 | total | | 443.7 | |
+
+The cal_flow bench was not in that run. Alone it took 3.6 CPU-minutes and at most 0.60 GB (`signoff sim signoff/cupsenseram.toml cal_flow` on commit 28c7ada).
 
 On 2 cores this projects to about 225 minutes, against the 120-minute limit, although a run costs less with fewer runs beside it (a column run took 66 s of CPU with two runs on the machine and 152 s with eight, doc/notes/integration.md); the longest single run is a whole-macro run of about 25 minutes. In the clean-clone run of commit 5f0895d (schematic colread, README of commit e246db1) the same benches took 178 CPU-minutes in all: column 96.7, macro 44.6 and macro_rw 4.6 minutes. With the same decks, a column run took 2.4 times and the macro_rw run 2.7 times as long here; the netlists now hold the extracted colread and the drivers resized for it. A lone run of sa_offset in colread.toml here (`signoff sim signoff/colread.toml sa_offset --corner tt --samples 2 -j 1`, development run) took 71 s for the extraction and two samples, about 35 s a sample, against about 20 s a sample with four other runs beside it in the run of 5f0895d, on the colread drawn then. We have not found out how much of the rise comes from this machine and how much from the netlists, and the budget stays open.
 
