@@ -1,0 +1,3 @@
+module cal_logic_tb;
+  initial $finish;
+endmodule
