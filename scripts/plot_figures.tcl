@@ -123,9 +123,17 @@ proc write_plot {out_folder name title run panels} {
     set channel [open $svg w]
     puts $channel [join $body \n]
     close $channel
-    if {[catch {exec magick -font $font $svg -depth 8 [file join $out_folder $name.png]} message]} {
+    if {[catch {exec magick -font $font $svg -strip -depth 8 [file join $out_folder $name.png]} message]} {
         fail "magick: $message"
     }
+}
+
+# One figure of every corner, in corner order.
+proc by_corner {figures name} {
+    global corners
+    set values {}
+    foreach corner $corners { lappend values [dict get $figures $corner $name] }
+    return $values
 }
 
 proc main {spec run out_folder} {
@@ -134,26 +142,15 @@ proc main {spec run out_folder} {
 
     # ENERGY AND ACCESS
     set macro [corner_figures $spec macro post.log {read_energy_pj access_ns}]
-    set energy {}
-    set access {}
-    foreach corner $corners {
-        lappend energy [dict get $macro $corner read_energy_pj]
-        lappend access [dict get $macro $corner access_ns]
-    }
     write_plot $out_folder energy_access "Read energy and access time, whole macro" $run [concat \
-        [panel 60 50 240 200 $corners [list [list "read energy" "#1f5fa8" $energy]] pJ] \
-        [panel 380 50 240 200 $corners [list [list "access time" "#b8431d" $access]] ns]]
+        [panel 60 50 240 200 $corners [list [list "read energy" "#1f5fa8" [by_corner $macro read_energy_pj]]] pJ] \
+        [panel 380 50 240 200 $corners [list [list "access time" "#b8431d" [by_corner $macro access_ns]]] ns]]
 
     # TAP SWINGS
     set taps [corner_figures $spec taps run.log {tap1_swing_mv tap2_swing_mv}]
-    set tap1 {}
-    set tap2 {}
-    foreach corner $corners {
-        lappend tap1 [dict get $taps $corner tap1_swing_mv]
-        lappend tap2 [dict get $taps $corner tap2_swing_mv]
-    }
     write_plot $out_folder tap_swings "Bitline swing when sae fires, one column slice" $run \
-        [panel 80 50 520 200 $corners [list [list "tap1" "#b8431d" $tap1] [list "tap2" "#1f5fa8" $tap2]] mV]
+        [panel 80 50 520 200 $corners [list [list "tap1" "#b8431d" [by_corner $taps tap1_swing_mv]] \
+             [list "tap2" "#1f5fa8" [by_corner $taps tap2_swing_mv]]] mV]
 
     # OFFSETS
     set samples [sample_figures $spec sa_offset tt {large_offset_mv small_offset_mv}]

@@ -56,19 +56,17 @@ set copy [mutated missing_corner {file delete -force [file join $copy macro fs_c
 lassign [run "corner_figures {$copy} macro post.log {read_energy_pj access_ns}"] status output
 check "missing corner fails" [expr {$status != 0}]
 
-set copy [mutated garbled {
-    set channel [open [file join $copy taps tt run.log] w]
-    puts $channel "tap1_swing_mv = 3x9\ntap2_swing_mv = 180"
+proc put {path mode text} {
+    set channel [open $path $mode]
+    puts $channel $text
     close $channel
-}]
+}
+
+set copy [mutated garbled {put [file join $copy taps tt run.log] w "tap1_swing_mv = 3x9\ntap2_swing_mv = 180"}]
 lassign [run "corner_figures {$copy} taps run.log {tap1_swing_mv tap2_swing_mv}"] status output
 check "garbled value fails" [expr {$status != 0}]
 
-set copy [mutated twice {
-    set channel [open [file join $copy macro tt post.log] a]
-    puts $channel "read_energy_pj = 4.0"
-    close $channel
-}]
+set copy [mutated twice {put [file join $copy macro tt post.log] a "read_energy_pj = 4.0"}]
 lassign [run "corner_figures {$copy} macro post.log {read_energy_pj access_ns}"] status output
 check "a figure printed twice fails" [expr {$status != 0}]
 
