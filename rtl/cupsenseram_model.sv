@@ -115,9 +115,12 @@ module cupsenseram_model (
   endfunction
 
   // ACCESS TIME
+  // The slower of the amplifiers in use sets the word's access time.
   function automatic real access_ns(input logic tap1, input logic [15:0] small_used);
     real resolve;
-    resolve = (&small_used) ? t_small_resolve_ns : t_large_resolve_ns;
+    resolve = 0.0;
+    if (|small_used) resolve = t_small_resolve_ns;
+    if (!(&small_used) && t_large_resolve_ns > resolve) resolve = t_large_resolve_ns;
     return t_clk_wl_ns + window_ns(tap1) + resolve + t_latch_q_ns;
   endfunction
 
