@@ -38,8 +38,8 @@ Every figure below comes from one clean-clone run of `.ci/run` on commit 3244923
 | read_snm | at least 100 mV | 355 mV (355 to 440) | worst sf_hot | met, schematic cell |
 | function_typical | 0 errors | 0 | tt | met, extracted colread |
 | function_corners | 0 errors | 0 | all five | met, extracted colread |
-| model_read_energy | at most 15% | not built | | pending |
-| calibration_logic, reset_unknowns | 0 | not built | | pending |
+| model_read_energy | at most 15% | 7.6% worst (6.6 to 7.6) | worst ss_cold, all five | met in `signoff sim signoff/cupsenseram.toml model` on commit 8b8dec0, model against a two-read core run with the extracted colread (doc/notes/model.md) |
+| calibration_logic, reset_unknowns | 0 | 0 mismatches in 196,824 calibrations, 0 unknown outputs | Icarus, no corner | met in `signoff sim signoff/cupsenseram.toml cal_logic` on commit 8eea3b8 (doc/notes/cal_logic.md) |
 | flow rows of the controller | 0 violations, slack at least 0 | 0 route and 0 antenna violations, setup slack 0.00 ns (a borrowing latch), hold slack 0.126 ns | the flow's slow and fast Liberty | met in `signoff sim signoff/cupsenseram.toml cal_flow` on commit 28c7ada, not yet in a clean-clone run (design note Controller through the stock flow) |
 | small_sa_selected (stretch) | at least 0.7 | 1.0 | tt, 30 samples | met, extracted colread |
 | standby_leakage_hot (stretch) | at most 1.5 uA | 3.13 uA | ff_hot | missed, extracted colread |

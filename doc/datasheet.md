@@ -49,6 +49,60 @@ The controller cupsenseram_cal adds rst_n (active low) and ready, and owns en, w
 
 The column read path is drawn (layout/colread.tcl, doc/colread_layout.png). One colread is 18.85 um wide and 50.4 um tall (949 um2), and with a gutter for the spacing to its neighbours it sets the array's column pitch at 19.6 um, because every column has its own read path and no column multiplexer. The 16 columns are therefore about 314 um wide, and the wordlines and global lines are estimated at that length. The bitcell array and the other peripheral blocks are not drawn. The clk pin sits beside the timing block, because clk reaches only the decoder's and timing_ctrl's flops.
 
+## Calibration
+
+The controller calibrates once after every reset, in six cycles of clk, and the user port is ignored until ready rises. A second reset restarts it from the first state. It keeps the small amplifier of a column only where that amplifier read both the checkerboard and its inverse right on tap1, and tap2 then gives the kept amplifier more swing than it was proved on. The controller's Icarus bench checks sel against the known answer for every one of the 65,536 failing-column masks, each failing the checkerboard read, the inverse read or both, and a second reset at every state of a calibration (doc/notes/cal_logic.md).
+
+## Controller layout
+
+The controller (cupsenseram_cal) goes through the PDK's stock OpenROAD flow for sky130hd at its slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5% derate (doc/notes/cal_flow.md).
+
+| Figure | Value |
+|---|---|
+| die area | 7,884 um2 (88.8 um square) |
+| standard cells | 474, fill cells not counted, 60 of them sequential |
+| route and antenna violations | 0 and 0 |
+| worst setup and hold slack | 0.00 ns (a borrowing latch) and 0.126 ns |
+
+These come from `signoff sim signoff/cupsenseram.toml cal_flow` on commit 28c7ada.
+
 ## Figures
 
-Each figure names its source. Schematic means the hand-written transistor netlists with estimated wire loads and junction areas, simulated in ngspice with the kit's models. Extracted means that the drawn column read path (colread, layout/colread.tcl) is simulated from its capacitance-only extraction inside the array, with every other block on the schematic. The runs are listed in the README's results table, which is the one place the figures are kept.
+Each figure names its source. Schematic means the hand-written transistor netlists with estimated wire loads and junction areas, simulated in ngspice with the kit's models. Extracted means that the drawn column read path (colread, layout/colread.tcl) is simulated from its capacitance-only extraction inside the array, with every other block on the schematic. Model means the real-number SystemVerilog model (rtl/cupsenseram_model.sv) with parameters from block benches at the same corner.
+
+| Figure | Limit | Value | Corner | Source | Run |
+|---|---|---|---|---|---|
+| read energy a 16-bit word | at most 6 pJ | 11.11 pJ (missed) | tt | extracted colread | CI of 3244923 |
+| read energy at the other corners | | 8.84, 14.12, 8.87, 8.96 pJ | ss_cold, ff_hot, fs_cold, sf_hot | extracted colread | CI of 3244923 |
+| access time, clk to valid q | at most 12 ns | 2.76, 4.59, 2.02, 3.47, 3.50 ns | tt, ss_cold, ff_hot, fs_cold, sf_hot | extracted colread | CI of 3244923 |
+| supply current, 10 MHz write and read | at most 40 uA | 52.45 uA (missed) | tt | extracted colread | CI of 3244923 |
+| standby leakage | at most 100 nA | 33.2 nA | tt | extracted colread | CI of 3244923 |
+| standby leakage (stretch) | at most 1.5 uA | 3.13 uA (missed) | ff_hot | extracted colread | CI of 3244923 |
+| large amplifier offset, sigma of 30 samples | at most 12 mV | 7.04 mV | tt | extracted | CI of 3244923 |
+| read failures after calibration, 30 samples | 0 | 0 | all five | extracted colread | CI of 3244923 |
+| small amplifier kept (stretch) | at least 70% | 100% | tt, 30 samples | extracted colread | CI of 3244923 |
+| cell read SNM | at least 100 mV | 355 mV worst | sf_hot | schematic | CI of 3244923 |
+| whole-macro write and read-back errors | 0 | 0 | all five | extracted colread | CI of 3244923 |
+| tap1 over tap2 swing | at most 0.45 (project) | 0.286 worst | ss_cold | extracted colread | CI of 3244923 |
+| tap2 swing, no mismatch | at least 120 mV (project) | 146 mV worst | fs_cold | extracted colread | CI of 3244923 |
+| smallest tap2 swing over 30 samples | at least 120 mV (project) | 189 mV | tt | extracted colread | CI of 3244923 |
+| calibration mismatches, every mask three ways | 0 | 0 in 196,824 calibrations | none (Icarus) | model and RTL | `signoff sim ... cal_logic` on 8eea3b8 |
+| controller outputs unknown after reset | 0 | 0 | none (Icarus) | RTL | `signoff sim ... cal_logic` on 8eea3b8 |
+| controller route and antenna violations | 0 | 0 and 0 | slow and fast Liberty | flow | `signoff sim ... cal_flow` on 28c7ada |
+| controller setup and hold slack | at least 0 | 0.00 and 0.126 ns | slow and fast Liberty, 5% derate | flow | `signoff sim ... cal_flow` on 28c7ada |
+| model read energy against the transistors | at most 15% | 6.6 to 7.6% (model 11.51 pJ, transistors 10.74 pJ at tt) | all five | model and extracted colread | `signoff sim ... model` on 8b8dec0 |
+| model access time | | 2.63 ns at tt, 4.32 ns at ss_cold (core 2.75 and 4.49 ns) | tt, ss_cold | model | `signoff sim ... model` on 8b8dec0 |
+
+CI of 3244923 is the clean-clone run of `.ci/run` recorded in the README.
+
+## Curves
+
+The plots are typed by `make plots` (scripts/plot_figures.tcl) from the run named under each.
+
+![Read energy and access time against corner](energy_access.png)
+
+![Bitline swing at tap1 and tap2 against corner](tap_swings.png)
+
+![Offsets of both amplifiers over the 30 samples at tt](sa_offsets.png)
+
+![The drawn colread](colread_layout.png)
