@@ -70,11 +70,11 @@ Required tools: `signoff` (the project's sign-off command, `signoff help`), ngsp
 |---|---|
 | spice/ | one block a file; sram_array and cupsenseram_core are typed out by scripts/gen_array.tcl and scripts/gen_core.tcl |
 | layout/ | the Magic Tcl script that draws colread from the kit's device generators, and the script for its picture |
-| rtl/ | cupsenseram_cal, the calibration controller |
+| rtl/ | cupsenseram_cal, the calibration controller, and cupsenseram_model, the real-number model of the core |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow (scripts/cal_flow.tcl runs it) |
-| tb/ | the whole-macro bench module for d_cosim and its generated preset table |
+| tb/ | the whole-macro bench module for d_cosim and its generated preset table, the controller's Icarus bench and the model's read sequence |
 | benches/ | ngspice decks, the column slice and the generated stimulus and harness |
-| scripts/ | generators and the Tcl post scripts (wave.tcl, snm.tcl, column_post.tcl, macro_post.tcl) |
+| scripts/ | generators, the Tcl post scripts (wave.tcl, snm.tcl, column_post.tcl, macro_post.tcl), the command benches (model_bench.tcl, cal_logic.tcl, cal_flow.tcl) and the datasheet plots (plot_figures.tcl) |
 | tests/ | tests of the post scripts and of the offset search, with their inputs in tests/cases/ |
 | signoff/ | the configurations (cupsenseram, colread), the locked limits (byte-equal copies) and the pending list |
 | sweeps/ | the configuration of the runs outside CI (make column-both-states, make crossings, make hold-margins) |
