@@ -38,7 +38,7 @@ A test or run named below is the one that covers the finding in this project. Wh
      - Calibration reads only word 15, so a weak cell elsewhere could lose the guard band, and a column bench that read back only word 15 could not fail.
      - major
      - tap1 swing at most 45% of the tap2 swing at every corner. The column bench reads all 16 words once each, in the state that word mod 2 gives it, so 0 and 1 are both read in every sample and each read follows a read of the opposite value; it prints the smallest tap2 swing. Half of the cell halves are not read in a sample, so every word is read in both states by a make target outside CI (make column-both-states, 30 samples at tt and fs_cold).
-     - taps rows tap_ratio and tap2_swing; column rows read_after_calibration and column_tap2_swing; fault taps_swapped (tap1 and tap2 exchanged) must fail tap_ratio, and does; its move of the model's access time and energy waits for the model (pending); both states of every word in doc/notes/column.md
+     - taps rows tap_ratio and tap2_swing; column rows read_after_calibration and column_tap2_swing; fault taps_swapped (tap1 and tap2 exchanged) must fail tap_ratio, and does; fault taps_swapped_model must fail the model's tap ratio row model_tap_ratio (model bench at tt, doc/notes/model.md); both states of every word in doc/notes/column.md
    * - R6
      - Without mismatch no run read data through a large amplifier, so a large amplifier with swapped outputs would pass every row.
      - major
@@ -48,7 +48,7 @@ A test or run named below is the one that covers the finding in this project. Wh
      - A controller that used only one of the two calibration reads, or left cal high at ready, passed every row.
      - major
      - The controller clears cal one cycle before ready and gates its clock after ready. The macro bench fails two columns on each read.
-     - macro (sel against the known answer, read errors at tap2); the cal_logic bench and its planted fault are pending
+     - macro (sel against the known answer, read errors at tap2); cal_logic (every failing-column mask three ways against the known answer, cal, port mux and sel after ready, a second reset mid-calibration, and the reset test, doc/notes/cal_logic.md); fault cal_high_at_ready must fail calibration_logic
    * - R8
      - A bisection whose decision never changes walks to one end of its bracket and reports 0 mV of sigma.
      - minor
