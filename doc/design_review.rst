@@ -127,8 +127,8 @@ A test or run named below is the one that covers the finding in this project. Wh
    * - A2
      - Reading every word in both states and a 10 ns macro period do not close the CPU budget.
      - blocker
-     - Both states are a make target outside CI. Each bench was measured alone and in the clean-clone run.
-     - README table of CPU minutes and peak memory by bench
+     - Both states are a make target outside CI. Each bench was measured alone and in the clean-clone run. The model bench runs its own two-read transistor core at each corner, and the model's tap swap fault aims at model_tap_ratio, judged at tt alone. The budget is still missed (L1).
+     - README table of CPU minutes and peak memory by bench; model bench at five corners
    * - A3
      - A write-only clock gate adds 85 to 190 ps in front of the write-driver flops, against the 0.2 ns hold at the pins.
      - major
