@@ -57,7 +57,7 @@ The worst hold slack, 0.126 ns, is the removal check of rst_n at the sample flop
 
 The worst setup slack is exactly zero because the clock-gate latch borrows time. ready is launched on the falling edge, and the latch is open while clk is low, so its input always arrives after it has opened. The timer reports a borrowing latch input with zero slack and charges the borrowed time to the path after the latch. That path, the latch output to the clock gate, is checked against the next rising edge.
 
-We read the final database, SDC and SPEF of that run in a development OpenROAD session with both corners (not kept, and no figure of it is judged). It gave these worst setup slacks:
+We read the final database, SDC and SPEF of that run in a separate interactive OpenROAD run with both corners (not kept, and no figure of it is judged). It gave these worst setup slacks:
 
 - 0.00 ns at the latch input, 1.21 ns borrowed at the slow corner
 - 1.94 ns at the clock-gating check after the latch
