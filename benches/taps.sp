@@ -4,9 +4,6 @@ taps: tap1 and tap2 bitline swing on one column slice
 vsup vdd 0 {vdd}
 vgnd vss 0 0
 
-* Bypass of settled devices moves tap1 by 0.3 mV and sae by 1 ps at tt.
-.option bypass=1
-
 * INPUTS
 * Two reads of word 5, the first with cal high (tap1), the second at tap2.
 * Inputs change on the falling clock edge, as the controller drives them.

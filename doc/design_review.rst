@@ -102,7 +102,7 @@ A test or run named below is the one that covers the finding in this project. Wh
    * - L1
      - A clean-clone CI run on 8 cores and 24 GB lost the ss_cold whole-macro run to the kernel's out-of-memory killer, because signoff started eight 3.5 GB runs at once. The run took about 330 CPU-minutes, about 165 minutes on 2 cores.
      - blocker
-     - scripts/jobs.tcl sets `signoff run -j` from MemAvailable at 3.6 GB a run, capped by the core count, by a 20 GB peak and at four runs, because a run's CPU time rises with the runs beside it. The whole-macro benches run at a 10 ns clock with fewer saved vectors, macro_rw calibrates at the fast clock, and the taps bench steps at 50 ps. The column, taps, macro and macro_rw decks bypass settled devices and the offset search steps at 20 ps (doc/notes/integration.md). The CPU budget of 200 minutes is still missed, because the column bench alone needs about 110 CPU-minutes for its 150 runs.
+     - scripts/jobs.tcl sets `signoff run -j` from MemAvailable at 3.6 GB a run, capped by the core count, by a 20 GB peak and at four runs, because a run's CPU time rises with the runs beside it. The whole-macro benches run at a 10 ns clock with fewer saved vectors, macro_rw calibrates at the fast clock, and the taps bench steps at 50 ps. The column, macro and macro_rw decks bypass settled devices and the offset search steps at 20 ps (doc/notes/integration.md). The CPU budget of 200 minutes is still missed, because the column bench alone needs about 110 CPU-minutes for its 150 runs.
      - clean-clone CI run with its CPU and peak-memory table in the README
    * - L2
      - read_energy was 6.05 pJ against the 6 pJ limit. The falling clock edge cost 0.43 pJ in every cycle, the wordline closed 190 to 260 ps after sae, and the global lines carried precharge and gating devices sized for a write.

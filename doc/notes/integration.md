@@ -31,6 +31,7 @@ The function bench at ss_cold after the change read every word right (errors 0, 
 - An `.ic` whose value is the parameter `{vdd}` is expanded into a long number that ngspice then refuses. The harness sets only the low node of each cell and amplifier latch.
 - A plain `ngspice -b` run of the whole netlist took over 8 minutes to parse, growing with the square of the device count, while the same netlist under signoff parsed in seconds. The kit's continuous models carry every W and L bin in each instance, and only ngspice's `ngbehavior=hs` mode drops the unused bins early. Any run outside signoff needs `set ngbehavior=hs` in its .spiceinit.
 - The first standby run at tt read 139 nA against the 100 nA limit, while a one-column slice predicted about 33 nA. The supply current rang point to point at about 53 uA on the long idle steps of the trapezoidal rule, and the late average kept a residue of that ringing. The standby deck now uses Gear integration and reads 24.2 nA at tt (CI run of commit 35242b7). At ff_hot it reads 1.81 uA, over the 1.5 uA stretch row, which gates nothing.
+- With bypass in the taps deck, the clean-clone run of commit 76f3e00 printed no swings at sf_hot and a sae width of -18.3 ns at ff_hot. At both hot corners the deck's operating point fails dynamic gmin stepping and falls back to source stepping, and with bypass that path settled in another power-up state: at sf_hot all 15 unselected wordlines were flagged as stray and precharge fell at 5.7 ns instead of 25.8 ns. The tt copy that we had compared does not take that path. The taps deck runs without bypass again, and `signoff sim signoff/cupsenseram.toml taps` at the five corners gave the figures of the run of 3244923 again (tap_ratio 0.286 worst at ss_cold, tap2 swing 146.4 mV worst at fs_cold, sae width 1.83 to 3.71 ns). The column and whole-macro decks kept their figures at every corner in the same run.
 - A 10 ns bound on the step in macro_rw cut its run from 250 s to 224 s at tt, but the supply current fell from 33.25 to 31.72 uA and the read energy from 5.76 to 5.59 pJ, so the coarse steps lost charge in the 100 ns cycles. macro_rw keeps its 5 ns bound. macro_standby, which uses Gear, takes a 20 ns bound in its long idle with the leakage unchanged (24.28 and 24.27 nA).
 
 ## CI time on this machine
@@ -63,7 +64,7 @@ ngspice's bypass (`.option bypass=1`) skips a device whose terminal voltages mov
 | macro_standby tt, with other runs | 609 s | 371 s | leakage_na 33.22, 35.23 |
 | taps tt, with other runs | 60.9 s | 54.6 s | tap1 39.0, 39.3 mV; tap2 182.0, 182.3 mV; sae within 1 ps |
 
-A reference run of the column copy at reltol 1e-4 put the sae edges 50 ps earlier than the default reltol did, and moved single tap2 swings by up to 76 mV, because the bitline slews at about 2 mV/ps when sae fires. The swings with bypass stay within that spread of the deck's own, so the column, taps, macro and macro_rw decks use bypass. The standby deck does not, because bypass moved its leakage by 6%, which is the figure that it exists for.
+A reference run of the column copy at reltol 1e-4 put the sae edges 50 ps earlier than the default reltol did, and moved single tap2 swings by up to 76 mV, because the bitline slews at about 2 mV/ps when sae fires. The swings with bypass stay within that spread of the deck's own, so the column, macro and macro_rw decks use bypass. The standby deck does not, because bypass moved its leakage by 6%, which is the figure that it exists for. The taps deck does not either, after a failure described below.
 
 The offset search (benches/sa_offset.sp) spent its time on a 10 ps step bound over 28 transients of 17 ns. Samples 1 to 3 at tt gave these large and small amplifier offsets (mV):
 
