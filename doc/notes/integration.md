@@ -80,7 +80,7 @@ At 50 ps one offset moved by 2.4 mV, so the search uses 20 ps with bypass, which
 
 The same deck costs more CPU the more runs share the machine. The column copy with bypass took 44 to 55 s alone (two runs at different times), 63.7 s with three at once, 63.0 s with four and 72.5 s with five. scripts/jobs.tcl therefore starts at most four runs at once.
 
-Even so the column bench holds about 150 runs of 35 to 45 s of loading and 10 s of parsing, about 110 CPU-minutes alone, and the five whole-macro runs about 50. The 200 CPU-minute budget would need a column slice with fewer devices or fewer column runs, and the runs are set by the 30 samples at five corners of read_after_calibration. Replacing the 31 cells that only load wl5 and wl_rep by capacitors that draw the same charge (20.8 fF and 25.7 fF, from a wordline pulse on 15 and 16 cells at tt, within 0.5% at ss and ff) saved no time that the machine's spread could show in one run and moved single swings by up to 20 mV, so the cells stay.
+In the clean-clone run of commit 76f3e00, with these changes and the model, controller and flow benches added, CI took 402 CPU-minutes (README, CPU time); the benches of the run of 3244923 took 387 of them, against 444. Its column runs took 84 s each on average with four at once, and those at ss_cold 75 to 88 s. Even so the column bench holds about 150 runs of 35 to 45 s of loading and 10 s of parsing, about 110 CPU-minutes alone, and the five whole-macro runs about 50. The 200 CPU-minute budget would need a column slice with fewer devices or fewer column runs, and the runs are set by the 30 samples at five corners of read_after_calibration. Replacing the 31 cells that only load wl5 and wl_rep by capacitors that draw the same charge (20.8 fF and 25.7 fF, from a wordline pulse on 15 and 16 cells at tt, within 0.5% at ss and ff) saved no time that the machine's spread could show in one run and moved single swings by up to 20 mV, so the cells stay.
 
 ## Stability and start-up
 
