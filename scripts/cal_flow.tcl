@@ -1,21 +1,12 @@
 package require json
+source [file join [file dirname [info script]] wave.tcl]
+set wave::program cal_flow
+namespace import wave::read_text
+proc fail {message} { wave::fail $message }
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 set design cupsenseram_cal
 set platform sky130hd
-
-proc fail {message} {
-    puts stderr "cal_flow: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {![file readable $path]} { fail "missing $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
 
 # A count from the last line that matches; the flow repeats these lines
 # after each repair pass, and only the last one describes the layout.
@@ -38,10 +29,10 @@ proc metric {metrics key} {
 
 # FIGURES FROM THE FLOW
 proc flow_figures {route_log report_log metrics_file sdc_file} {
-    set route [read_text $route_log]
-    set report [read_text $report_log]
-    set sdc [read_text $sdc_file]
-    if {[catch {json::json2dict [read_text $metrics_file]} metrics]} {
+    set route [read_text $route_log "flow file"]
+    set report [read_text $report_log "flow file"]
+    set sdc [read_text $sdc_file "flow file"]
+    if {[catch {json::json2dict [read_text $metrics_file "flow file"]} metrics]} {
         fail "unparsed $metrics_file"
     }
 

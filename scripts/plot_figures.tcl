@@ -2,21 +2,18 @@
 # SPEC_FOLDER is a sign-off run's build/signoff/cupsenseram/spec. Writes
 # energy_access, tap_swings and sa_offsets as SVG and, through ImageMagick, PNG.
 
+source [file join [file dirname [info script]] wave.tcl]
+set wave::program plot_figures
+namespace import wave::read_text
+proc fail {message} { wave::fail $message }
+
 set corners {tt ss_cold ff_hot fs_cold sf_hot}
 set font /usr/share/fonts/truetype/dejavu/DejaVuSans.ttf
-
-proc fail {message} {
-    puts stderr "plot_figures: $message"
-    exit 1
-}
 
 # FIGURES OF ONE LOG
 # Each name must be printed exactly once as "name = number".
 proc figures {path names} {
-    if {![file readable $path]} { fail "no log $path" }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
+    set text [read_text $path "log"]
     set result {}
     foreach name $names {
         set found [regexp -all -inline -line "^$name = (\\S+)\\s*$" $text]
