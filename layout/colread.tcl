@@ -135,16 +135,16 @@ set stack {
     }
     chan {{s_out s_outb} {l_out l_outb}}
     row n t {} {
-        {xlat/XNB1  n  0.84 0.15 0.95 {qbi xlat/nb1} s_out}
-        {xlat/XNB2  n  0.84 0.15 1.95 {xlat/nb1 xlat/nb2} l_out}
-        {xlat/XNA2  n  0.84 0.15 3.85 {xlat/na2 xlat/na1} l_outb}
-        {xlat/XNA1  n  0.84 0.15 4.85 {xlat/na1 qi} s_outb}
+        {xlat/XNB3  n  0.84 0.15 0.95 {vss xlat/nb2} s_out}
+        {xlat/XNB2  n  0.84 0.15 1.95 {xlat/nb2 xlat/nb1} l_out}
+        {xlat/XNA2  n  0.84 0.15 3.85 {xlat/na1 xlat/na2} l_outb}
+        {xlat/XNA3  n  0.84 0.15 4.85 {xlat/na2 vss} s_outb}
     }
-    chan {{qbi qi} {xlat/nb1 xlat/na1} {xlat/nb2 xlat/na2} {q} {vss}}
+    chan {{vss} {xlat/nb2 xlat/na2} {xlat/nb1 xlat/na1} {qbi qi} {q}}
     row n b {0.45 5.35} {
-        {xlat/XNB3  n  0.84 0.15 1.3  {vss xlat/nb2} qi}
+        {xlat/XNB1  n  0.84 0.15 1.3  {qbi xlat/nb1} qi}
         {xlat/XNOUT n  0.5  0.15 2.9  {q vss}    qbi}
-        {xlat/XNA3  n  0.84 0.15 4.5  {xlat/na2 vss} qbi}
+        {xlat/XNA1  n  0.84 0.15 4.5  {xlat/na1 qi} qbi}
     }
     chan {{qi} {qbi}}
     row p t {0.45 5.35} {
@@ -365,7 +365,16 @@ foreach t $terms {
     lassign $t net x y c
     set ty [track_y $c $net $y]
     addrect m1 metal1 $net [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
-    via1 $net $x $ty
+    # a stub beside another of its net on the track shares that one's via
+    set shared 0
+    if {[dict exists $stubx [list $c $ty $net]]} {
+        foreach other [dict get $stubx [list $c $ty $net]] { if {abs($other - $x) < 0.45} { set shared 1 } }
+    }
+    if {$shared} {
+        addrect m1 metal1 $net [expr {$x - 0.16}] [expr {$ty - 0.13}] [expr {$x + 0.16}] [expr {$ty + 0.13}]
+    } else {
+        via1 $net $x $ty
+    }
     dict lappend reach [list $c $ty $net] $x
     dict lappend stubx [list $c $ty $net] $x
 }
