@@ -58,21 +58,21 @@ set stack {
         {xsas/XPGR  p  0.42 0.15 3.85 {blb s_outb} pg_s_b}
         {xsal/XPGR  p  0.84 0.15 4.85 {blb l_outb} pg_l_b}
     }
-    chan {{l_out l_outb} {bl blb} {s_out s_outb} {l_outb} {s_outb} {s_out} {l_out}}
+    chan {{l_out l_outb} {bl blb} {s_out s_outb} {vdd} {l_outb} {s_outb} {s_out} {l_out} {vdd}}
     row p t {} {
         {xsal/XPL   p  1.0  0.3  0.85 {l_out vdd}  l_outb}
         {xsas/XPL   p  0.42 0.15 1.95 {s_out vdd}  s_outb}
         {xsas/XPR   p  0.42 0.15 3.85 {vdd s_outb} s_out}
         {xsal/XPR   p  1.0  0.3  4.95 {vdd l_outb} l_out}
     }
-    chan {{vdd} {l_out l_outb} {s_out s_outb} {vss} {l_outb} {l_out}}
+    chan {{vdd} {l_out l_outb} {s_out s_outb} {vss} {l_outb} {vss} {l_out} {vss}}
     row n t {} {
         {xsal/dum1  n  1.0  0.5  0.875 {vss vss}   vss}
         {xsal/XNL1  n  1.0  0.5  2.225 {l_out tail_l} l_outb}
         {xsal/XNR1  n  1.0  0.5  3.575 {tail_l l_outb} l_out}
         {xsal/dum2  n  1.0  0.5  4.925 {vss vss}   vss}
     }
-    chan {{vss} {l_out tail_l l_outb} {vss} {l_outb} {l_out}}
+    chan {{vss} {l_out tail_l l_outb} {vss} {l_out} {vss} {l_outb} {vss}}
     row n b {} {
         {xsal/dum3  n  1.0  0.5  0.875 {vss vss}   vss}
         {xsal/XNR2  n  1.0  0.5  2.225 {l_outb tail_l} l_out}
@@ -93,14 +93,14 @@ set stack {
         {xsas/XNL2  n  0.5  0.4  3.525 {tail_s s_out} s_outb}
         {xsas/dum4  n  0.5  0.4  4.775 {vss vss}   vss}
     }
-    chan {{vss} {s_outb} {s_out} {tail_s} {s_out s_outb}}
+    chan {{vss} {s_outb} {s_out} {vss} {tail_s} {s_out s_outb}}
     row n b {} {
         {xsas/dum1  n  0.5  0.4  1.025 {vss vss}   vss}
         {xsas/XNL1  n  0.5  0.4  2.275 {s_out tail_s} s_outb}
         {xsas/XNR1  n  0.5  0.4  3.525 {tail_s s_outb} s_out}
         {xsas/dum2  n  0.5  0.4  4.775 {vss vss}   vss}
     }
-    chan {{s_outb} {s_out} {vss} {sel_s_b sel_s}}
+    chan {{vss} {s_outb} {s_out} {vss} {sel_s_b sel_s}}
     row n b {0.55 5.1} {
         {xsel/XNO1  n  0.42 0.15 1.4  {vss sel_s_b} sel}
         {xsel/XNO2  n  0.42 0.15 2.4  {sel_s_b vss} cal_l}
@@ -423,6 +423,7 @@ set verticals {
     metal3 pg_s_b   2.9   2 12
     metal4 pg_l_b   2.9   2 12
     metal1 pge      0.3  11 13
+    metal1 pge      5.5  11 13
     metal3 qbi      2.26 13 17
     metal3 qi       3.54 13 17
     metal3 q        2.9  15 17
@@ -475,6 +476,20 @@ foreach {layer net x c1 c2} $verticals {
 }
 # bl and blb run through the cell on metal4
 foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] -$height }
+
+# TRIMS
+# {channel track net x}: the net's track reaches on to x, a written stub of
+# metal2 that evens the node capacitance where the cross-quad's crossings and
+# the tails leave one side of an amplifier heavier (measured on the extracted
+# offset without mismatch, doc/notes/colread.md).
+set trims {
+    2 1 l_out 2.5
+}
+foreach {c k net x} $trims {
+    set ty [lindex $chans $c $k 0]
+    if {$net ni [lindex $chans $c $k 1]} { error "trim: $net has no track $k in channel $c" }
+    dict lappend reach [list $c $ty $net] $x
+}
 
 dict for {key xs} $reach {
     lassign $key c ty net
