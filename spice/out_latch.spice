@@ -7,6 +7,12 @@
 * amplifier to the firing one. Precharged nodes hold q. The PMOS on each
 * amplifier node is minimum hvt against a 0.84 um NMOS stack, so the inputs
 * switch low and a node must fall well below half supply to set the latch.
+* In each NMOS stack the amplifier nodes drive the two lower devices (the
+* small amplifier's at vss) and the feedback the device at the output: with a
+* node at the output that device's source and drain followed the latch state,
+* and the two nodes of an amplifier saw gate loads that differed by most of a
+* gate while they floated behind closed pass gates (34.6 and 47.9 mV offset
+* without mismatch, schematic, tt; -0.27 and -0.76 mV in this order).
 XPA1 qi s_outb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPA2 qi l_outb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPA3 qi qbi vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -53,6 +53,8 @@ Extracted, 30 samples at tt, commit 145e523, `signoff sim -j 3 build/dev.toml sa
 
 Schematic, without mismatch, tt, `signoff sim build/dev.toml sa_offset --corner tt --samples 0 --schematic`: 34.6 mV (large) and 47.9 mV (small) on 3d6b641, -0.27 and -0.76 mV once the NAND3 inputs were reordered (the reorder is commit 21c535e).
 
+Planted faults: tests/faults/centroid_gate.patch fails lvs of signoff/colread.toml (faults check of the run on 4882756). With tests/faults/large_outputs_swapped.patch applied on 145e523, `signoff sim build/dev.toml sa_offset --corner tt --samples 0` prints no result for the large amplifier (its sign check fails) and -0.85 mV for the small one; drc and lvs pass with it.
+
 q at the smallest input: in a copy of the tt run's deck that prints q after every step (build/qcheck/run.sp, extracted, 145e523), the last bisection step, 0.24 mV for the large amplifier and -0.83 mV for the small one, ends with q at 1.799 and 1.800 V, and the step before it at about 2 uV: q reaches a rail on both sides of the threshold.
 
 ## Layout
