@@ -216,7 +216,6 @@ proc device_cell {type w l side} {
 set y 0.0
 set chans {}         ;# per channel: list of {y nets}
 set rows {}          ;# per row: kind side taps base devices
-set rowof {}         ;# per row: channel index above it
 set i 0
 while {$i < [llength $stack]} {
     set what [lindex $stack $i]
@@ -480,10 +479,10 @@ foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x 
 # TRIMS
 # {channel track net x}: the net's track reaches on to x, a written stub of
 # metal2 that evens the node capacitance where the cross-quad's crossings and
-# the tails leave one side of an amplifier heavier (measured on the extracted
-# offset without mismatch, doc/notes/colread.md).
+# the large tail leave one side heavier (measured on the extracted offset
+# without mismatch, doc/notes/colread.md). It lies between static tracks.
 set trims {
-    2 1 l_out 2.5
+    4 1 l_out 2.8
 }
 foreach {c k net x} $trims {
     set ty [lindex $chans $c $k 0]
