@@ -39,23 +39,23 @@ benches/sa_offset.sp drives each bitline from a 15 kOhm source into 45 fF and bi
 
 ## Results
 
-Extracted, without mismatch, commit 145e523, `signoff sim build/dev.toml sa_offset --corner CORNER --samples 0` (mV, final bisection step 0.05 mV):
+Extracted, without mismatch, commit b0cff71, `signoff sim build/dev.toml sa_offset --corner CORNER --samples 0` (mV, final bisection step 0.05 mV):
 
 | Corner | Large | Small |
 |---|---|---|
-| tt | 0.22 | -0.85 |
-| ss_cold | 0.81 | -0.81 |
-| ff_hot | -0.12 | -1.44 |
-| fs_cold | 0.12 | -0.22 |
-| sf_hot | 0.61 | -1.25 |
+| tt | 0.02 | -1.10 |
+| ss_cold | 0.51 | -1.00 |
+| ff_hot | -0.17 | -1.73 |
+| fs_cold | 0.22 | -0.42 |
+| sf_hot | 0.22 | -1.49 |
 
-Extracted, 30 samples at tt, commit 145e523, `signoff sim -j 3 build/dev.toml sa_offset --corner tt`: large sigma 5.95 mV (-12.4 to 14.1 mV), small sigma 21.4 mV (-58.9 to 35.9 mV). With the committed deck (sae as pge falls) the locked row gives 5.64 mV (spec.large_sa_offset of `signoff run -j 3 signoff/colread.toml` on 4882756).
+Extracted, 30 samples at tt, commit b0cff71, `signoff sim -j 3 build/dev.toml sa_offset --corner tt`: large sigma 5.93 mV (-12.5 to 13.9 mV), small sigma 21.4 mV (-59.2 to 35.6 mV). With the committed deck (sae as pge falls) the offsets without mismatch at tt were 1.05 and -2.37 mV on 145e523 (`signoff sim signoff/colread.toml sa_offset --corner tt --samples 0`), and the locked row's sigma is in the run named under Layout.
 
-Schematic, without mismatch, tt, `signoff sim build/dev.toml sa_offset --corner tt --samples 0 --schematic`: 34.6 mV (large) and 47.9 mV (small) on 3d6b641, -0.27 and -0.76 mV once the NAND3 inputs were reordered (the reorder is commit 21c535e).
+Schematic, without mismatch, tt, `signoff sim build/dev.toml sa_offset --corner tt --samples 0 --schematic`: 34.6 mV (large) and 47.9 mV (small) on 3d6b641, -0.27 and -0.76 mV once the NAND3 inputs were reordered (commit 21c535e).
 
-Planted faults: tests/faults/centroid_gate.patch fails lvs of signoff/colread.toml (faults check of the run on 4882756). With tests/faults/large_outputs_swapped.patch applied on 145e523, `signoff sim build/dev.toml sa_offset --corner tt --samples 0` prints no result for the large amplifier (its sign check fails) and -0.85 mV for the small one; drc and lvs pass with it.
+Planted faults: tests/faults/centroid_gate.patch fails lvs of signoff/colread.toml (faults check of the run named under Layout). With tests/faults/large_outputs_swapped.patch applied on b0cff71, `signoff sim build/dev.toml sa_offset --corner tt --samples 0` prints no result for the large amplifier (its sign check fails) and -1.10 mV for the small one; drc and lvs pass with it.
 
-q at the smallest input: in a copy of the tt run's deck that prints q after every step (build/qcheck/run.sp, extracted, 145e523), the last bisection step, 0.24 mV for the large amplifier and -0.83 mV for the small one, ends with q at 1.799 and 1.800 V, and the step before it at about 2 uV: q reaches a rail on both sides of the threshold.
+q at the smallest input: in a copy of the tt run's deck that prints q after every step (build/qcheck/run.sp, extracted, b0cff71), the last bisection step, 0.05 mV for the large amplifier and -1.12 mV for the small one, ends with q at 1.799 V and at 2 uV: q reaches a rail within one 0.05 mV step of the threshold, and so does every earlier step, on either rail.
 
 ## Layout
 
@@ -69,19 +69,19 @@ Top to bottom: bitline precharge; node precharge; pass gates; latch pull-ups; th
 | height | 62.07 um |
 | area (colread.area_um2) | 364.35 um2 |
 | devices | 55, and 8 dummies |
-| wiring capacitance (colread.wiring_fF) | 133.1 fF |
+| wiring capacitance (colread.wiring_fF) | 133.2 fF |
 | DRC, Magic full rules and KLayout | 0 errors |
 | LVS | match |
 
-From `signoff run -j 3 signoff/colread.toml` on 4882756 (lvs, pex, drc, spec and faults pass; lock fails on signoff/cupsenseram.limits.toml, which this branch does not change).
+From `signoff run -j 3 signoff/colread.toml` on b0cff71 (lvs, pex, drc, spec and faults pass, spec.large_sa_offset 5.64 mV with the committed deck; lock fails on signoff/cupsenseram.limits.toml, which this branch does not change).
 
-A trim in the script, a metal2 stub that carries l_out's short track in the channel under the node precharge on to x = 2.5 um (about 0.35 fF), evens the large amplifier: without it the shielded crossings still left l_outb about 0.2 fF heavier and coupled l_out 0.13 fF more to the large tail than l_outb, and the extracted offset was 6.1 mV at tt.
+A trim in the script, a metal2 stub that carries l_out's short track in the channel under the latch pull-ups on to x = 2.8 um between static tracks, evens the large amplifier: without it the shielded crossings still left l_outb about 0.2 fF heavier, l_out coupled 0.13 fF more to the large tail than l_outb (the large tail device sits under l_out's gate stub, the small one under l_outb's), and the extracted offset was 6.1 mV at tt. The trim first sat in the channel under the node precharge, where it coupled l_out 0.04 fF more to pg_l_b. In the final extraction each pair of nodes couples to pch_b, pge, sae, pg_s_b, pg_l_b, qi and qbi equally within 0.04 fF.
 
 The array, the wordlines and the global lines are generated at the 5.8 um pitch (spice/sram_array.spice and spice/cupsenseram_core.spice typed out again on 4882756). The macro figures and the driver sizes in doc/notes/timing.md were taken at 19.6 um with the previous drawn colread and were not run again.
 
 ### Switched wiring
 
-The sum of the extracted capacitance (coupling included) of each net that switches in a read, for a column on the small amplifier: pch_b, pge, sae, pg_s_b and the small tail in every read, s_out or s_outb, and a quarter of qi, qbi and q. From `signoff extract signoff/colread.toml colread` on 4882756:
+The sum of the extracted capacitance (coupling included) of each net that switches in a read, for a column on the small amplifier: pch_b, pge, sae, pg_s_b and the small tail in every read, s_out or s_outb, and a quarter of qi, qbi and q. From `signoff extract signoff/colread.toml colread` on b0cff71:
 
 | Net | fF |
 |---|---|
@@ -90,11 +90,11 @@ The sum of the extracted capacitance (coupling included) of each net that switch
 | sae | 2.04 |
 | pg_s_b | 10.45 |
 | small tail | 2.70 |
-| s_out | 18.32 |
+| s_out | 18.34 |
 | qi, qbi, q (a quarter of 5.43, 5.91, 2.54) | 3.47 |
-| sum | 44.3 |
+| sum | 44.4 |
 
-This misses the 15 fF a column asked for. s_out and pg_s_b run from the pass gates at the top to the output latch and the select rows at the bottom, about 45 um on metal3; s_out couples 5.7 fF to l_out beside it, 3.6 fF to vss and 2.4 fF to sel_s_b, and pg_s_b 1.5 fF to pg_l_b above it. Moving s_out and s_outb to metal4 (a trial, not kept) left s_out at 16.2 fF, now with 3.4 fF to bl. The sum falls only with a shorter cell: fewer, denser rows between the pass gates and the latch.
+This misses the 15 fF a column asked for. s_out and pg_s_b run from the pass gates at the top to the output latch and the select rows at the bottom, about 45 um on metal3, past the amplifier and select rows that the row order puts between them; s_out couples 5.7 fF to l_out beside it, 3.6 fF to vss and 2.4 fF to sel_s_b, and pg_s_b 1.5 fF to pg_l_b above it. Moving s_out and s_outb to metal4 (a trial, not kept) left s_out at 16.2 fF, now with 3.4 fF to bl. Moving l_out, l_outb, sel_s and sel_s_b to metal4 instead (a trial, not kept) gave 16.3 fF and metal3 spacing errors. At about 0.4 fF a micrometre for s_out and 0.23 for pg_s_b, 15 fF in all would need these two lines under about 20 um; with twelve rows of the required order between the pass gates and the latch that is not reached at this pitch.
 
 ## Design failures
 
