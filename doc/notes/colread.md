@@ -61,7 +61,7 @@ q at the smallest input: in a copy of the tt run's deck that prints q after ever
 
 layout/colread.tcl places every device, one kit generator cell (nfet_01v8, pfet_01v8, pfet_01v8_hvt, one finger, no guard ring) at an x written in the script, in 17 rows. Between the rows lie channels of horizontal metal2 tracks 0.42 um apart, each track a list of the nets that share its height; a device's gate faces one channel and its strips the other, and each terminal drops on metal1 to the nearest track of its net. Vertical links are written as {layer net x first last}: the amplifier nodes on metal3 at the cell's edges (l_out 0.34, s_out 0.98 and mirrored), bl and blb on metal4 through the cell (2.26, 3.54), pg_s_b on metal3 and pg_l_b on metal4 both on the axis (2.9), the tails on metal1 on the axis. The script checks metal1 and metal2 spacing between nets and stops on a clash, and stops when the cell is wider than scripts/column_pitch.tcl.
 
-Top to bottom: bitline precharge; node precharge; pass gates; latch pull-ups; the large pair as a cross-quad (dummy A B dummy over dummy B A dummy); both tails; the small pair as a cross-quad; NOR and inverter; NAND2 (N, then P); the NAND3 inputs on the amplifier nodes (P, then N); the rest of the latch and the q inverter. Every row that holds an amplifier device is mirror-symmetric about x = 2.9 with out and outb exchanged, and out and outb tracks of a crossing have a static track on each side. pch_b, sae and cal_l cross once, pge twice (the two NAND2 rows) joined by metal1 at both edges; vdd and vss cross at every row that uses them and are joined by the level above (joined in signoff/colread.toml). sel and q are per-column pins.
+Top to bottom: bitline precharge; node precharge; pass gates; latch pull-ups; the large pair as a cross-quad (dummy A B dummy over dummy B A dummy); both tails; the small pair as a cross-quad; NOR and inverter; NAND2 (N, then P); the NAND3 inputs on the amplifier nodes (P, then N); the rest of the latch and the q inverter. Every row that holds an amplifier device, except the tail row (large tail left, small tail right), is mirror-symmetric about x = 2.9 with out and outb exchanged, and out and outb tracks of a crossing have a static track on each side. pch_b, sae and cal_l cross once, pge twice (the two NAND2 rows) joined by metal1 at both edges; vdd and vss cross at every row that uses them and are joined by the level above (joined in signoff/colread.toml). sel and q are per-column pins.
 
 | Figure | Value |
 |---|---|
@@ -88,7 +88,7 @@ The sum of the extracted capacitance (coupling included) of each net that switch
 | pch_b | 2.03 |
 | pge | 5.33 |
 | sae | 2.04 |
-| pg_s_b | 10.45 |
+| pg_s_b | 10.46 |
 | small tail | 2.70 |
 | s_out | 18.34 |
 | qi, qbi, q (a quarter of 5.43, 5.91, 2.54) | 3.47 |
