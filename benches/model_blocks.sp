@@ -159,13 +159,16 @@ set num_threads=1
 * Truncation control at 1, as in the taps bench, keeps the tap1 window
 * within a few picoseconds.
 option trtol=1
-save vdd_t clk bl blb sae wl5 q xcol.s_out xcol.s_outb xcol.l_out xcol.l_outb
+save vdd_t clk bl blb sae pge wl5 q xcol.s_out xcol.s_outb xcol.l_out xcol.l_outb xcol.pg_s_b xcol.pg_l_b
 + i(vtim) i(vdec) i(vcol) i(varr) i(vwrd) i(vline) i(vcbl)
 tran 50p 42n
 
-* THRESHOLD
+* THRESHOLDS
+* An amplifier samples the bitlines when its pass-gate enable is within a
+* PMOS threshold of vdd, taken as 0.8 of vdd at every corner.
 meas tran supply find v(vdd_t) at=1n
 let half = supply/2
+let cut = 0.8*supply
 
 * EDGES
 meas tran tclk1 when v(clk)=$&half rise=1
@@ -175,13 +178,25 @@ meas tran tclk4 when v(clk)=$&half rise=4
 meas tran twl1 when v(wl5)=$&half rise=1
 meas tran twl3 when v(wl5)=$&half rise=2
 meas tran twlc3 when v(wl5)=$&half fall=2
-meas tran tsae1 when v(sae)=$&half rise=1
-meas tran tsae2 when v(sae)=$&half rise=2
-meas tran tsae3 when v(sae)=$&half rise=3
+
+* CUT-OFF
+* Each read's amplifier is cut from the bitlines as its pass-gate enable
+* rises after pge falls. The enables are taken from pge's fall on, because
+* the other amplifier's enable can dip while cal_l or sel settles at the
+* start of a read.
+meas tran tpge1 when v(pge)=$&half fall=1
+meas tran tpge2 when v(pge)=$&half fall=2
+meas tran tpge3 when v(pge)=$&half fall=3
+let from1 = tpge1 - 0.3n
+let from2 = tpge2 - 0.3n
+let from3 = tpge3 - 0.3n
+meas tran tcut1 when v(xcol.pg_s_b)=$&cut rise=1 td=$&from1
+meas tran tcut2 when v(xcol.pg_l_b)=$&cut rise=1 td=$&from2
+meas tran tcut3 when v(xcol.pg_s_b)=$&cut rise=1 td=$&from3
 
 * SWING
 let diff = abs(v(bl)-v(blb))
-meas tran swing3 find diff at=$&tsae3
+meas tran swing3 find diff at=$&tcut3
 meas tran close3 find diff at=$&twlc3
 
 * DECISIONS
@@ -189,8 +204,8 @@ meas tran close3 find diff at=$&twlc3
 * the first small read at tap2 (3).
 let lmin = (v(xcol.l_out)+v(xcol.l_outb)-abs(v(xcol.l_out)-v(xcol.l_outb)))/2
 let smin = (v(xcol.s_out)+v(xcol.s_outb)-abs(v(xcol.s_out)-v(xcol.s_outb)))/2
-meas tran tlarge when lmin=$&half fall=1 td=$&tsae2
-meas tran tsmall when smin=$&half fall=1 td=$&tsae3
+meas tran tlarge when lmin=$&half fall=1 td=$&tcut2
+meas tran tsmall when smin=$&half fall=1 td=$&tcut3
 meas tran tq2 when v(q)=$&half cross=1 td=$&tlarge
 meas tran tq3 when v(q)=$&half cross=1 td=$&tsmall
 
@@ -214,11 +229,11 @@ meas tran qline3 integ iline from=$&tclk3 to=$&tclk4
 * Times in ns, current in uA, charge in fC; source currents flow into the
 * positive node, so a supply's charge is negated.
 let t_clk_wl = 1e9*(twl3-tclk3)
-let t_wl_tap1 = 1e9*(tsae1-twl1)
-let t_wl_tap2 = 1e9*(tsae3-twl3)
-let t_sae_close = 1e9*(twlc3-tsae3)
-let t_small = 1e9*(tsmall-tsae3)
-let t_large = 1e9*(tlarge-tsae2)
+let t_wl_tap1 = 1e9*(tcut1-twl1)
+let t_wl_tap2 = 1e9*(tcut3-twl3)
+let t_cut_close = 1e9*(twlc3-tcut3)
+let t_small = 1e9*(tsmall-tcut3)
+let t_large = 1e9*(tlarge-tcut2)
 let t_q_small = 1e9*(tq3-tsmall)
 let t_q_large = 1e9*(tq2-tlarge)
 let t_access = 1e9*(tq3-tclk3)
@@ -236,7 +251,7 @@ let q_line3 = 0.5e15*qline3
 echo "block t_clk_wl_ns $&t_clk_wl"
 echo "block t_wl_tap1_ns $&t_wl_tap1"
 echo "block t_wl_tap2_ns $&t_wl_tap2"
-echo "block t_sae_close_ns $&t_sae_close"
+echo "block t_cut_close_ns $&t_cut_close"
 echo "block t_small_resolve_ns $&t_small"
 echo "block t_large_resolve_ns $&t_large"
 echo "block t_q_small_ns $&t_q_small"
