@@ -1,5 +1,6 @@
 # usage: tclsh scripts/plot_figures.tcl SPEC_FOLDER RUN_LABEL OUT_FOLDER
-# SPEC_FOLDER is a sign-off run's build/signoff/cupsenseram/spec. Writes
+# SPEC_FOLDER is a sign-off run's build/signoff/cupsenseram/spec; the offset
+# samples are read from build/signoff/colread/spec beside it. Writes
 # energy_access, tap_swings and sa_offsets as SVG and, through ImageMagick, PNG.
 
 source [file join [file dirname [info script]] wave.tcl]
@@ -33,6 +34,12 @@ proc corner_figures {spec bench log names} {
         dict set result $corner [figures [file join $spec $bench $corner $log] $names]
     }
     return $result
+}
+
+# The offset bench runs in the colread configuration only.
+proc offset_spec {spec} {
+    set signoff [file dirname [file dirname [file normalize $spec]]]
+    return [file join $signoff colread spec]
 }
 
 # Samples are taken in the order of their number; a gap fails.
@@ -150,7 +157,7 @@ proc main {spec run out_folder} {
              [list "tap2" "#1f5fa8" [by_corner $taps tap2_swing_mv]]] mV]
 
     # OFFSETS
-    set samples [sample_figures $spec sa_offset tt {large_offset_mv small_offset_mv}]
+    set samples [sample_figures [offset_spec $spec] sa_offset tt {large_offset_mv small_offset_mv}]
     set large {}
     set small {}
     set numbers {}

@@ -26,6 +26,9 @@ check "three samples in order" [expr {$status == 0 && [llength $output] == 3
     && [dict get [lindex $output 2] large_offset_mv] == -3.5
     && [dict get [lindex $output 0] small_offset_mv] == 10}]
 
+lassign [run {puts [offset_spec /work/run/build/signoff/cupsenseram/spec]}] status output
+check "offsets from the colread run beside" [expr {$status == 0 && $output eq "/work/run/build/signoff/colread/spec"}]
+
 # SCALE
 lassign [run {puts [scale 5 0 10 250 50]}] status output
 check "mid value mid pixel" [expr {$status == 0 && abs($output - 150) < 1e-9}]

@@ -57,6 +57,10 @@ The same script runs the model in Icarus (tb/model_reads.sv) and a short read of
 
 Both the model and the core read every word right at every corner. The model reads about 7% high everywhere. The slice's global lines carry estimated loads for the other 15 columns, and those are the largest single term, so they are the first suspect.
 
+## Lean colread
+
+On the lean colread schematic (commit e4e791c, `signoff sim` of model at tt through a build-only copy of signoff/cupsenseram.toml without colread's layout key) the core read both words right, with 6.93 pJ and 1.72 ns. The block deck stopped there because the large amplifier decided before its pass gates were cut off: the timing_ctrl of that commit raises sae while pge is still high, so no decision follows the cut-off. With a development copy of timing_ctrl that lets pge fall before sae rises, the same run gave a model tap ratio of 0.290, with t_wl_tap1 0.095 ns and t_wl_tap2 0.328 ns, and a core read energy of 5.04 pJ. The block slice then read its calibration word wrong, because the output latch leans the small amplifier toward the last q (doc/notes/integration.md, Design failures), so q held through the large read and the model read 3 errors from a 10.3 ns latch delay. The bench now prints no model figure when a q moves a period or more after its decision.
+
 ## Fault
 
 The tap swap (tests/faults/taps_swapped.patch) was applied to a copy of the work tree and the bench run there at tt. The model tap ratio rose from 0.345 to 3.235 against the 0.45 of the project's model_tap_ratio row, while the read energy error stayed at 6.8%.
