@@ -57,7 +57,7 @@ The column read path (colread) is drawn (layout/colread.tcl) and signed off on i
 | calibration_swing (project) | at most 120 mV | not run in CI yet | tt | new row, the taps deck's tap1 swing |
 | large_sa_systematic_offset, small_sa_systematic_offset (project) | -3 to 3 mV | not run in CI yet | all five | new rows in signoff/colread.toml, offset without mismatch, extracted |
 
-Read energy at the other corners in the same run was 8.85 pJ (ss_cold), 14.12 pJ (ff_hot, at 1.98 V), 8.87 pJ (fs_cold) and 8.96 pJ (sf_hot). The smallest bitline swing at sae in the column runs was 179 mV at ss_cold, 196 mV at ff_hot, 139 mV at fs_cold and 187 mV at sf_hot (30 samples each). In the same run the planted faults large_outputs_swapped (no decision in any of the 30 offset samples), taps_swapped_model (model tap ratio 3.2 against 0.45), cal_high_at_ready (calibration_logic fails) and, in the layout, centroid_gate (LVS of signoff/colread.toml) were caught. taps_swapped could not be judged there, because tap_ratio failed without it at sf_hot; the clean-clone run of 3244923, with the same taps deck as c19ab1d, caught it (tap_ratio 5.2 to 10.2), and so did the fault runs of `signoff run signoff/cupsenseram.toml --only faults` on c19ab1d (tap_ratio 5.23 to 10.23 at the five corners, 5.76 at sf_hot), a run that was stopped before its verdict because its clean pass reruns the whole specification. Since then large_outputs_swapped has moved to signoff/colread.toml, aimed at large_sa_systematic_offset (five runs without mismatch instead of 30 samples), and taps_swapped at calibration_swing (one taps run at tt instead of five); neither has been run in that form.
+Read energy at the other corners in the same run was 8.85 pJ (ss_cold), 14.12 pJ (ff_hot, at 1.98 V), 8.87 pJ (fs_cold) and 8.96 pJ (sf_hot). The smallest bitline swing at sae in the column runs was 179 mV at ss_cold, 196 mV at ff_hot, 139 mV at fs_cold and 187 mV at sf_hot (30 samples each). In the same run the planted faults large_outputs_swapped (no decision in any of the 30 offset samples), taps_swapped_model (model tap ratio 3.2 against 0.45), cal_high_at_ready (calibration_logic fails) and, in the layout, centroid_gate (LVS of signoff/colread.toml) were caught. taps_swapped could not be judged there, because tap_ratio failed without it at sf_hot; the clean-clone run of 3244923, with the same taps deck as c19ab1d, caught it (tap_ratio 5.2 to 10.2), and so did the fault runs of `signoff run signoff/cupsenseram.toml --only faults` on c19ab1d (tap_ratio 5.23 to 10.23 at the five corners, 5.76 at sf_hot), a run that was stopped before its verdict because its clean pass reruns the whole specification. Since then large_outputs_swapped has moved to signoff/colread.toml, aimed at large_sa_systematic_offset (five runs without mismatch instead of 30 samples), and taps_swapped at calibration_swing (one taps run at tt instead of five). Neither has been run in that form in CI. On commit 84f1522 with the colread schematic (`signoff sim` of taps at tt through a build-only copy of signoff/cupsenseram.toml without colread's layout key), the tap1 swing was 38.8 mV, and 250.6 mV with the tap swap applied to a copy, against the 120 mV of calibration_swing.
 
 Before the drawn colread was put inside the array, the macro rows were taken with its schematic: in the clean-clone run of commit 5f0895d read_energy was 5.00 pJ and supply_current 32.7 uA, both met. The drawn colread's switched wiring and the column pitch it sets account for the rise (doc/notes/read_energy.md, What remains). The input hold margins, outside CI, are in doc/notes/timing.md (Hold at the pins).
 
