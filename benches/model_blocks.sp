@@ -152,7 +152,7 @@ xcell cbl cblb cwl vdd_x 0 sram_cell
 .ic v(xrepc8.q)=0 v(xrepc9.q)=0 v(xrepc10.q)=0 v(xrepc11.q)=0 v(xrepc12.q)=0 v(xrepc13.q)=0 v(xrepc14.q)=0 v(xrepc15.q)=0
 .ic v(xtc.xfa.s)=0 v(xtc.xfw.s)=0 v(xtc.xfc.s)=0
 .ic v(xrd.xf0.s)=0 v(xrd.xf1.s)=0 v(xrd.xf2.s)=0 v(xrd.xf3.s)=0
-.ic v(xcell.q)=0 v(xcol.s_outb)=0 v(xcol.l_out)=0
+.ic v(xcell.q)=0 v(xcol.s_out)=0 v(xcol.l_out)=0 v(xcol.qi)=0
 
 .control
 set num_threads=1
