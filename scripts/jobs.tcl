@@ -20,6 +20,7 @@ close $channel
 if {![regexp -line {^MemAvailable:\s+(\d+) kB$} $text -> available_kb]} {
     fail "no MemAvailable line in /proc/meminfo"
 }
+
 # A container's memory limit is not in /proc/meminfo, so it bounds the
 # memory too where cgroup v2 gives one.
 set limit_path /sys/fs/cgroup/memory.max
