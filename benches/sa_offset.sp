@@ -22,12 +22,15 @@ cblb blb 0 45f
 * pass-gate enable reaches 0.8 of vdd up to 165 ps after pge falls (ss_cold),
 * so 150 ps turned its tail on first there; 200 ps leaves 37 ps or more at
 * every corner. sae falls before pch_b does, because the node precharge has
-* no series switch. The 3 ns of sae let the last bisection steps, tens of
-* microvolts from the threshold, resolve, and q is read 0.8 ns after the
-* precharge so that the output latch has settled.
-vpch npch 0 pwl(0 0 2n 0 2.1n {vdd} 9.6n {vdd} 9.7n 0)
+* no series switch. sae stays high for 6 ns, about 20 regeneration time
+* constants of the large amplifier at ss_cold, so that the last bisection
+* steps, tens of microvolts from the threshold, resolve: with 3 ns the
+* extracted large amplifier left q at 0.28 of vdd 0.2 mV from its threshold
+* at ss_cold. q is read 0.8 ns after the precharge, once the output latch
+* has settled.
+vpch npch 0 pwl(0 0 2n 0 2.1n {vdd} 12.6n {vdd} 12.7n 0)
 vpge npge 0 pwl(0 0 2.1n 0 2.2n {vdd} 6.1n {vdd} 6.2n 0)
-vsae nsae 0 pwl(0 0 6.3n 0 6.4n {vdd} 9.35n {vdd} 9.45n 0)
+vsae nsae 0 pwl(0 0 6.3n 0 6.4n {vdd} 12.35n {vdd} 12.45n 0)
 vsel nsel 0 dc 0
 vcal ncal 0 dc 0
 rpch npch pch_b 2k
@@ -55,7 +58,7 @@ cq q 0 10f
 set num_threads=1
 save q
 let sa_tstep = 20p
-let sa_tstop = 10.5n
+let sa_tstop = 13.5n
 .include sa_offset_search.inc
 .endc
 .end
