@@ -30,6 +30,16 @@ XPC y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*
 .ends timing_nand3
 
 * Standard-Vt PMOS where the rising output is timed.
+.subckt timing_nand3s a b c y vdd vss wn=1.26 wp=0.84
+XNA y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNC mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends timing_nand3s
+
+* Standard-Vt PMOS where the rising output is timed.
 .subckt timing_nand2s a b y vdd vss wn=0.84 wp=0.84
 XNA y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNB mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -51,6 +61,15 @@ XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 XPA mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XPB y b mid vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends timing_nor2
+
+.subckt timing_nor3 a b c y vdd vss wn=0.42 wp=2.5
+XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNC y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA mid1 a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPB mid2 b mid1 vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+XPC y c mid2 vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
+.ends timing_nor3
 
 * SAE SELECT
 * y = NOT(a1.b1 + a2.b2 + a3.b3). The a inputs are the taps and the hold
@@ -135,8 +154,8 @@ xcb call calb vdd vss timing_inv
 * stages to match the gate, which keeps the hold at the pins.
 xgn en we gwb vdd vss timing_nand2
 xgl clk gwb gw vdd vss timing_latch
-xgc clk gw wclkb vdd vss timing_nand2 wn=4.0 wp=2.0
-xgd wclkb wclk vdd vss timing_invs wn=2.5 wp=10.0
+xgc clk gw wclkb vdd vss timing_nand2 wn=2.2 wp=1.1
+xgd wclkb wclk vdd vss timing_invs wn=1.4 wp=5.5
 
 * READ TAP SELECT
 xs1 call welb sel1b vdd vss timing_nand2
@@ -145,32 +164,32 @@ xs1i sel1b sel1 vdd vss timing_inv
 xs2i sel2b sel2 vdd vss timing_inv
 
 * CAL_L DRIVER
-* Tapered to drive cal_l across 16 columns (about 175 fF).
-xcd1 call cald vdd vss timing_inv wn=0.84 wp=1.68
-xcd2 cald cal_l vdd vss timing_inv wn=3.0 wp=6.0
+* cal_l is static through an access, so a small driver does.
+xcd1 call cald vdd vss timing_inv wn=0.5 wp=1.0
+xcd2 cald cal_l vdd vss timing_inv wn=1.6 wp=3.2
 
 * ACCESS DELAYS
 * wlen waits for act_d so that the predecoders settle before any wordline opens.
 xad1 act ad1 vdd vss timing_inv
-xad2 ad1 act_d vdd vss timing_inv
+xad2 ad1 act_d vdd vss timing_inv wn=0.84 wp=1.68
 xad3 act_d ad3 vdd vss timing_inv
 xad4 ad3 act_dd vdd vss timing_inv
 
 * PCH_B
-* pch_b rises with act and falls behind sae, when act_dd has fallen. The
-* 5/10 um output stage drives about 210 fF of global line and precharge
-* gates, and the stages ahead of it keep a taper near three.
-xpn act act_dd pchn vdd vss timing_nor2 wn=0.84 wp=3.0
-xpd1 pchn pch1 vdd vss timing_inv wn=0.5 wp=1.0
-xpd2 pch1 pchi vdd vss timing_inv wn=1.6 wp=3.2
-xpd3 pchi pch_b vdd vss timing_inv wn=5.0 wp=10.0
+* pch_b rises with act and falls when act_dd has fallen. sae holds it up as
+* well, because the amplifier nodes precharge with no switch against the
+* tail, so pch_b can never fall while a tail is on.
+xpn act act_dd sae pchn vdd vss timing_nor3 wn=0.84 wp=4.0
+xpd1 pchn pch1 vdd vss timing_inv wn=0.42 wp=0.84
+xpd2 pch1 pchi vdd vss timing_inv wn=1.1 wp=2.2
+xpd3 pchi pch_b vdd vss timing_inv wn=3.3 wp=6.6
 
 * TAP1
 * Taken from wlen, ahead of the replica row, because the select gate and the
 * sae driver alone take longer than the whole tap1 window.
-xt1 wlen t1 vdd vss timing_invs
+xt1 wlenq t1 vdd vss timing_invs
 * The 0.5 um PMOS of the second stage trims the tap1 swing.
-xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.5
+xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.42 lenp=0.2
 
 * REPLICA CHAIN
 * Long-channel stages set the write tap late enough for a write at fs_cold.
@@ -194,15 +213,26 @@ xr12 c11 c12 vdd vss timing_inv lenp=0.5
 xr13 c12 c13 vdd vss timing_inv lenn=0.5
 xr14 c13 wtap vdd vss timing_inv lenp=0.5
 
+* SAMPLE
+* tap2 is the far end of wl_rep itself. samp holds saen low after wlen has
+* closed the replica row, until act falls.
+xsa tap1 sel1 wl_rep sel2 samp act saen vdd vss timing_aoi222 wn=2.0 wp=0.84
+xsd1 saen samp vdd vss timing_invs wn=0.42 wp=1.5
+
+* PGE
+* pge rises with act_d, after welb has settled in a write, and falls one
+* stage after saen. The amplifiers sample as it falls.
+xpg act_d welb saen pgeb vdd vss timing_nand3s wn=2.0 wp=2.5
+xpgd pgeb pge vdd vss timing_inv wn=6.0 wp=6.0
+
 * SAE
-* tap2 is the far end of wl_rep itself. The third term holds sae after wlen
-* has closed the replica row. The driver stages are skewed for the rising
-* edge only (fall is not timed), ending in 48 um of PMOS for about 440 fF of
-* global line: 16 columns of gates and drawn colread tracks at 19.6 um pitch.
-xsa tap1 sel1 wl_rep sel2 sae act saen vdd vss timing_aoi222 wn=2.0 wp=0.84
-xsd1 saen sae1 vdd vss timing_invs wn=1.0 wp=6.0
-xsd2 sae1 sae2 vdd vss timing_invs wn=12.0 wp=2.0
-xsd3 sae2 sae vdd vss timing_invs wn=4.0 wp=48.0
+* The tail line rises four stages after samp, so every pass-gate enable
+* is near vdd before a tail conducts. act ends sae two stages after it
+* falls, well ahead of pch_b. The stages are skewed for the rising edge.
+xsd2 samp sd2 vdd vss timing_inv wn=1.0 wp=0.42 lenn=0.5
+xsd3 sd2 sd3 vdd vss timing_inv wn=0.42 wp=2.0 lenp=0.35
+xsd4 sd3 act_d saeb vdd vss timing_nand2s wn=4.0 wp=2.5
+xsd5 saeb sae vdd vss timing_invs wn=3.0 wp=14.0
 xsh sae saeh vdd vss timing_inv
 
 * WRITE STOP
@@ -233,15 +263,9 @@ xch close act_dd closehb vdd vss timing_nand2
 * 3 um NMOS for a fast fall into 16 decoder inputs
 xwdl close wlenb wlend vdd vss timing_nor2s wn=3.0 wp=8.0
 
-* PGE
-* sized for about 220 fF of line, drawn colread tracks and minimum pass-gate
-* enables, so that pge still falls ahead of the tails
-xpg act welb sae2 pgeb vdd vss timing_nand3 wn=4.0 wp=2.8
-xpgd pgeb pge vdd vss timing_inv wn=8.0 wp=12.0
-
 * WDE
-xwd act wel wstopn wdeb vdd vss timing_nand3 wn=3.0 wp=2.0
-xwdd wdeb wde vdd vss timing_inv wn=4.5 wp=9.0
+xwd act wel wstopn wdeb vdd vss timing_nand3 wn=1.26 wp=0.84
+xwdd wdeb wde vdd vss timing_inv wn=1.5 wp=3.0
 
 * DONE DELAY
 * Eight stages, long only on the device that switches as sae rises, hold done
