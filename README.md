@@ -78,7 +78,7 @@ Required tools: `signoff` (the project's sign-off command, `signoff help`), ngsp
 | rtl/ | cupsenseram_cal, the calibration controller, and cupsenseram_model, the real-number model of the core |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow (scripts/cal_flow.tcl runs it) |
 | tb/ | the whole-macro bench module for d_cosim and its generated preset table, the controller's Icarus bench and the model's read sequence |
-| benches/ | ngspice decks, the column slice and the generated stimulus and harness |
+| benches/ | ngspice decks and the generated column slice (scripts/gen_slice.tcl), stimulus and harness |
 | scripts/ | generators, the Tcl post scripts (wave.tcl, snm.tcl, column_post.tcl, macro_post.tcl), the command benches (model_bench.tcl, cal_logic.tcl, cal_flow.tcl) and the datasheet plots (plot_figures.tcl) |
 | tests/ | tests of the post scripts and of the offset search, with their inputs in tests/cases/ |
 | signoff/ | the configurations (cupsenseram, colread), the locked limits (byte-equal copies) and the pending list |

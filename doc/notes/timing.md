@@ -8,7 +8,7 @@ The row decoder latches a0 to a3 in four master-slave flops, predecodes them in 
 
 timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the access flop act, and the end of the delay chain (done) clears its master and slave together. A reset while clk is still high therefore holds, and a flop that powers up set runs one access and clears itself. pch_b rises two stages after act and falls after act_dd, so it falls behind sae. wlen waits for act_dd so that the predecoders have settled before any wordline opens.
 
-sae comes from an AOI222 gate and a three-stage driver skewed for the rising edge. Its terms are tap1 with cal_l, tap2 with a read, and sae itself with act, which holds sae after wlen has closed the replica row. wlen falls two stages after the AOI output, level with sae, through a NAND with a standard-Vt PMOS. pge still falls two stages after the second driver stage.
+A read samples in three steps (see Sampling order). The AOI222 sample gate fires on tap1 with cal_l or on tap2 in a read, and pge falls two stages later, which cuts the selected amplifier from its bitlines. The tail line sae rises a set delay after that, and pch_b cannot fall again until sae has. wlen falls two stages after the AOI output through a NAND with a standard-Vt PMOS.
 
 In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row and tap1, so tap2, the sae hold term and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver. At tt wl_rep reaches half supply 1.07 ns after the clock, the latch 100 ps later, and the selected wordline falls through half supply about 110 ps after sae.
 
@@ -16,7 +16,42 @@ The write-driver flops run on wclk, not clk. A latch in timing_ctrl, transparent
 
 For a write, a latched write stop at the end of the long-channel chain closes wlen and wde and raises done directly. act_dd clears the stop latch, so done falls a few stages after act. A read raises done through eight stages behind sae. Both chains are long only on the device that switches on the forward edge, so each recovers within about 1.2 ns at ss_cold and the next access cannot see a stale tap.
 
-## Taps
+## Sampling order
+
+colread has no gate of its own between pge, sae and the amplifiers: each pass-gate enable is NAND(pge, select), each tail sits directly on sae above a static select device, and the amplifier nodes precharge from pch_b through one PMOS each, with no series switch. timing_ctrl therefore orders the three lines for every column at once.
+
+- The AOI output saen falls on the tap. Its inverse samp holds it low with act, so the sample survives wlen closing the replica row.
+- pge = NOT(NAND3(act_d, welb, saen)), with a standard-Vt NAND3 (2.0/2.5 um) and a 6/6 um inverter. pge falls two stages after saen, and the pass-gate enables in the columns rise one stage later. pge rises with act_d, two stages after act, because welb settles one stage after the we flop, and in a write pge then never rises, not even as a glitch.
+- sae rises four stages after samp: an inverter with a 0.5 um NMOS, one with a 0.35 um PMOS, a NAND2 with act_d and a 3/14 um inverter. The two long-channel devices set the interval from the cut-off to the tail and are the trim for it. act_d in the NAND2 ends sae two stages after act_d falls.
+- pch_b comes from NOR3(act, act_dd, sae), so it falls only after sae is low, at every corner and whatever the load on either line.
+
+We take the cut-off instant as the selected amplifier's enable rising through 0.8 of vdd and the tail on from sae rising through 0.2 of vdd. The taps bench prints the interval between them (cut_to_tail_ps, the smaller of the tap1 and tap2 reads), and the project row cut_to_tail asks for at least 30 ps at fs_cold and ss_cold. It also prints the time from sae falling through 0.2 of vdd to pch_b falling through 0.8 of vdd (tail_off_to_precharge_ps).
+
+tap1 is now taken from wlenq, two stages ahead of wlen, through an inverter and a 0.42 um PMOS with a 0.2 um channel. The swing at the cut-off instant includes the time from the tap to the cut-off (about 390 ps at fs_cold), so a tap on wlen gave a tap_ratio of 0.83 to 0.85. The trim is sensitive: at ss_cold a 0.15 um channel gave 0.18, 0.2 um 0.27, 0.25 um 0.42 and 0.3 um 0.64.
+
+Results of `signoff sim build/dev.toml taps --corner CORNER` on commit e0d306a, where build/dev.toml is signoff/cupsenseram.toml without colread's layout key, so every block is the schematic (lean colread of 3d6b641, column pitch 6.0 um). Swings are at the cut-off instant, close at the data wordline falling through half supply, both in mV, and the times in ps or ns:
+
+| Corner | tap1 | tap2 | tap_ratio | cut to tail (ps) | close | sae_width (ns) | tail off to pch_b (ps) | clk to sae (ns) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 84.8 | 323.0 | 0.263 | 64.9 | 314 | 1.44 | 204 | 1.563 |
+| ss_cold | 80.9 | 302.4 | 0.267 | 124.7 | 296 | 2.25 | 344 | 2.500 |
+| ff_hot | 50.7 | 345.2 | 0.147 | 44.0 | 333 | 1.08 | 163 | 1.210 |
+| fs_cold | 48.8 | 260.7 | 0.187 | 106.5 | 256 | 1.75 | 262 | 1.906 |
+| sf_hot | 107.8 | 310.8 | 0.347 | 104.5 | 302 | 1.86 | 256 | 1.994 |
+
+No stray wordline opened at any corner. The tap2 read's interval is the smaller one at every corner (tap1 read: 90, 158, 68, 131 and 140 ps in the same order).
+
+In a write pge and sae stay below 10 mV (calibration writes of a whole-macro run at tt, build-only copy of the macro deck with the lines saved).
+
+## Column and macro at tt
+
+Schematic colread of 3d6b641, column pitch 6.0 um, commit e0d306a:
+
+- `signoff sim build/dev.toml column --corner tt --samples 2`: read_failures = 0 and selection_errors = 0 in both samples, smallest tap2 swing at sae 310 and 320 mV. Calibration kept the small amplifier in one of the two samples (small_selected 0.5), which the failure below explains.
+- `signoff sim build/devmacro.toml macro --corner tt`, where build/devmacro.toml is build/dev.toml with the macro bench on a build-only copy of benches/macro.sp whose fire check reads the large amplifier's pass-gate enable (pg_l_b) instead of the removed sae_l: data_errors = 0 in 17 reads, fire_errors = 0, access 2.047 ns, read energy 5.312 pJ. sel_errors = 14, so function_typical fails: calibration kept the small amplifier in columns 7 and 12 alone, where the bench's own planted error turned a wrong read into a right one. The run held 3.16 GB and took 6.3 minutes.
+- The same run with the out_latch change of the failure below (build-only copy of out_latch.spice, `signoff sim build/devmacroC.toml macro --corner tt`): errors = 0 (sel, data and fire), access 2.019 ns, read energy 4.995 pJ.
+
+## Taps before the lean colread
 
 We could not reach a tap1 ratio under 0.45 with both taps on the replica chain. The AOI and the sae driver take about 170 ps at tt from their input to sae, which is already more than the whole tap1 window at about 1.5 mV/ps. With tap1 at the far end of wl_rep the tap1 swing was 216 mV at tt. tap2 is therefore the far end of wl_rep itself and tap1 is wlen delayed by two inverters, which fires ahead of the wordline by about the decoder delay. The 0.6 um PMOS of the second inverter sets the tap1 swing and is sensitive (0.42 um gave 125 mV, 1.0 um gave 53 mV at tt).
 
@@ -73,7 +108,23 @@ These figures come from a build-only one-column deck (build/h1/energy.sp, the ta
 
 We left the flops and the address path of the decoder alone. The address flops switch because the address changes, and the other decoder stages drive real wordline load, so none of them offered a cheap saving.
 
-## Loads of the drawn colread
+## Loads at the 6.0 um pitch
+
+The column pitch is 6.0 um (scripts/column_pitch.tcl). That file holds every wire estimate, and gen_array.tcl, gen_core.tcl and gen_slice.tcl (which now types benches/column_slice.inc) take their loads from it. A global line is 16 pitches and 20 um into the timing block of met2 at 0.2 fF/um (23.2 fF). Each column adds its gates at 1.3 fF/um and, on colread's four lines, 3 fF for colread's own drawn wiring, which the schematic lacks. That 3 fF must go to zero once the benches simulate the extracted colread, which carries its own tracks.
+
+| Line | Gate a column | Load in the core | Driver |
+|---|---|---|---|
+| wordline | 2 access gates, 1.15 fF | 33.8 fF (15.4 fF wire) | NAND3 1.26/0.84 um, inverter 2.0/3.3 um |
+| pch_b | 3.10 um (precharge 0.5, 0.5, 0.42 and 4 node precharge of 0.42) | 136 fF | NOR3 0.84/4.0, then 0.42/0.84, 1.1/2.2 and 3.3/6.6 um |
+| pge | 1.68 um (4 NAND inputs of 0.42) | 106 fF | NAND3 2.0/2.5, inverter 6/6 um |
+| sae | 2.84 um (tails of 0.84 and 2.0) | 130 fF | see Sampling order, last stage 3/14 um |
+| cal_l | 1.26 um (select NOR) | 97 fF | 0.5/1.0 and 1.6/3.2 um |
+| wclk | 1.26 um | 49 fF | NAND2 2.2/1.1, inverter 1.4/5.5 um |
+| wde | 1.26 um | 49 fF | NAND3 1.26/0.84, inverter 1.5/3.0 um |
+
+The wclk and wde drivers were scaled with their loads (0.55 and 0.33 of the 19.6 um sizes), so that their edges, the write tap and the hold at the pins stay where they were. `make hold-margins` has not been run on this design.
+
+## Loads of the first drawn colread
 
 With the drawn colread the array's column pitch is 19.6 um (scripts/column_pitch.tcl), and each column adds its own extracted tracks to the global lines. The lines and the drivers that were sized for them:
 
@@ -128,7 +179,14 @@ The row input_hold_margin in sweeps/sweeps.toml asks for at least 50 ps at every
 
 - With the drawn colread in the macro, the ss_cold run read 0000 for words 4 and 7 (errors = 16) and the fs_cold run 0069 for word 6 (errors = 4), in the clean-clone CI run of commit 196f611. Each failing word had been written with the right data at the pins, and every read in the bench comes right after a write of its complement to the word with a3 flipped, so we first suspected two rows open at once. A copy of the ss_cold deck with the decoder, wordline, bitline and write-driver nodes saved (`signoff sim` on a build-only copy) showed one row open in every access, and that the write of word 4 at 185 ns had stored 0 in column 8: the write-driver flop had taken the complement of d. The core still carried the clk line of the first cut, 72.7 fF as if clk crossed all 16 columns to reach the write-driver flops, which have run on wclk since the write clock gate. That load slowed the clk pin so much that the inputs changed about 0.1 ns before it reached half supply at ss_cold. clk now runs only from its pin beside the timing block to the decoder and timing flops (10 fF in the core and in the column slice), and the write driver's middle data stage is 0.8 um long. Copies of the macro deck with the 10 fF line alone (middle stage still 0.4 um, build-only, with extra nodes saved) read all 17 words at ss_cold and fs_cold (errors = 0, access 4.62 and 3.48 ns, read energy 8.82 and 8.85 pJ).
 
+- With the lean colread, the first order put pge one stage behind saen through an hvt NAND3 and sae three stages behind saen. At fs_cold the pass-gate enable rose through 0.8 of vdd 176 ps after sae was at 0.2 of vdd, so the tail would fire into the bitlines, and sae fell after pch_b had started to fall (by 30 ps at fs_cold and 65 ps at tt), because pch_b fell a fixed number of stages after act whatever sae did. The NAND3 is now standard-Vt, the sae chain has two long-channel stages, and pch_b waits on sae through its NOR3.
+- With the sae chain's second long stage at 0.5 um the interval was 165 to 193 ps at fs_cold and ss_cold, with that stage at 0.15 um -33 to -66 ps; 0.3 um gave 75 to 85 ps but 27.5 ps at ff_hot, so it is now 0.35 um (44 ps at ff_hot).
+
+- The small amplifier cannot move the output latch away from its held state with the tap1 signal. In the whole-macro run at tt every calibration read returned the old q, and in a copy of the taps deck with q started at 0 the tap1 read left q at 0 with 85 mV and with 131 mV on the bitlines at the cut-off, while the amplifier nodes carried 54 mV of the right sign when the tail turned on. A slower sae edge (last PMOS 4 or 1.5 um instead of 14 um) did not help. The cause is in out_latch: each amplifier node sits on the NMOS next to the output of its NAND3. In the NAND whose output is low the whole stack conducts and that node sees the full channel of its 0.84 um NMOS, while in the other NAND the feedback device is off, the stack floats near vdd less a threshold and its node sees almost none. About 1 fF of the small amplifier's 5 fF node then depends on the stored bit, and the node that holds the old value falls more slowly as both nodes drop together. With each stack reordered (amplifier node at the bottom, the other amplifier's node in the middle, the feedback device next to the output) every node sees a full channel whatever is stored, and the toggling tap1 read and the whole-macro run at tt above both pass. The change belongs to colread and was made only in build-only copies, so the committed schematic still has the fault.
+
 ## Not yet done
 
 - The address and control flops have been run in the macro bench with every input valid only from 1.0 ns before to 0.2 ns after the edge, at the five corners of the CI run, and their margins at that hold are measured by `make hold-margins`. A hold shorter than 0.2 ns at the source has not been run.
 - A write followed by a write at an 8 ns period has not been run.
+- The timing of the lean colread has been run on its schematic only, with 3 fF a line a column for its drawn wiring. The taps rows at the cut-off instant, cut_to_tail and tail_off_to_precharge must be run again on the extracted colread, with that estimate set to 0.
+- Column and whole-macro runs have been made at tt alone.
