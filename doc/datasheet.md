@@ -6,7 +6,7 @@ cupsenseram is a 256-bit SRAM hard macro, 16 words of 16 bits, on SKY130. It is 
 
 - A read or write starts on the rising clk edge when en is high and is self-timed from there. The edge latches en, we, a and d.
 - The decoded wordline and a replica wordline open together. The replica's far end fires sae (tap2), and sae closes the wordline, so a read swings a bitline by about 200 mV only (the column bench's smallest swing at sae is 202 mV at tt over 30 samples, on the schematic, in the CI run of commit 35242b7).
-- The selected amplifier's pass gates open during the read and close at sae while its tail fires. The output latch takes the decision only while sae is high, so q holds through writes and idle cycles.
+- The selected amplifier's pass gates open during the read. At the tap pge falls and cuts the amplifier from its bitlines, and sae turns its tail on a set delay later. Its nodes set the output latch directly, and precharged nodes leave it alone, so q holds through writes and idle cycles.
 - Both amplifiers' latch nodes and both bitlines are precharged at the end of every access, selected or not.
 - A write pulls bl (d = 0) or blb (d = 1) to ground while the wordline is open, and a later tap closes it. The write drivers' flops are clocked only in a write cycle (wclk), and d reaches them through a delay that matches the clock gate, so the hold time at the pins is unchanged.
 - In a read, a latch set by the replica wordline closes the 16 data wordlines (wlend) while the replica row stays open until the end of the access.

@@ -41,6 +41,8 @@ Results of `signoff sim build/dev.toml taps --corner CORNER` on commit e0d306a, 
 
 No stray wordline opened at any corner. The tap2 read's interval is the smaller one at every corner (tap1 read: 90, 158, 68, 131 and 140 ps in the same order).
 
+The planted fault taps_swapped (tests/faults/taps_swapped.patch) now swaps the taps at the sample gate. With it the taps bench at tt gave tap_ratio 3.92 and a tap2 swing of 89 mV (`signoff sim` on a build-only configuration with the patched timing_ctrl), so tap_ratio still catches it.
+
 In a write pge and sae stay below 10 mV (calibration writes of a whole-macro run at tt, build-only copy of the macro deck with the lines saved).
 
 ## Column and macro at tt
@@ -122,7 +124,7 @@ The column pitch is 6.0 um (scripts/column_pitch.tcl). That file holds every wir
 | wclk | 1.26 um | 49 fF | NAND2 2.2/1.1, inverter 1.4/5.5 um |
 | wde | 1.26 um | 49 fF | NAND3 1.26/0.84, inverter 1.5/3.0 um |
 
-The wclk and wde drivers were scaled with their loads (0.55 and 0.33 of the 19.6 um sizes), so that their edges, the write tap and the hold at the pins stay where they were. `make hold-margins` has not been run on this design.
+The wclk and wde drivers were scaled with their loads (0.55 and 0.33 of the 19.6 um sizes), so that their edges, the write tap and the hold at the pins stay where they were. The hold bench of `make hold-margins`, run through a build-only copy of sweeps/sweeps.toml on build/dev.toml (schematic colread, commit e0d306a), wrote and read back at every corner, and its smallest margins were 147.3 ps (tt), 120.0 ps (ss_cold), 158.3 ps (ff_hot), 145.2 ps (fs_cold) and 127.7 ps (sf_hot), each on we in the read, against 141.4, 109.3, 153.3, 137.9 and 118.9 ps in the table of Hold at the pins.
 
 ## Loads of the first drawn colread
 
