@@ -49,7 +49,7 @@ In a write pge and sae stay below 10 mV (calibration writes of a whole-macro run
 
 Schematic colread of 3d6b641, column pitch 6.0 um, commit e0d306a:
 
-- `signoff sim build/dev.toml column --corner tt --samples 2`: read_failures = 0 and selection_errors = 0 in both samples, smallest tap2 swing at sae 310 and 320 mV. Calibration kept the small amplifier in one of the two samples (small_selected 0.5), which the failure below explains.
+- `signoff sim build/dev.toml column --corner tt --samples 2`: read_failures = 0 and selection_errors = 0 in both samples, smallest tap2 swing at sae 310 and 320 mV. Calibration kept the small amplifier in one of the two samples (small_selected 0.5), which the failure below explains. The same command at fs_cold and ss_cold also read without a failure (smallest tap2 swing at sae 254 and 321 mV), again with small_selected 0.5.
 - `signoff sim build/devmacro.toml macro --corner tt`, where build/devmacro.toml is build/dev.toml with the macro bench on a build-only copy of benches/macro.sp whose fire check reads the large amplifier's pass-gate enable (pg_l_b) instead of the removed sae_l: data_errors = 0 in 17 reads, fire_errors = 0, access 2.047 ns, read energy 5.312 pJ. sel_errors = 14, so function_typical fails: calibration kept the small amplifier in columns 7 and 12 alone, where the bench's own planted error turned a wrong read into a right one. The run held 3.16 GB and took 6.3 minutes.
 - The same run with the out_latch change of the failure below (build-only copy of out_latch.spice, `signoff sim build/devmacroC.toml macro --corner tt`): errors = 0 (sel, data and fire), access 2.019 ns, read energy 4.995 pJ.
 
@@ -184,7 +184,7 @@ The row input_hold_margin in sweeps/sweeps.toml asks for at least 50 ps at every
 - With the lean colread, the first order put pge one stage behind saen through an hvt NAND3 and sae three stages behind saen. At fs_cold the pass-gate enable rose through 0.8 of vdd 176 ps after sae was at 0.2 of vdd, so the tail would fire into the bitlines, and sae fell after pch_b had started to fall (by 30 ps at fs_cold and 65 ps at tt), because pch_b fell a fixed number of stages after act whatever sae did. The NAND3 is now standard-Vt, the sae chain has two long-channel stages, and pch_b waits on sae through its NOR3.
 - With the sae chain's second long stage at 0.5 um the interval was 165 to 193 ps at fs_cold and ss_cold, with that stage at 0.15 um -33 to -66 ps; 0.3 um gave 75 to 85 ps but 27.5 ps at ff_hot, so it is now 0.35 um (44 ps at ff_hot).
 
-- The small amplifier cannot move the output latch away from its held state with the tap1 signal. In the whole-macro run at tt every calibration read returned the old q, and in a copy of the taps deck with q started at 0 the tap1 read left q at 0 with 85 mV and with 131 mV on the bitlines at the cut-off, while the amplifier nodes carried 54 mV of the right sign when the tail turned on. A slower sae edge (last PMOS 4 or 1.5 um instead of 14 um) did not help. The cause is in out_latch: each amplifier node sits on the NMOS next to the output of its NAND3. In the NAND whose output is low the whole stack conducts and that node sees the full channel of its 0.84 um NMOS, while in the other NAND the feedback device is off, the stack floats near vdd less a threshold and its node sees almost none. About 1 fF of the small amplifier's 5 fF node then depends on the stored bit, and the node that holds the old value falls more slowly as both nodes drop together. With each stack reordered (amplifier node at the bottom, the other amplifier's node in the middle, the feedback device next to the output) every node sees a full channel whatever is stored, and the toggling tap1 read and the whole-macro run at tt above both pass. The change belongs to colread and was made only in build-only copies, so the committed schematic still has the fault.
+- The small amplifier cannot move the output latch away from its held state with the tap1 signal. In the whole-macro run at tt every calibration read returned the old q, and in a copy of the taps deck with q started at 0 the tap1 read left q at 0 with 85 mV and with 131 mV on the bitlines at the cut-off, while the amplifier nodes carried 54 mV of the right sign when the tail turned on. A slower sae edge (last PMOS 4 or 1.5 um instead of 14 um) did not help. The cause is in out_latch: each amplifier node sits on the NMOS next to the output of its NAND3. In the NAND whose output is low the whole stack conducts and that node sees the full channel of its 0.84 um NMOS, while in the other NAND the feedback device is off, the stack floats near vdd less a threshold and its node sees almost none. About 1 fF of the small amplifier's 5 fF node then depends on the stored bit, and the node that holds the old value falls more slowly as both nodes drop together. With each stack reordered (amplifier node at the bottom, the other amplifier's node in the middle, the feedback device next to the output) every node sees a full channel whatever is stored, and the toggling tap1 read and the whole-macro run at tt above both pass. The column bench with that change kept the small amplifier in 3 of 4 samples at tt (`signoff sim build/varC.toml column --corner tt --samples 4`, read_failures = 0). The change belongs to colread and was made only in build-only copies, so the committed schematic still has the fault.
 
 ## Not yet done
 
