@@ -185,10 +185,10 @@ xpd2 pch1 pchi vdd vss timing_inv wn=1.1 wp=2.2
 xpd3 pchi pch_b vdd vss timing_inv wn=3.3 wp=6.6
 
 * TAP1
-* Taken from wlen, ahead of the replica row, because the select gate and the
-* sae driver alone take longer than the whole tap1 window.
+* Taken from wlenq, two stages ahead of wlen, because the pass gates cut off
+* about 0.4 ns after a tap, longer than the whole tap1 window.
 xt1 wlenq t1 vdd vss timing_invs
-* The 0.5 um PMOS of the second stage trims the tap1 swing.
+* The 0.2 um channel of the second stage's PMOS trims the tap1 swing.
 xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.42 lenp=0.2
 
 * REPLICA CHAIN
@@ -220,15 +220,15 @@ xsa tap1 sel1 wl_rep sel2 samp act saen vdd vss timing_aoi222 wn=2.0 wp=0.84
 xsd1 saen samp vdd vss timing_invs wn=0.42 wp=1.5
 
 * PGE
-* pge rises with act_d, after welb has settled in a write, and falls one
-* stage after saen. The amplifiers sample as it falls.
+* pge rises with act_d, after welb has settled in a write, and falls two
+* stages after saen. The amplifiers sample as their enables rise behind it.
 xpg act_d welb saen pgeb vdd vss timing_nand3s wn=2.0 wp=2.5
 xpgd pgeb pge vdd vss timing_inv wn=6.0 wp=6.0
 
 * SAE
 * The tail line rises four stages after samp, so every pass-gate enable
-* is near vdd before a tail conducts. act ends sae two stages after it
-* falls, well ahead of pch_b. The stages are skewed for the rising edge.
+* is near vdd before a tail conducts. act_d ends sae two stages after it
+* falls. The stages are skewed for the rising edge.
 xsd2 samp sd2 vdd vss timing_inv wn=1.0 wp=0.42 lenn=0.5
 xsd3 sd2 sd3 vdd vss timing_inv wn=0.42 wp=2.0 lenp=0.35
 xsd4 sd3 act_d saeb vdd vss timing_nand2s wn=4.0 wp=2.5
@@ -244,13 +244,13 @@ xwt3 wstopg wholdb wstop vdd vss timing_nand2
 xwt4 wstop wstopn vdd vss timing_inv
 
 * WLEN
-* wlen falls two stages after the AOI output, level with sae, because every
-* column draws bitline charge until the wordline closes. The NAND has a
+* wlen falls two stages after the AOI output, because every column draws
+* bitline charge until the wordline closes. The NAND has a
 * standard-Vt PMOS for that edge.
 xwe act act_dd wstopn wlenp vdd vss timing_nand3
 xwei wlenp wlenq vdd vss timing_inv wn=0.84 wp=1.68
 xwes wlenq saen wlenb vdd vss timing_nand2s wn=2.0 wp=2.0
-* replica row and tap1 only
+* replica row only
 xwld wlenb wlen vdd vss timing_inv wn=0.5 wp=0.8
 
 * DATA WORDLINE CLOSE

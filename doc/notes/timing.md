@@ -10,7 +10,7 @@ timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the 
 
 A read samples in three steps (see Sampling order). The AOI222 sample gate fires on tap1 with cal_l or on tap2 in a read, and pge falls two stages later, which cuts the selected amplifier from its bitlines. The tail line sae rises a set delay after that, and pch_b cannot fall again until sae has. wlen falls two stages after the AOI output through a NAND with a standard-Vt PMOS.
 
-In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row and tap1, so tap2, the sae hold term and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver. At tt wl_rep reaches half supply 1.07 ns after the clock, the latch 100 ps later, and the selected wordline falls through half supply about 110 ps after sae.
+In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row, so tap2 and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver.
 
 The write-driver flops run on wclk, not clk. A latch in timing_ctrl, transparent while clk is low, holds NAND(en, we), and wclk is clk ANDed with it (NAND2 and a 1/4 um standard-Vt inverter for about 38 fF), so wclk pulses only in a write cycle. The gate delays the clock edge at the write-driver master by 85 ps at ff_hot to 156 ps at ss_cold. Each write_driver therefore passes d through three inverters instead of one, the middle one with 0.8 um channels, so that the complement of d reaches the master well after the clock has closed it (see Hold at the pins). The first version had 0.4 um channels, which gave 7 to 53 ps of margin with d changing at the clock edge in a build-only deck with timing_ctrl, one write_driver and 37 fF on wclk.
 
