@@ -6,7 +6,7 @@ Every figure in this note is from the schematic: the hand-written netlists with 
 
 The row decoder latches a0 to a3 in four master-slave flops, predecodes them in two 2-to-4 NAND2 groups and opens one of 16 wordlines through a NAND3 (predecode A, predecode B, wlend) and an inverter sized for about 25 fF. A seventeenth driver of the same sizes, with its predecode inputs tied high, drives wl_rep whenever wlen is high. wlen and wlend rise together, and in a write they also fall together.
 
-timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the access flop act, and the end of the delay chain (done) clears its master and slave together. A reset while clk is still high therefore holds, and a flop that powers up set runs one access and clears itself. pch_b rises two stages after act and falls after act_dd, so it falls behind sae. wlen waits for act_dd so that the predecoders have settled before any wordline opens.
+timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the access flop act, and the end of the delay chain (done) clears its master and slave together. A reset while clk is still high therefore holds, and a flop that powers up set runs one access and clears itself. pch_b rises four stages after act and falls after both act_dd and sae have fallen. wlen waits for act_dd so that the predecoders have settled before any wordline opens.
 
 A read samples in three steps (see Sampling order). The AOI222 sample gate fires on tap1 with cal_l or on tap2 in a read, and pge falls two stages later, which cuts the selected amplifier from its bitlines. The tail line sae rises a set delay after that, and pch_b cannot fall again until sae has. wlen falls two stages after the AOI output through a NAND with a standard-Vt PMOS.
 
@@ -27,7 +27,7 @@ colread has no gate of its own between pge, sae and the amplifiers: each pass-ga
 
 We take the cut-off instant as the selected amplifier's enable rising through 0.8 of vdd and the tail on from sae rising through 0.2 of vdd. The taps bench prints the interval between them (cut_to_tail_ps, the smaller of the tap1 and tap2 reads), and the project row cut_to_tail asks for at least 30 ps at fs_cold and ss_cold. It also prints the time from sae falling through 0.2 of vdd to pch_b falling through 0.8 of vdd (tail_off_to_precharge_ps).
 
-tap1 is now taken from wlenq, two stages ahead of wlen, through an inverter and a 0.42 um PMOS with a 0.2 um channel. The swing at the cut-off instant includes the time from the tap to the cut-off (about 390 ps at fs_cold), so a tap on wlen gave a tap_ratio of 0.83 to 0.85. The trim is sensitive: at ss_cold a 0.15 um channel gave 0.18, 0.2 um 0.27, 0.25 um 0.42 and 0.3 um 0.64.
+tap1 is now taken from wlenq, two stages ahead of wlen, through an inverter and a 0.42 um PMOS with a 0.2 um channel. The swing at the cut-off instant includes the time from the tap to the cut-off (about 0.4 ns at fs_cold), so a tap on wlen gave a tap_ratio of 0.83 to 0.85. The trim is sensitive: at ss_cold a 0.15 um channel gave 0.18, 0.2 um 0.27, 0.25 um 0.42 and 0.3 um 0.64.
 
 Results of `signoff sim build/dev.toml taps --corner CORNER` on commit e0d306a, where build/dev.toml is signoff/cupsenseram.toml without colread's layout key, so every block is the schematic (lean colread of 3d6b641, column pitch 6.0 um). Swings are at the cut-off instant, close at the data wordline falling through half supply, both in mV, and the times in ps or ns:
 
