@@ -56,7 +56,7 @@ set num_threads=1
 * Truncation control at 1 instead of 7 keeps the swings within 0.5 mV of a
 * 5 ps step at under half the run time.
 option trtol=1
-save vdd clk bl blb xs.sae xs.pch_b xs.xcol.pg_s_b xs.xcol.pg_l_b xs.wl5 xs.wl_rep xs.wlen xs.pge xs.wl0 xs.wl1 xs.wl2 xs.wl3 xs.wl4 xs.wl6 xs.wl7 xs.wl8 xs.wl9 xs.wl10 xs.wl11 xs.wl12 xs.wl13 xs.wl14 xs.wl15
+save vdd clk q bl blb xs.sae xs.pch_b xs.xcol.pg_s_b xs.xcol.pg_l_b xs.xcol.l_out xs.xcol.l_outb xs.wl5 xs.wl_rep xs.wlen xs.pge xs.wl0 xs.wl1 xs.wl2 xs.wl3 xs.wl4 xs.wl6 xs.wl7 xs.wl8 xs.wl9 xs.wl10 xs.wl11 xs.wl12 xs.wl13 xs.wl14 xs.wl15
 tran 50p 32n
 
 * THRESHOLDS
@@ -202,6 +202,20 @@ let sae_width = 1e9*(tsaef-tsae2)
 echo "clk_to_pch_fall_ns = $&clk_to_pch_fall"
 echo "sae_width_ns = $&sae_width"
 echo "stray_wordlines = $&stray"
+
+* WAVEFORMS FOR THE DATASHEET
+if tcut2 > 0
+  let tcut2_ns = 1e9*tcut2
+  echo "tap2_cut_ns = $&tcut2_ns"
+end
+let wl = v(xs.wl5)
+let pge = v(xs.pge)
+let sae = v(xs.sae)
+let out = v(xs.xcol.l_out)
+let outb = v(xs.xcol.l_outb)
+set wr_singlescale
+set wr_vecnames
+wrdata taps_wave.txt clk wl pge sae q bl blb out outb
 .endc
 
 .include ../spice/colread.spice
