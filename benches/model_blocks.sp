@@ -105,35 +105,35 @@ xrepc13 repbl13 repblb13 wl_rep vdd_a 0 sram_cell
 xw5c14 vdd_x vdd_x wl5 vdd_a 0 sram_cell
 xrepc14 repbl14 repblb14 wl_rep vdd_a 0 sram_cell
 xrepc15 repbl15 repblb15 wl_rep vdd_a 0 sram_cell
-cwl5 wl5 0 50.2f
-cwlrep wl_rep 0 50.2f
-cwl0 wl0 0 64.3f
-cwl1 wl1 0 64.3f
-cwl2 wl2 0 64.3f
-cwl3 wl3 0 64.3f
-cwl4 wl4 0 64.3f
-cwl6 wl6 0 64.3f
-cwl7 wl7 0 64.3f
-cwl8 wl8 0 64.3f
-cwl9 wl9 0 64.3f
-cwl10 wl10 0 64.3f
-cwl11 wl11 0 64.3f
-cwl12 wl12 0 64.3f
-cwl13 wl13 0 64.3f
-cwl14 wl14 0 64.3f
-cwl15 wl15 0 64.3f
+cwl5 wl5 0 14.8f
+cwlrep wl_rep 0 14.8f
+cwl0 wl0 0 32.1f
+cwl1 wl1 0 32.1f
+cwl2 wl2 0 32.1f
+cwl3 wl3 0 32.1f
+cwl4 wl4 0 32.1f
+cwl6 wl6 0 32.1f
+cwl7 wl7 0 32.1f
+cwl8 wl8 0 32.1f
+cwl9 wl9 0 32.1f
+cwl10 wl10 0 32.1f
+cwl11 wl11 0 32.1f
+cwl12 wl12 0 32.1f
+cwl13 wl13 0 32.1f
+cwl14 wl14 0 32.1f
+cwl15 wl15 0 32.1f
 
 * GLOBAL LINES
 * Loads of the other 15 columns and the line wire, as in the column slice.
 * The lines that switch in every read return through vline, which gives
 * their charge.
-cpch pch_b line 206f
-cpge pge line 217f
-csae sae line 421f
+cpch pch_b line 113.0f
+cpge pge line 134.8f
+csae sae line 107.9f
 vline line 0 0
-cwde wde 0 160f
-ccal cal_l 0 175f
-cwclk wclk 0 92f
+cwde wde 0 47.1f
+ccal cal_l 0 74.1f
+cwclk wclk 0 47.1f
 cclk clk 0 10f
 
 * LONE CELL
