@@ -39,33 +39,24 @@ set globals {pch_b pge sae cal_l vdd vss}
 # to right} gate}; type n, p or ph (hvt). Dummies have every terminal on vss.
 set stack {
     chan {{bl} {vdd} {blb}}
-    row p b {0.6 5.2} {
-        {xpre/XPBL  ph 0.5  0.15 1.9  {vdd bl}   pch_b}
+    row p b {0.45 5.35} {
+        {xpre/XPBL  ph 0.5  0.15 1.35 {vdd bl}   pch_b}
         {xpre/XPEQ  ph 0.42 0.15 2.9  {bl blb}   pch_b}
-        {xpre/XPBLB ph 0.5  0.15 3.9  {blb vdd}  pch_b}
+        {xpre/XPBLB ph 0.5  0.15 4.45 {blb vdd}  pch_b}
     }
-    chan {{pch_b}}
+    chan {{pg_l_b} {} {pch_b}}
     row p t {} {
-        {xsal/XPPL  p  0.42 0.15 0.95 {l_out vdd}  pch_b}
-        {xsas/XPPL  p  0.42 0.15 1.95 {s_out vdd}  pch_b}
-        {xsas/XPPR  p  0.42 0.15 3.85 {vdd s_outb} pch_b}
-        {xsal/XPPR  p  0.42 0.15 4.85 {vdd l_outb} pch_b}
+        {xsal/XPGL  p  0.84 0.15 0.95 {bl l_out}   pg_l_b}
+        {xsal/XPPL  p  0.42 0.15 1.95 {l_out vdd}  pch_b}
+        {xsal/XPPR  p  0.42 0.15 3.85 {vdd l_outb} pch_b}
+        {xsal/XPGR  p  0.84 0.15 4.85 {l_outb blb} pg_l_b}
     }
-    chan {{vdd} {l_out l_outb} {s_out s_outb} {pg_l_b} {} {pg_s_b}}
-    row p t {} {
-        {xsal/XPGL  p  0.84 0.15 0.95 {l_out bl}   pg_l_b}
-        {xsas/XPGL  p  0.42 0.15 1.95 {s_out bl}   pg_s_b}
-        {xsas/XPGR  p  0.42 0.15 3.85 {blb s_outb} pg_s_b}
-        {xsal/XPGR  p  0.84 0.15 4.85 {blb l_outb} pg_l_b}
-    }
-    chan {{l_out l_outb} {bl blb} {s_out s_outb} {vdd} {l_outb} {s_outb} {s_out} {l_out} {vdd}}
+    chan {{l_out l_outb} {bl blb} {vdd} {l_outb} {vdd} {l_out} {vdd}}
     row p t {} {
         {xsal/XPL   p  1.0  0.3  0.85 {l_out vdd}  l_outb}
-        {xsas/XPL   p  0.42 0.15 1.95 {s_out vdd}  s_outb}
-        {xsas/XPR   p  0.42 0.15 3.85 {vdd s_outb} s_out}
         {xsal/XPR   p  1.0  0.3  4.95 {vdd l_outb} l_out}
     }
-    chan {{vdd} {l_out l_outb} {s_out s_outb} {vss} {l_outb} {vss} {l_out} {vss}}
+    chan {{vdd} {l_out l_outb} {vss} {l_outb} {vss} {l_out} {vss}}
     row n t {} {
         {xsal/dum1  n  1.0  0.5  0.875 {vss vss}   vss}
         {xsal/XNL1  n  1.0  0.5  2.225 {l_out tail_l} l_outb}
@@ -100,34 +91,34 @@ set stack {
         {xsas/XNR1  n  0.5  0.4  3.525 {tail_s s_outb} s_out}
         {xsas/dum2  n  0.5  0.4  4.775 {vss vss}   vss}
     }
-    chan {{vss} {s_outb} {s_out} {vss} {sel_s_b sel_s}}
-    row n b {0.55 5.1} {
-        {xsel/XNO1  n  0.42 0.15 1.4  {vss sel_s_b} sel}
-        {xsel/XNO2  n  0.42 0.15 2.4  {sel_s_b vss} cal_l}
-        {xsel/XNS   n  0.42 0.15 4  {sel_s vss}   sel_s_b}
+    chan {{vss} {s_outb} {s_out} {vss} {pch_b}}
+    row p t {} {
+        {xsas/XPPL  p  0.42 0.15 0.95 {vdd s_out}  pch_b}
+        {xsas/XPL   p  0.42 0.15 1.95 {s_out vdd}  s_outb}
+        {xsas/XPR   p  0.42 0.15 3.85 {vdd s_outb} s_out}
+        {xsas/XPPR  p  0.42 0.15 4.85 {s_outb vdd} pch_b}
     }
-    chan {{sel} {cal_l} {sel_s_b}}
-    row p t {0.55 5.1} {
-        {xsel/XPO1  ph 0.84 0.15 1.4  {vdd xsel/no} sel}
-        {xsel/XPO2  ph 0.84 0.15 2.4  {xsel/no sel_s_b} cal_l}
-        {xsel/XPS   ph 0.84 0.15 4  {sel_s vdd}   sel_s_b}
+    chan {{s_out s_outb} {vdd} {bl blb}}
+    row p b {} {
+        {xsas/XPGL  p  0.42 0.15 1.95 {s_out bl}   pg_s_b}
+        {xsas/XPGR  p  0.42 0.15 3.85 {blb s_outb} pg_s_b}
     }
-    chan {{vdd} {xsel/no} {sel_s_b sel_s} {pge} {sel_s_b sel_s}}
+    chan {{pg_s_b} {pg_l_b} {vdd}}
+    row p b {} {
+        {xsel/XPGL2 ph 0.42 0.15 0.9  {vdd pg_l_b} sel_s_b}
+        {xsel/XPGS1 p  0.42 0.15 2.05 {vdd pg_s_b} pge}
+        {xsel/XPGS2 ph 0.42 0.15 3.75 {pg_s_b vdd} sel_s}
+        {xsel/XPGL1 p  0.42 0.15 4.9  {pg_l_b vdd} pge}
+    }
+    chan {{sel_s_b sel_s} {pge}}
     row n t {} {
         {xsel/XNGL2 n  0.42 0.15 0.95 {vss xsel/ngl} sel_s_b}
-        {xsel/XNGL1 n  0.42 0.15 1.95 {xsel/ngl pg_l_b} pge}
-        {xsel/XNGS1 n  0.42 0.15 3.85 {pg_s_b xsel/ngs} pge}
-        {xsel/XNGS2 n  0.42 0.15 4.85 {xsel/ngs vss} sel_s}
+        {xsel/XNGS1 n  0.42 0.15 1.95 {xsel/ngs pg_s_b} pge}
+        {xsel/XNGS2 n  0.42 0.15 3.85 {xsel/ngs vss} sel_s}
+        {xsel/XNGL1 n  0.42 0.15 4.85 {pg_l_b xsel/ngl} pge}
     }
-    chan {{vss} {xsel/ngl xsel/ngs} {pg_s_b} {} {pg_l_b} {vdd}}
+    chan {{xsel/ngl} {xsel/ngs} {pg_s_b} {pg_l_b} {vss} {vdd} {qbi qi}}
     row p b {2.9} {
-        {xsel/XPGL2 ph 0.42 0.15 0.9  {vdd pg_l_b} sel_s_b}
-        {xsel/XPGL1 p  0.42 0.15 2.05 {vdd pg_l_b} pge}
-        {xsel/XPGS1 p  0.42 0.15 3.75 {pg_s_b vdd} pge}
-        {xsel/XPGS2 ph 0.42 0.15 4.9  {pg_s_b vdd} sel_s}
-    }
-    chan {{sel_s_b sel_s} {pge} {qbi qi} {vdd}}
-    row p b {} {
         {xlat/XPB1  ph 0.42 0.15 0.95 {vdd qbi}  s_out}
         {xlat/XPB2  ph 0.42 0.15 1.95 {qbi vdd}  l_out}
         {xlat/XPA2  ph 0.42 0.15 3.85 {vdd qi}   l_outb}
@@ -152,7 +143,19 @@ set stack {
         {xlat/XPOUT ph 1.0  0.15 2.9  {q vdd}    qbi}
         {xlat/XPA3  ph 0.42 0.15 4.5  {qi vdd}   qbi}
     }
-    chan {{vdd} {qbi qi} {q}}
+    chan {{vdd} {qbi qi} {q} {xsel/no} {sel_s_b sel_s} {vdd}}
+    row p b {0.55 5.1} {
+        {xsel/XPO1  ph 0.84 0.15 1.4  {vdd xsel/no} sel}
+        {xsel/XPO2  ph 0.84 0.15 2.4  {xsel/no sel_s_b} cal_l}
+        {xsel/XPS   ph 0.84 0.15 4  {sel_s vdd}   sel_s_b}
+    }
+    chan {{sel} {cal_l} {sel_s_b}}
+    row n t {0.55 5.1} {
+        {xsel/XNO1  n  0.42 0.15 1.4  {vss sel_s_b} sel}
+        {xsel/XNO2  n  0.42 0.15 2.4  {sel_s_b vss} cal_l}
+        {xsel/XNS   n  0.42 0.15 4  {sel_s vss}   sel_s_b}
+    }
+    chan {{sel_s_b sel_s} {vss}}
 }
 
 # DEVICE CELLS
@@ -380,17 +383,24 @@ foreach t $terms {
 
 # P-taps in channels, on the vss track, for the n rows that have no room for
 # one (every n diffusion within 15 um of a tap)
-set chantaps {6 {0.3 5.5}}
-foreach {c xs} $chantaps {
+set chantaps {5 vss {0.3 5.5} 9 vdd {0.45 5.35}}
+foreach {c net xs} $chantaps {
+    set diff [dict get {vss psubdiff vdd nsubdiff} $net]
     foreach x $xs {
-        set ty [track_y $c vss 0]
-        rect psubdiff [expr {$x - 0.21}] [expr {$ty - 0.21}] [expr {$x + 0.21}] [expr {$ty + 0.21}]
-        rect psubdiffcont [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
+        set ty [track_y $c $net 0]
+        # a tap beside a stub of its net sits on that stub's via
+        set key [list $c $ty $net]
+        set shared 0
+        if {[dict exists $stubx $key]} {
+            foreach other [dict get $stubx $key] { if {abs($other - $x) < 0.45} { set x $other; set shared 1 } }
+        }
+        rect $diff [expr {$x - 0.21}] [expr {$ty - 0.21}] [expr {$x + 0.21}] [expr {$ty + 0.21}]
+        rect ${diff}cont [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
         rect locali [expr {$x - 0.085}] [expr {$ty - 0.165}] [expr {$x + 0.085}] [expr {$ty + 0.165}]
         rect viali [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
-        via1 vss $x $ty
-        dict lappend reach [list $c $ty vss] $x
-        dict lappend stubx [list $c $ty vss] $x
+        if {!$shared} { via1 $net $x $ty }
+        dict lappend reach $key $x
+        dict lappend stubx $key $x
     }
 }
 
@@ -409,27 +419,27 @@ dict for {key xs} $stubx {
 # {layer net x first-channel last-channel}: joins the net's tracks in every
 # channel from the first to the last at x.
 set verticals {
-    metal4 bl       2.26  0  3
-    metal4 blb      3.54  0  3
-    metal3 l_out    0.34  2 14
-    metal3 l_outb   5.46  2 14
-    metal3 s_out    0.98  2 14
-    metal3 s_outb   4.82  2 14
-    metal1 tail_l   2.9   5  6
-    metal1 tail_s   2.9   6  8
-    metal3 sel_s_b  1.62  7 13
-    metal3 sel_s    4.18  7 13
-    metal3 pg_s_b   2.9   2 12
-    metal4 pg_l_b   2.9   2 12
-    metal1 pge      0.3  11 13
-    metal1 pge      5.5  11 13
-    metal3 qbi      2.26 13 17
-    metal3 qi       3.54 13 17
-    metal3 q        2.9  15 17
+    metal4 bl       2.26  0  9
+    metal4 blb      3.54  0  9
+    metal4 l_out    0.34  2 13
+    metal4 l_outb   5.46  2 13
+    metal3 s_out    0.98  6 13
+    metal3 s_outb   4.82  6 13
+    metal1 tail_l   2.9   4  5
+    metal1 tail_s   2.9   5  7
+    metal4 sel_s_b  1.62  6 18
+    metal4 sel_s    4.18  6 18
+    metal3 pch_b    2.9   1  8
+    metal4 pg_l_b   2.9   1 12
+    metal1 pg_s_b   2.9  10 12
+    metal3 qbi      2.26 12 16
+    metal3 qi       3.54 12 16
+    metal3 q        2.9  14 16
 }
 foreach {layer net x c1 c2} $verticals {
     set ys {}
     for {set c $c1} {$c <= $c2} {incr c} {
+        set first [llength $ys]
         foreach t [lindex $chans $c] {
             lassign $t ty nets
             if {$net ni $nets} continue
@@ -450,6 +460,13 @@ foreach {layer net x c1 c2} $verticals {
                 }
                 metal3 { via2 $net $x $ty }
                 metal4 { via2 $net $x $ty; via3 $x $ty }
+            }
+        }
+        # two via3 pads of one channel are joined on metal3
+        if {$layer eq "metal4" && [llength $ys] > 1} {
+            set here [lrange $ys $first end]
+            if {[llength $here] > 1} {
+                rect metal3 [expr {$x - 0.17}] [tcl::mathfunc::min {*}$here] [expr {$x + 0.17}] [tcl::mathfunc::max {*}$here]
             }
         }
     }
@@ -482,7 +499,11 @@ foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x 
 # the large tail leave one side heavier (measured on the extracted offset
 # without mismatch, doc/notes/colread.md). It lies between static tracks.
 set trims {
-    4 1 l_out 2.8
+    3 1 l_out 4.1
+    3 5 l_out 5.3
+    2 5 l_out 5.3
+    12 2 pg_s_b 3.71
+    12 3 pg_l_b 1.09
 }
 foreach {c k net x} $trims {
     set ty [lindex $chans $c $k 0]
