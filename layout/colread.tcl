@@ -1,19 +1,9 @@
-# Draws colread, one column of the read path, by placement: every device of
-# the kit's generators sits at an x written below, every net is a short list
-# of metal segments written below. Nothing is searched or routed.
-#
-# Usage, from the project root:
-#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/colread.tcl
-# writes build/layout/colread.mag and one cell a device size beside it.
-#
-# Scheme. Rows of devices alternate with channels of horizontal metal2
-# tracks, top to bottom. A row's gates face one channel (side t: the one
-# above, b: the one below) and its source and drain strips the other; a
-# terminal drops on metal1 straight to the track of its net in that channel
-# (the nearest one if the net has two there). Vertical links run on metal3
-# (metal4 for pg_l_b over pg_s_b, metal1 for the tails) at the x given.
-# The cell is mirror-symmetric about x = 2.9 in every row that touches an
-# amplifier node: out and l_out sit on the left, outb and l_outb on the right.
+# Rows of devices alternate with channels of horizontal metal2 tracks, top
+# to bottom. A row's gates face one channel (side t: the one above, b: the
+# one below) and its source and drain strips the other; a terminal drops on
+# metal1 straight to the nearest track of its net in that channel. Every row
+# that touches an amplifier node is mirror-symmetric about x = 2.9 with out
+# on the left and outb on the right.
 
 set root [file normalize [file dirname [info script]]/..]
 source $root/scripts/column_pitch.tcl
@@ -27,11 +17,10 @@ set pitch 0.42       ;# metal2 track pitch (0.28 wide tracks, 0.14 apart)
 set edge 0.40        ;# track centre to the metal1 of the rows around a channel
 set globals {pch_b pge sae cal_l vdd vss}
 
-# Vertical slots (um): node lines at the edges, bl and blb either side of
-# the centre, the select lines on the centre, static lines between.
-# 0.64 apart, so that 0.34 um via pads on neighbouring slots clear each other:
-#   0.34 l_out | 0.98 s_out | 1.62 sel_s_b | 2.26 bl (metal4), qbi | 2.9 pg_s_b (metal3),
-#   pg_l_b (metal4), q | 3.54 blb (metal4), qi | 4.18 sel_s | 4.82 s_outb | 5.46 l_outb
+# Vertical slots (um), 0.64 apart so that via pads on neighbouring slots clear:
+#   0.34 l_out (metal4) | 0.98 s_out | 1.62 sel_s_b (metal4) | 2.26 bl (metal4), qbi
+#   2.9 pch_b, q (metal3), pg_l_b (metal4), tails and pg_s_b (metal1)
+#   3.54 blb (metal4), qi | 4.18 sel_s (metal4) | 4.82 s_outb | 5.46 l_outb (metal4)
 
 # STACK, TOP TO BOTTOM
 # chan {track ...}: each track a list of nets that share its height.
@@ -494,10 +483,10 @@ foreach {layer net x c1 c2} $verticals {
 foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] -$height }
 
 # TRIMS
-# {channel track net x}: the net's track reaches on to x, a written stub of
-# metal2 that evens the node capacitance where the cross-quad's crossings and
-# the large tail leave one side heavier (measured on the extracted offset
-# without mismatch, doc/notes/colread.md). It lies between static tracks.
+# {channel track net x}: the net's track reaches on to x. The l_out stubs
+# even the large amplifier, whose pull-up gate drops and tail leave l_outb
+# heavier; their length was set on the extracted offset without mismatch.
+# The pass-gate enable stubs make those tracks mirror images about the axis.
 set trims {
     3 1 l_out 4.1
     3 5 l_out 5.3
@@ -521,6 +510,7 @@ dict for {key xs} $reach {
 
 # SPACING CHECK
 # Different nets on metal1 or metal2 closer than 0.14 um stop the script.
+set clashes 0
 foreach layer {m1 m2} {
     set list [lsort -real -index 1 [set $layer]]
     set n [llength $list]
@@ -532,10 +522,12 @@ foreach layer {m1 m2} {
             if {$na eq $nb} continue
             if {$by1 < $ay2 + 0.14 - 1e-6 && $ay1 < $by2 + 0.14 - 1e-6 && $bx1 < $ax2 + 0.14 - 1e-6} {
                 puts "too close on $layer: $na [lrange [lindex $list $i] 1 end] and $nb [lrange [lindex $list $j] 1 end]"
+                incr clashes
             }
         }
     }
 }
+if {$clashes} { error "$clashes metal spacing clashes between nets" }
 
 # LABELS
 # Ports on metal2 tracks (bl and blb on their metal4), in the order of the
