@@ -39,62 +39,75 @@ benches/sa_offset.sp drives each bitline from a 15 kOhm source into 45 fF and bi
 
 ## Results
 
-Extracted, without mismatch, commit b0cff71, `signoff sim build/dev.toml sa_offset --corner CORNER --samples 0` (mV, final bisection step 0.05 mV):
+Extracted, without mismatch, commit e8177e3, `signoff sim build/dev.toml sa_offset --corner CORNER --samples 0` (mV, final bisection step 0.05 mV):
 
 | Corner | Large | Small |
 |---|---|---|
-| tt | 0.02 | -1.10 |
-| ss_cold | 0.51 | -1.00 |
-| ff_hot | -0.17 | -1.73 |
-| fs_cold | 0.22 | -0.42 |
-| sf_hot | 0.22 | -1.49 |
+| tt | -1.20 | -1.25 |
+| ss_cold | -0.76 | -1.39 |
+| ff_hot | -1.59 | -1.39 |
+| fs_cold | -0.95 | -1.54 |
+| sf_hot | -0.95 | -1.15 |
 
-Extracted, 30 samples at tt, commit b0cff71, `signoff sim -j 3 build/dev.toml sa_offset --corner tt`: large sigma 5.93 mV (-12.5 to 13.9 mV), small sigma 21.4 mV (-59.2 to 35.6 mV). With the committed deck (sae as pge falls) the offsets without mismatch at tt were 1.05 and -2.37 mV on 145e523 (`signoff sim signoff/colread.toml sa_offset --corner tt --samples 0`), and the locked row's sigma is in the run named under Layout.
+Extracted, 30 samples at tt, commit e8177e3, `signoff sim -j 3 build/dev.toml sa_offset --corner tt`: large sigma 7.29 mV (-21.4 to 16.4 mV), small sigma 14.1 mV (-30.9 to 26.4 mV). With the committed deck (sae as pge falls) the offsets without mismatch at tt are -0.37 and -1.49 mV on e8177e3 (`signoff sim signoff/colread.toml sa_offset --corner tt --samples 0`), and the locked row's sigma is in the run named under Layout.
 
 Schematic, without mismatch, tt, `signoff sim build/dev.toml sa_offset --corner tt --samples 0 --schematic`: 34.6 mV (large) and 47.9 mV (small) on 3d6b641, -0.27 and -0.76 mV once the NAND3 inputs were reordered (commit 21c535e).
 
-Planted faults: tests/faults/centroid_gate.patch fails lvs of signoff/colread.toml (faults check of the run named under Layout). With tests/faults/large_outputs_swapped.patch applied on b0cff71, `signoff sim build/dev.toml sa_offset --corner tt --samples 0` prints no result for the large amplifier (its sign check fails) and -1.10 mV for the small one; drc and lvs pass with it.
+Planted faults: tests/faults/centroid_gate.patch fails lvs of signoff/colread.toml (faults check of the run named under Layout). With tests/faults/large_outputs_swapped.patch applied on e8177e3, `signoff sim build/dev.toml sa_offset --corner tt --samples 0` prints no result for the large amplifier (its sign check fails) and -1.39 mV for the small one; drc and lvs pass with it.
 
-q at the smallest input: in a copy of the tt run's deck that prints q after every step (build/qcheck/run.sp, extracted, b0cff71), the last bisection step, 0.05 mV for the large amplifier and -1.12 mV for the small one, ends with q at 1.799 V and at 2 uV: q reaches a rail within one 0.05 mV step of the threshold, and so does every earlier step, on either rail.
+q at the smallest input (not run again on the reordered layout): in a copy of the tt run's deck that prints q after every step (build/qcheck/run.sp, extracted, b0cff71), the last bisection step, 0.05 mV for the large amplifier and -1.12 mV for the small one, ends with q at 1.799 V and at 2 uV: q reaches a rail within one 0.05 mV step of the threshold, and so does every earlier step, on either rail.
 
 ## Layout
 
-layout/colread.tcl places every device, one kit generator cell (nfet_01v8, pfet_01v8, pfet_01v8_hvt, one finger, no guard ring) at an x written in the script, in 17 rows. Between the rows lie channels of horizontal metal2 tracks 0.42 um apart, each track a list of the nets that share its height; a device's gate faces one channel and its strips the other, and each terminal drops on metal1 to the nearest track of its net. Vertical links are written as {layer net x first last}: the amplifier nodes on metal3 at the cell's edges (l_out 0.34, s_out 0.98 and mirrored), bl and blb on metal4 through the cell (2.26, 3.54), pg_s_b on metal3 and pg_l_b on metal4 both on the axis (2.9), the tails on metal1 on the axis. The script checks metal1 and metal2 spacing between nets and stops on a clash, and stops when the cell is wider than scripts/column_pitch.tcl.
+layout/colread.tcl places every device, one kit generator cell (nfet_01v8, pfet_01v8, pfet_01v8_hvt, one finger, no guard ring) at an x written in the script, in 18 rows. Between the rows lie channels of horizontal metal2 tracks 0.42 um apart, each track a list of the nets that share its height. A device's gate faces one channel and its strips the other, and each terminal drops on metal1 to the nearest track of its net. Vertical links are written as {layer net x first last} in slots 0.64 um apart: l_out and l_outb on metal4 at the cell's edges (0.34, 5.46), s_out and s_outb on metal3 inside them (0.98, 4.82), sel_s_b and sel_s on metal4 (1.62, 4.18), bl and blb on metal4 through the cell (2.26, 3.54), and on the axis (2.9) pch_b on metal3, pg_l_b on metal4, the tails and pg_s_b on metal1. The script stops on metal1 or metal2 of different nets closer than 0.14 um, and when the cell is wider than scripts/column_pitch.tcl.
 
-Top to bottom: bitline precharge; node precharge; pass gates; latch pull-ups; the large pair as a cross-quad (dummy A B dummy over dummy B A dummy); both tails; the small pair as a cross-quad; NOR and inverter; NAND2 (N, then P); the NAND3 inputs on the amplifier nodes (P, then N); the rest of the latch and the q inverter. Every row that holds an amplifier device, except the tail row (large tail left, small tail right), is mirror-symmetric about x = 2.9 with out and outb exchanged, and out and outb tracks of a crossing have a static track on each side. pch_b, sae and cal_l cross once, pge twice (the two NAND2 rows) joined by metal1 at both edges; vdd and vss cross at every row that uses them and are joined by the level above (joined in signoff/colread.toml). sel and q are per-column pins.
+Top to bottom:
+
+1. bitline precharge
+2. large pass gates (outside) and large node precharge (inside)
+3. large latch pull-ups
+4. the large pair as a cross-quad (dummy A B dummy over dummy B A dummy)
+5. both tails (large left, small right)
+6. the small pair as a cross-quad
+7. small node precharge (outside) and small latch pull-ups (inside)
+8. small pass gates
+9. both pass-gate NAND2, P then N
+10. the NAND3 inputs on the amplifier nodes, P then N
+11. the rest of the latch and the q inverter
+12. the select NOR and inverter, P then N
+
+The small amplifier, its pass-gate enable and the output latch sit together, and the lines that only the large amplifier switches (l_out, l_outb, pg_l_b, the large tail) run past them. The select rows are static and sit last, so q is not the bottom row, and sel_s and sel_s_b run from them to the tails on metal4. Every row that holds an amplifier device, except the tail row, is mirror-symmetric about x = 2.9 with out and outb exchanged, and out and outb tracks of a crossing have a static track on each side. In the NAND2 rows each enable has one device on each side of the axis, so that pg_s_b and pg_l_b are mirror images too. pge, sae and cal_l cross once, pch_b twice (the top precharge rows and the small node precharge) joined on the axis. vdd and vss cross at every row that uses them and are joined by the level above (joined in signoff/colread.toml). sel and q are per-column pins. Taps sit in the precharge, NAND3 P, latch and select rows and on supply tracks in two channels (vss under the large pair, vdd between the small node precharge and the pass gates).
 
 | Figure | Value |
 |---|---|
 | width, pitch | 5.80 um, and scripts/column_pitch.tcl 5.8 um (no gutter: wells and globals abut) |
-| height | 62.07 um |
-| area (colread.area_um2) | 364.35 um2 |
+| height | 62.47 um |
+| area (colread.area_um2) | 366.67 um2 |
 | devices | 55, and 8 dummies |
-| wiring capacitance (colread.wiring_fF) | 133.2 fF |
+| wiring capacitance (colread.wiring_fF) | 126.6 fF |
 | DRC, Magic full rules and KLayout | 0 errors |
 | LVS | match |
 
-From `signoff run -j 3 signoff/colread.toml` on b0cff71 (lvs, pex, drc, spec and faults pass, spec.large_sa_offset 5.64 mV with the committed deck; lock fails on signoff/cupsenseram.limits.toml, which this branch does not change).
+From `signoff run -j 3 signoff/colread.toml` on e8177e3 (lvs, pex, drc, spec and faults pass, spec.large_sa_offset 7.05 mV with the committed deck; lock fails on signoff/cupsenseram.limits.toml, which this work does not change). The later commits change only comments and make a spacing clash stop the script, so the drawn cell is the same. doc/colread_layout.png shows the drawn cell of d9453a8, from `signoff extract signoff/colread.toml colread` and then `klayout -zz -r layout/snapshot.py`.
 
-A trim in the script, a metal2 stub that carries l_out's short track in the channel under the latch pull-ups on to x = 2.8 um between static tracks, evens the large amplifier: without it the shielded crossings still left l_outb about 0.2 fF heavier, l_out coupled 0.13 fF more to the large tail than l_outb (the large tail device sits under l_out's gate stub, the small one under l_outb's), and the extracted offset was 6.1 mV at tt. The trim first sat in the channel under the node precharge, where it coupled l_out 0.04 fF more to pg_l_b. In the final extraction each pair of nodes couples to pch_b, pge, sae, pg_s_b, pg_l_b, qi and qbi equally within 0.04 fF.
-
-The array, the wordlines and the global lines are generated at the 5.8 um pitch (spice/sram_array.spice and spice/cupsenseram_core.spice typed out again on 4882756). The macro figures and the driver sizes in doc/notes/timing.md were taken at 19.6 um with the previous drawn colread and were not run again.
+Trims in the script even the large amplifier. The pull-up gate drop of l_outb crosses more tracks than that of l_out, and l_out couples 0.13 fF more to the large tail, so without trims l_out was 0.53 fF lighter and the extracted offset was 13.1 mV at tt. Three metal2 stubs carry l_out's tracks on in the channels above and below the pull-ups, between static tracks. Their length was set on the tt offset (8.4 mV with the first stub alone, 3.8 mV with three, -0.07 mV at the final length). Two further stubs make the pass-gate enable tracks under the NAND2 rows mirror images about the axis.
 
 ### Switched wiring
 
-The sum of the extracted capacitance (coupling included) of each net that switches in a read, for a column on the small amplifier: pch_b, pge, sae, pg_s_b and the small tail in every read, s_out or s_outb, and a quarter of qi, qbi and q. From `signoff extract signoff/colread.toml colread` on b0cff71:
+The sum of the extracted capacitance (coupling included) of each net that switches in a read, for a column on the small amplifier: pch_b, pge, sae, pg_s_b and the small tail in every read, s_out or s_outb, and a quarter of qi, qbi and q. From `signoff extract signoff/colread.toml colread` on e8177e3:
 
 | Net | fF |
 |---|---|
-| pch_b | 2.03 |
-| pge | 5.33 |
-| sae | 2.04 |
-| pg_s_b | 10.46 |
-| small tail | 2.70 |
-| s_out | 18.34 |
-| qi, qbi, q (a quarter of 5.43, 5.91, 2.54) | 3.47 |
-| sum | 44.4 |
+| pch_b | 9.53 |
+| pge | 2.16 |
+| sae | 1.93 |
+| pg_s_b | 3.03 |
+| small tail | 2.67 |
+| s_out | 9.61 (s_outb 9.69) |
+| qi, qbi, q (a quarter of 5.29, 5.79, 2.56) | 3.41 |
+| sum | 32.3 |
 
-This misses the 15 fF a column asked for. s_out and pg_s_b run from the pass gates at the top to the output latch and the select rows at the bottom, about 45 um on metal3, past the amplifier and select rows that the row order puts between them; s_out couples 5.7 fF to l_out beside it, 3.6 fF to vss and 2.4 fF to sel_s_b, and pg_s_b 1.5 fF to pg_l_b above it. Moving s_out and s_outb to metal4 (a trial, not kept) left s_out at 16.2 fF, now with 3.4 fF to bl. Moving l_out, l_outb, sel_s and sel_s_b to metal4 instead (a trial, not kept) gave 16.3 fF and metal3 spacing errors. At about 0.4 fF a micrometre for s_out and 0.23 for pg_s_b, 15 fF in all would need these two lines under about 20 um; with twelve rows of the required order between the pass gates and the latch that is not reached at this pitch.
+This is 12 fF less than the previous row order (44.4 fF on b0cff71) but misses the 15 fF asked for. s_out now runs 21 um on metal3, from the small pair to the NAND3 inputs, past the node precharge, pass-gate and NAND2 rows; pg_s_b, from 10.5 to 3.0 fF, stays within the NAND2 rows and the pass gates under them. pch_b grew from 2.0 to 9.5 fF, because pch_b reaches the small node precharge 30 um below the bitline precharge on metal3 on the axis, under pg_l_b on metal4 (1.6 fF between them). About 7.5 fF of pch_b is that link, so the precharge at the top costs the most of what is left. A trial that swapped the layers (s_out and s_outb on metal4, l_out, l_outb and the select lines on metal3, not kept) gave 34.0 fF, s_out then coupling 1.4 fF to bl.
 
 ## Design failures
 
@@ -108,3 +121,8 @@ This misses the 15 fF a column asked for. s_out and pg_s_b run from the pass gat
 - Earlier layouts (one device column 172 um tall, then nine rows 18.85 um wide with a channel router) carried 130 and 85 fF of switched wiring and set a 19.6 um pitch; their figures are in the history of this note.
 - Small amplifier input pairs at L = 0.15 (offset sigma near 60 mV) and at 2 x 0.42/0.3 (31.9 mV) were too small; 2 x 0.5/0.4 gives about 20 mV.
 - `.ic` with a `{vdd}` value failed to parse in the bench. Only the low node of each latch is set.
+- After the rows were reordered the small amplifier read 7.1 mV at tt without mismatch. Cause: both PMOS of the pg_s_b NAND2 sat right of the axis, so the pg_s_b track and strip lay under s_outb's vertical and s_outb coupled 0.04 fF more to pg_s_b, which rises as the amplifier samples. Fix: each enable has one PMOS and one NMOS on each side of the axis, with trims for the rest; -1.2 mV.
+- In the same layout the large amplifier read 8.4 mV (13.1 mV without trim), l_out being the lighter node. Fix: the three l_out stubs named under Layout.
+- Two via3 pads of one net on tracks 0.84 um apart in one channel were 0.12 um apart on metal3 (met3.2). Pads of one metal4 link in one channel are now joined on metal3.
+- The p rows between the small pair and the NAND2 N row, and the NAND3 P row, formed n-wells without a tap (LVS found two extra well nets). An n-tap sits in the NAND3 P row on the axis and two on the vdd track of the channel between the small node precharge and the pass gates. There a tap at 0.3 um broke n-well overlap (diff/tap.10), and one beside a strip's via broke via spacing (via.2), so a tap now sits on the via of a strip of its net when one is within 0.45 um.
+- The latch's last p row and the select p row shared their channel's vdd track, and their strip drops shorted qi to vdd. The select row has its own vdd track.
