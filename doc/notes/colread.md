@@ -88,7 +88,7 @@ The small amplifier, its pass-gate enable and the output latch sit together, and
 | DRC, Magic full rules and KLayout | 0 errors |
 | LVS | match |
 
-From `signoff run -j 3 signoff/colread.toml` on e8177e3 (lvs, pex, drc, spec and faults pass, spec.large_sa_offset 7.05 mV with the committed deck; lock fails on signoff/cupsenseram.limits.toml, which this work does not change). The later commits change only comments and make a spacing clash stop the script, so the drawn cell is the same. doc/colread_layout.png shows the drawn cell of d9453a8, from `signoff extract signoff/colread.toml colread` and then `klayout -zz -r layout/snapshot.py`.
+From `signoff run -j 3 signoff/colread.toml` on ac09163 (lvs, pex, drc, spec and faults pass, spec.large_sa_offset 7.05 mV with the committed deck; lock fails on signoff/cupsenseram.limits.toml, which this work does not change). The offsets, the sigma and the switched wiring were taken on e8177e3, and the commits since change only comments, the note and a spacing clash that now stops the script, so the drawn cell is the same (the run on e8177e3 gave the same figures). doc/colread_layout.png shows the drawn cell of d9453a8, from `signoff extract signoff/colread.toml colread` and then `klayout -zz -r layout/snapshot.py`.
 
 Trims in the script even the large amplifier. The pull-up gate drop of l_outb crosses more tracks than that of l_out, and l_out couples 0.13 fF more to the large tail, so without trims l_out was 0.53 fF lighter and the extracted offset was 13.1 mV at tt. Three metal2 stubs carry l_out's tracks on in the channels above and below the pull-ups, between static tracks. Their length was set on the tt offset (8.4 mV with the first stub alone, 3.8 mV with three, -0.07 mV at the final length). Two further stubs make the pass-gate enable tracks under the NAND2 rows mirror images about the axis.
 
