@@ -107,7 +107,7 @@ The sum of the extracted capacitance (coupling included) of each net that switch
 | qi, qbi, q (a quarter of 5.29, 5.79, 2.56) | 3.41 |
 | sum | 32.3 |
 
-This is 12 fF less than the previous row order (44.4 fF on b0cff71) but misses the 15 fF target. s_out now runs 21 um on metal3, from the small pair to the NAND3 inputs, past the node precharge, pass-gate and NAND2 rows; pg_s_b, from 10.5 to 3.0 fF, stays within the NAND2 rows and the pass gates under them. pch_b grew from 2.0 to 9.5 fF, because pch_b reaches the small node precharge 30 um below the bitline precharge on metal3 on the axis, under pg_l_b on metal4 (1.6 fF between them). About 7.5 fF of pch_b is that link and the second crossing (a single crossing carried 2.0 fF), so the precharge at the top costs the most of what is left. A trial that swapped the layers (s_out and s_outb on metal4, l_out, l_outb and the select lines on metal3, not kept) gave 34.0 fF, s_out then coupling 1.4 fF to bl. A trial that moved the small node precharge and pull-ups up between the tails and the small pair (not kept) cut pch_b to 8.4 fF but raised the small tail to 3.3 fF and s_out to 9.9 fF, 31.8 fF in all, and left the small amplifier at 18.6 mV at tt. The trials and the tuning steps named in this section were development states before e8177e3, extracted and simulated with the commands above, and were not committed.
+This is 12 fF less than the previous row order (44.4 fF on b0cff71) but misses the 15 fF target. s_out now runs 21 um on metal3, from the small pair to the NAND3 inputs, past the node precharge, pass-gate and NAND2 rows; pg_s_b, from 10.5 to 3.0 fF, stays within the NAND2 rows and the pass gates under them. pch_b grew from 2.0 to 9.5 fF, because pch_b reaches the small node precharge 30 um below the bitline precharge on metal3 on the axis, under pg_l_b on metal4 (1.6 fF between them). About 7.5 fF of pch_b is that link and the second crossing (a single crossing carried 2.0 fF), so the precharge at the top costs the most of what is left. A trial that swapped the layers (s_out and s_outb on metal4, l_out, l_outb and the select lines on metal3, not kept) gave 34.0 fF, s_out then coupling 1.4 fF to bl. A trial that moved the small node precharge and pull-ups up between the tails and the small pair (not kept) cut pch_b to 8.4 fF but raised the small tail to 3.3 fF and s_out to 9.9 fF, 31.8 fF in all, and left the small amplifier at 18.6 mV at tt. These trials and the tuning steps of the trims were development states before e8177e3, extracted and simulated with the commands above, and were not committed.
 
 ## Design failures
 
