@@ -95,9 +95,9 @@ set stack {
     chan {{pg_s_b} {pg_l_b} {vdd}}
     row p b {} {
         {xsel/XPGL2 ph 0.42 0.15 0.9  {vdd pg_l_b} sel_s_b}
-        {xsel/XPGS1 p  0.42 0.15 2.05 {vdd pg_s_b} pge}
+        {xsel/XPGS1 p  1.0  0.15 2.05 {vdd pg_s_b} pge}
         {xsel/XPGS2 ph 0.42 0.15 3.75 {pg_s_b vdd} sel_s}
-        {xsel/XPGL1 p  0.42 0.15 4.9  {pg_l_b vdd} pge}
+        {xsel/XPGL1 p  1.5  0.15 4.9  {pg_l_b vdd} pge}
     }
     chan {{sel_s_b sel_s} {pge}}
     row n t {} {
