@@ -87,7 +87,7 @@ set stack {
         {xsas/XPR   p  0.42 0.15 3.85 {vdd s_outb} s_out}
         {xsas/XPPR  p  0.42 0.15 4.85 {s_outb vdd} pch_b}
     }
-    chan {{s_out s_outb} {vdd} {bl blb}}
+    chan {{sel_s} {vdd} {s_out s_outb} {sel_s_b} {bl blb} {} {sel_s}}
     row p b {} {
         {xsas/XPGL  p  0.42 0.15 1.95 {s_out bl}   pg_s_b}
         {xsas/XPGR  p  0.42 0.15 3.85 {blb s_outb} pg_s_b}
@@ -99,7 +99,7 @@ set stack {
         {xsel/XPGS2 ph 0.42 0.15 3.75 {pg_s_b vdd} sel_s}
         {xsel/XPGL1 p  1.5  0.15 4.9  {pg_l_b vdd} pge}
     }
-    chan {{sel_s_b sel_s} {pge}}
+    chan {{sel_s_b} {sel_s} {pge}}
     row n t {} {
         {xsel/XNGL2 n  0.42 0.15 0.95 {vss xsel/ngl} sel_s_b}
         {xsel/XNGS1 n  0.42 0.15 1.95 {xsel/ngs pg_s_b} pge}
@@ -126,7 +126,7 @@ set stack {
         {xlat/XNOUT n  0.5  0.15 2.9  {q vss}    qbi}
         {xlat/XNA1  n  0.84 0.15 4.5  {xlat/na1 qi} qbi}
     }
-    chan {{qi} {qbi}}
+    chan {{qi} {qbi} {} {} {} {sel_s_b} {} {sel_s} {} {sel_s_b}}
     row p t {0.45 5.35} {
         {xlat/XPB3  ph 0.42 0.15 1.3  {vdd qbi}  qi}
         {xlat/XPOUT ph 1.0  0.15 2.9  {q vdd}    qbi}
@@ -404,10 +404,56 @@ dict for {key xs} $stubx {
     }
 }
 
+# SELECT LINES
+# sel_s and sel_s_b change together with cal_l as a calibration read starts,
+# so they swap sides twice on their way down: every pair line then runs
+# beside each of them for about the same length. In a crossing channel the
+# net that comes down on the right takes the top track to the jog, drops on
+# metal1 and leaves on the bottom track to the left; the other net crosses
+# on the middle track. {channel top middle bottom jog-x pads}: track
+# indices; with pads out the via3 pads lie flat and reach towards the edge,
+# which lets the tracks sit two apart where the pair's metal3 has ended.
+set selx {1.62 4.18}
+set crossings {
+    9  0 3 6 2.9  tall
+    15 5 7 9 2.26 out
+}
+set only {}          ;# {net x channel} -> the one track a vertical joins there
+set flatpads {}      ;# {net x channel} -> direction of a flat via3 pad
+set left sel_s_b; set right sel_s
+set c1 6
+foreach {c k middle bottom jog side} [concat $crossings {18 {} {} {} {} {}}] {
+    lappend verticals metal4 $left [lindex $selx 0] $c1 $c metal4 $right [lindex $selx 1] $c1 $c
+    if {$k eq ""} break
+    dict set only [list $right [lindex $selx 1] $c] $k
+    dict set only [list $left [lindex $selx 0] $c] $middle
+    dict set only [list $left [lindex $selx 1] $c] $middle
+    dict set only [list $right [lindex $selx 0] $c] $bottom
+    if {$side eq "out"} {
+        foreach net [list $left $right] {
+            foreach x $selx dir {-1 1} { dict set flatpads [list $net $x $c] $dir }
+        }
+    }
+    set top [lindex $chans $c $k 0]
+    set bottom [lindex $chans $c $bottom 0]
+    via1 $right $jog $top
+    via1 $right $jog $bottom
+    addrect m1 metal1 $right [expr {$jog - 0.07}] $top [expr {$jog + 0.07}] $bottom
+    dict lappend reach [list $c $top $right] $jog
+    dict lappend reach [list $c $bottom $right] $jog
+    lassign [list $right $left] left right
+    set c1 $c
+}
+proc via3flat {x y dir} {
+    rect metal3 [expr {$dir > 0 ? $x - 0.19 : $x - 0.55}] [expr {$y - 0.19}] [expr {$dir > 0 ? $x + 0.55 : $x + 0.19}] [expr {$y + 0.19}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+}
+
 # VERTICAL LINES
 # {layer net x first-channel last-channel}: joins the net's tracks in every
 # channel from the first to the last at x.
-set verticals {
+set verticals [concat {
     metal4 bl       2.26  0  9
     metal4 blb      3.54  0  9
     metal4 l_out    0.34  2 13
@@ -416,22 +462,24 @@ set verticals {
     metal3 s_outb   4.82  6 13
     metal1 tail_l   2.9   4  5
     metal1 tail_s   2.9   5  7
-    metal4 sel_s_b  1.62  6 18
-    metal4 sel_s    4.18  6 18
     metal3 pch_b    2.9   1  8
     metal4 pg_l_b   2.9   1 12
     metal1 pg_s_b   2.9  10 12
     metal3 qbi      2.26 12 16
     metal3 qi       3.54 12 16
     metal3 q        2.9  14 16
-}
+} $verticals]
 foreach {layer net x c1 c2} $verticals {
     set ys {}
     for {set c $c1} {$c <= $c2} {incr c} {
         set first [llength $ys]
+        set k -1
         foreach t [lindex $chans $c] {
+            incr k
             lassign $t ty nets
             if {$net ni $nets} continue
+            set key [list $net $x $c]
+            if {[dict exists $only $key] && [dict get $only $key] != $k} continue
             lappend ys $ty
             dict lappend reach [list $c $ty $net] $x
             set near {}
@@ -448,7 +496,10 @@ foreach {layer net x c1 c2} $verticals {
                     }
                 }
                 metal3 { via2 $net $x $ty }
-                metal4 { via2 $net $x $ty; via3 $x $ty }
+                metal4 {
+                    via2 $net $x $ty
+                    if {[dict exists $flatpads $key]} { via3flat $x $ty [dict get $flatpads $key] } else { via3 $x $ty }
+                }
             }
         }
         # two via3 pads of one channel are joined on metal3
@@ -479,6 +530,23 @@ foreach {layer net x c1 c2} $verticals {
         rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
     }
 }
+# TRIM OF THE SELECT LINES
+# The crossings leave l_out beside sel_s a little longer than beside
+# sel_s_b. A metal4 stub of sel_s_b over the s_out slot, above the point
+# where s_out starts, evens l_out; its length was set on the extracted
+# coupling. A vss stub as long in the mirror slot, hung from the vss track
+# above, gives l_outb the same load.
+set stub 2.8
+set ty [lindex $chans 6 0 0]
+via2 sel_s_b 0.98 $ty
+via3flat 0.98 $ty -1
+rect metal3 0.98 [expr {$ty - 0.19}] 1.62 [expr {$ty + 0.19}]
+rect metal4 0.83 $ty 1.13 [expr {$ty + $stub}]
+set ty [lindex $chans 5 1 0]
+via2 vss 4.82 $ty
+via3 4.82 $ty
+rect metal4 4.67 [expr {$ty - $stub}] 4.97 $ty
+
 # bl and blb run through the cell on metal4
 foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] -$height }
 
