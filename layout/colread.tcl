@@ -561,6 +561,7 @@ set trims {
     2 5 l_out 5.3
     12 2 pg_s_b 3.71
     12 3 pg_l_b 1.09
+    8 1 s_outb 1.2
 }
 foreach {c k net x} $trims {
     set ty [lindex $chans $c $k 0]
