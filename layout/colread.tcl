@@ -18,9 +18,11 @@ set edge 0.40        ;# track centre to the metal1 of the rows around a channel
 set globals {pch_b pge sae cal_l vdd vss}
 
 # Vertical slots (um), 0.64 apart so that via pads on neighbouring slots clear:
-#   0.34 l_out (metal4) | 0.98 s_out | 1.62 sel_s_b (metal4) | 2.26 bl (metal4), qbi
+#   0.34 l_out (metal4) | 0.98 s_out | 1.62 select (metal4) | 2.26 bl (metal4), qbi
 #   2.9 pch_b, q (metal3), pg_l_b (metal4), tails and pg_s_b (metal1)
-#   3.54 blb (metal4), qi | 4.18 sel_s (metal4) | 4.82 s_outb | 5.46 l_outb (metal4)
+#   3.54 blb (metal4), qi | 4.18 select (metal4) | 4.82 s_outb | 5.46 l_outb (metal4)
+# sel_s_b starts in the left select slot and sel_s in the right one; they
+# swap sides in channels 9 and 15 (SELECT LINES).
 
 # STACK, TOP TO BOTTOM
 # chan {track ...}: each track a list of nets that share its height.
@@ -434,13 +436,13 @@ foreach {c k middle bottom jog side} [concat $crossings {18 {} {} {} {} {}}] {
             foreach x $selx dir {-1 1} { dict set flatpads [list $net $x $c] $dir }
         }
     }
-    set top [lindex $chans $c $k 0]
-    set bottom [lindex $chans $c $bottom 0]
-    via1 $right $jog $top
-    via1 $right $jog $bottom
-    addrect m1 metal1 $right [expr {$jog - 0.07}] $top [expr {$jog + 0.07}] $bottom
-    dict lappend reach [list $c $top $right] $jog
-    dict lappend reach [list $c $bottom $right] $jog
+    set ytop [lindex $chans $c $k 0]
+    set ybottom [lindex $chans $c $bottom 0]
+    via1 $right $jog $ytop
+    via1 $right $jog $ybottom
+    addrect m1 metal1 $right [expr {$jog - 0.07}] $ytop [expr {$jog + 0.07}] $ybottom
+    dict lappend reach [list $c $ytop $right] $jog
+    dict lappend reach [list $c $ybottom $right] $jog
     lassign [list $right $left] left right
     set c1 $c
 }
