@@ -77,7 +77,7 @@ Top to bottom:
 11. the rest of the latch and the q inverter
 12. the select NOR and inverter, P then N
 
-The small amplifier, its pass-gate enable and the output latch sit together, and the lines that only the large amplifier switches (l_out, l_outb, pg_l_b, the large tail) run past them. The select rows sit last, so q is not the bottom row, and sel_s and sel_s_b run from them to the tails on metal4, swapping sides twice (see Select lines). Every row that holds an amplifier device, except the tail row, is mirror-symmetric about x = 2.9 with out and outb exchanged, and out and outb tracks of a crossing have a static track on each side. In the NAND2 rows each enable has one device on each side of the axis, so that pg_s_b and pg_l_b are mirror images too. pge, sae and cal_l cross once, pch_b twice (the top precharge rows and the small node precharge) joined on the axis. vdd and vss cross at every row that uses them and are joined by the level above (joined in signoff/colread.toml). sel and q are per-column pins. Taps sit in the precharge, NAND3 P, latch and select rows and on supply tracks in two channels (vss under the large pair, vdd between the small node precharge and the pass gates).
+The small amplifier, its pass-gate enable and the output latch sit together, and the lines that only the large amplifier switches (l_out, l_outb, pg_l_b, the large tail) run past them. The select rows sit last, so q is not the bottom row, and sel_s and sel_s_b run from them to the tails on metal4, swapping sides twice (see Select lines). Every row that holds an amplifier device, except the tail row, is mirror-symmetric about x = 2.9 with out and outb exchanged, and out and outb tracks of a crossing have a static track on each side. In the NAND2 rows each enable has one device on each side of the axis, so that pg_s_b and pg_l_b are nearly mirror images too (the pge PMOS are wider than their partners, so their strips are longer). pge, sae and cal_l cross once, pch_b twice (the top precharge rows and the small node precharge) joined on the axis. vdd and vss cross at every row that uses them and are joined by the level above (joined in signoff/colread.toml). sel and q are per-column pins. Taps sit in the precharge, NAND3 P, latch and select rows and on supply tracks in two channels (vss under the large pair, vdd between the small node precharge and the pass gates).
 
 | Figure | Value |
 |---|---|
