@@ -128,8 +128,8 @@ cwl15 wl15 0 32.1f
 * The lines that switch in every read return through vline, which gives
 * their charge.
 cpch pch_b line 225.5f
-cpge pge line 88.3f
-csae sae line 106.4f
+cpge pge line 123.7f
+csae sae line 107.9f
 vline line 0 0
 cwde wde 0 47.1f
 ccal cal_l 0 69.6f

@@ -20,14 +20,14 @@ set decoder_clock_um 30
 
 # Gate width that one column hangs on each line, counted from the schematics
 # (um): pch_b 3 precharge gates (0.5, 0.5, 0.42) and 4 node precharge gates
-# of 0.42, pge 4 NAND inputs of 0.42, sae the two tails (0.84 and 2.0),
+# of 0.42, pge 4 NAND inputs (0.42, 0.42, 1.0 and 1.5), sae the two tails (0.84 and 2.0),
 # cal_l the select NOR (0.84 and 0.42), wclk and wde one inverter each in
 # the write driver (0.42 and 0.84).
 set gate_ff_per_um 1.3
-array set column_gate_um {pch_b 3.10 pge 1.68 sae 2.84 cal_l 1.26 wclk 1.26 wde 1.26}
+array set column_gate_um {pch_b 3.10 pge 3.34 sae 2.84 cal_l 1.26 wclk 1.26 wde 1.26}
 
 # colread's own drawn wiring on each of its lines a column (fF), from the
 # capacitance-only extraction of the drawn colread. The core's columns are
 # extracted instances that carry it themselves; the column slice adds it
 # for the 15 columns that it stands in for.
-array set colread_track_ff {pch_b 9.5 pge 2.2 sae 1.9 cal_l 1.5}
+array set colread_track_ff {pch_b 9.5 pge 2.4 sae 2.0 cal_l 1.5}
