@@ -164,9 +164,12 @@ xs1i sel1b sel1 vdd vss timing_inv
 xs2i sel2b sel2 vdd vss timing_inv
 
 * CAL_L DRIVER
-* cal_l is static through an access, so a small driver does.
-xcd1 call cald vdd vss timing_inv wn=0.5 wp=1.0
-xcd2 cald cal_l vdd vss timing_inv wn=1.6 wp=3.2
+* cal_l follows the cal pin while clk is low and holds through the access,
+* so the amplifier select has settled before the precharge lets go. Taken
+* from the call flop it settled only after the wordline had opened, and at
+* fs_cold the small amplifier's pass gates never opened in the tap1 read.
+xcl clk cal cal_nl vdd vss timing_latch
+xcd cal_nl cal_l vdd vss timing_inv wn=1.6 wp=3.2
 
 * ACCESS DELAYS
 * wlen waits for act_d so that the predecoders settle before any wordline opens.
@@ -226,12 +229,16 @@ xpg act_d welb saen pgeb vdd vss timing_nand3s wn=2.0 wp=2.5
 xpgd pgeb pge vdd vss timing_inv wn=6.0 wp=6.0
 
 * SAE
-* The tail line rises four stages after samp, so every pass-gate enable
+* The tail line rises six stages after samp, so every pass-gate enable
 * is near vdd before a tail conducts. act_d ends sae two stages after it
-* falls. The stages are skewed for the rising edge.
+* falls. The stages are skewed for the rising edge. The two minimum
+* stages keep the interval at ff_hot, where the long-channel stages alone
+* left the large tail on 1.5 ps after its pass gates were cut off.
 xsd2 samp sd2 vdd vss timing_inv wn=1.0 wp=0.42 lenn=0.5
 xsd3 sd2 sd3 vdd vss timing_inv wn=0.42 wp=2.0 lenp=0.35
-xsd4 sd3 act_d saeb vdd vss timing_nand2s wn=4.0 wp=2.5
+xsd6 sd3 sd6 vdd vss timing_inv
+xsd7 sd6 sd7 vdd vss timing_inv
+xsd4 sd7 act_d saeb vdd vss timing_nand2s wn=4.0 wp=2.5
 xsd5 saeb sae vdd vss timing_invs wn=3.0 wp=14.0
 xsh sae saeh vdd vss timing_inv
 
