@@ -29,25 +29,14 @@ set globals {pch_b pge sae cal_l vdd vss}
 # row KIND SIDE TAPS {device ...}: device {name type w l cx {strip nets, left
 # to right} gate}; type n, p or ph (hvt). Dummies have every terminal on vss.
 set stack {
-    chan {{bl} {vdd} {blb}}
-    row p b {0.45 5.35} {
-        {xpre/XPBL  ph 0.5  0.15 1.35 {vdd bl}   pch_b}
-        {xpre/XPEQ  ph 0.42 0.15 2.9  {bl blb}   pch_b}
-        {xpre/XPBLB ph 0.5  0.15 4.45 {blb vdd}  pch_b}
+    chan {{vdd} {l_outb} {vdd} {l_out} {vdd} {pg_l_b}}
+    row p t {2.9} {
+        {xsal/XPL   p  1.0  0.3  0.85 {vdd l_out}  l_outb}
+        {xsal/XPGL  p  0.84 0.15 2.0  {l_out bl}   pg_l_b}
+        {xsal/XPGR  p  0.84 0.15 3.8  {blb l_outb} pg_l_b}
+        {xsal/XPR   p  1.0  0.3  4.95 {l_outb vdd} l_out}
     }
-    chan {{pg_l_b} {} {pch_b}}
-    row p t {} {
-        {xsal/XPGL  p  0.84 0.15 0.95 {bl l_out}   pg_l_b}
-        {xsal/XPPL  p  0.42 0.15 1.95 {l_out vdd}  pch_b}
-        {xsal/XPPR  p  0.42 0.15 3.85 {vdd l_outb} pch_b}
-        {xsal/XPGR  p  0.84 0.15 4.85 {l_outb blb} pg_l_b}
-    }
-    chan {{l_out l_outb} {bl blb} {vdd} {l_outb} {vdd} {l_out} {vdd}}
-    row p t {} {
-        {xsal/XPL   p  1.0  0.3  0.85 {l_out vdd}  l_outb}
-        {xsal/XPR   p  1.0  0.3  4.95 {vdd l_outb} l_out}
-    }
-    chan {{vdd} {l_out l_outb} {vss} {l_outb} {vss} {l_out} {vss}}
+    chan {{vdd} {bl blb} {l_out l_outb} {vss} {l_outb} {vss} {l_out} {vss}}
     row n t {} {
         {xsal/dum1  n  1.0  0.5  0.875 {vss vss}   vss}
         {xsal/XNL1  n  1.0  0.5  2.225 {l_out tail_l} l_outb}
@@ -82,7 +71,15 @@ set stack {
         {xsas/XNR1  n  0.5  0.4  3.525 {tail_s s_outb} s_out}
         {xsas/dum2  n  0.5  0.4  4.775 {vss vss}   vss}
     }
-    chan {{vss} {s_outb} {s_out} {vss} {pch_b}}
+    chan {{vss} {s_outb} {s_out} {vss} {bl l_outb} {vdd} {blb l_out}}
+    row p b {} {
+        {xsal/XPPL  p  0.42 0.15 0.7  {l_out vdd}  pch_b}
+        {xpre/XPBL  ph 0.5  0.15 1.8  {vdd bl}     pch_b}
+        {xpre/XPEQ  ph 0.42 0.15 2.9  {bl blb}     pch_b}
+        {xpre/XPBLB ph 0.5  0.15 4.0  {blb vdd}    pch_b}
+        {xsal/XPPR  p  0.42 0.15 5.1  {vdd l_outb} pch_b}
+    }
+    chan {{pch_b} {vdd} {s_outb} {s_out}}
     row p t {} {
         {xsas/XPPL  p  0.42 0.15 0.95 {vdd s_out}  pch_b}
         {xsas/XPL   p  0.42 0.15 1.95 {s_out vdd}  s_outb}
@@ -374,7 +371,7 @@ foreach t $terms {
 
 # P-taps in channels, on the vss track, for the n rows that have no room for
 # one (every n diffusion within 15 um of a tap)
-set chantaps {5 vss {0.3 5.5} 9 vdd {0.45 5.35}}
+set chantaps {3 vss {0.3 5.5} 8 vdd {0.45 5.35}}
 foreach {c net xs} $chantaps {
     set diff [dict get {vss psubdiff vdd nsubdiff} $net]
     foreach x $xs {
@@ -417,14 +414,14 @@ dict for {key xs} $stubx {
 # which lets the tracks sit two apart where the pair's metal3 has ended.
 set selx {1.62 4.18}
 set crossings {
-    9  0 3 6 2.9  tall
-    15 5 7 9 2.26 out
+    8  0 3 6 2.9  tall
+    14 5 7 9 2.26 out
 }
 set only {}          ;# {net x channel} -> the one track a vertical joins there
 set flatpads {}      ;# {net x channel} -> direction of a flat via3 pad
 set left sel_s_b; set right sel_s
-set c1 6
-foreach {c k middle bottom jog side} [concat $crossings {18 {} {} {} {} {}}] {
+set c1 4
+foreach {c k middle bottom jog side} [concat $crossings {17 {} {} {} {} {}}] {
     lappend verticals metal4 $left [lindex $selx 0] $c1 $c metal4 $right [lindex $selx 1] $c1 $c
     if {$k eq ""} break
     dict set only [list $right [lindex $selx 1] $c] $k
@@ -456,20 +453,19 @@ proc via3flat {x y dir} {
 # {layer net x first-channel last-channel}: joins the net's tracks in every
 # channel from the first to the last at x.
 set verticals [concat {
-    metal4 bl       2.26  0  9
-    metal4 blb      3.54  0  9
-    metal4 l_out    0.34  2 13
-    metal4 l_outb   5.46  2 13
-    metal3 s_out    0.98  6 13
-    metal3 s_outb   4.82  6 13
-    metal1 tail_l   2.9   4  5
-    metal1 tail_s   2.9   5  7
-    metal3 pch_b    2.9   1  8
-    metal4 pg_l_b   2.9   1 12
-    metal1 pg_s_b   2.9  10 12
-    metal3 qbi      2.26 12 16
-    metal3 qi       3.54 12 16
-    metal3 q        2.9  14 16
+    metal4 bl       2.26  1  8
+    metal4 blb      3.54  1  8
+    metal4 l_out    0.34  0 12
+    metal4 l_outb   5.46  0 12
+    metal3 s_out    0.98  4 12
+    metal3 s_outb   4.82  4 12
+    metal1 tail_l   2.9   2  3
+    metal1 tail_s   2.9   3  5
+    metal4 pg_l_b   2.9   0 11
+    metal1 pg_s_b   2.9   9 11
+    metal3 qbi      2.26 11 15
+    metal3 qi       3.54 11 15
+    metal3 q        2.9  13 15
 } $verticals]
 foreach {layer net x c1 c2} $verticals {
     set ys {}
@@ -539,12 +535,12 @@ foreach {layer net x c1 c2} $verticals {
 # coupling. A vss stub as long in the mirror slot, hung from the vss track
 # above, gives l_outb the same load.
 set stub 2.8
-set ty [lindex $chans 6 0 0]
+set ty [lindex $chans 4 0 0]
 via2 sel_s_b 0.98 $ty
 via3flat 0.98 $ty -1
 rect metal3 0.98 [expr {$ty - 0.19}] 1.62 [expr {$ty + 0.19}]
 rect metal4 0.83 $ty 1.13 [expr {$ty + $stub}]
-set ty [lindex $chans 5 1 0]
+set ty [lindex $chans 3 1 0]
 via2 vss 4.82 $ty
 via3 4.82 $ty
 rect metal4 4.67 [expr {$ty - $stub}] 4.97 $ty
@@ -558,12 +554,8 @@ foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x 
 # heavier; their length was set on the extracted offset without mismatch.
 # The pass-gate enable stubs make those tracks mirror images about the axis.
 set trims {
-    3 1 l_out 4.1
-    3 5 l_out 5.3
-    2 5 l_out 5.3
-    12 2 pg_s_b 3.71
-    12 3 pg_l_b 1.09
-    8 1 s_outb 1.2
+    11 2 pg_s_b 3.71
+    11 3 pg_l_b 1.09
 }
 foreach {c k net x} $trims {
     set ty [lindex $chans $c $k 0]
