@@ -79,14 +79,14 @@ set stack {
         {xpre/XPBLB ph 0.5  0.15 4.0  {blb vdd}    pch_b}
         {xsal/XPPR  p  0.42 0.15 5.1  {vdd l_outb} pch_b}
     }
-    chan {{pch_b} {vdd} {s_outb} {s_out}}
+    chan {{pch_b} {sel_s} {vdd} {s_outb} {sel_s_b} {s_out} {} {sel_s}}
     row p t {} {
         {xsas/XPPL  p  0.42 0.15 0.95 {vdd s_out}  pch_b}
         {xsas/XPL   p  0.42 0.15 1.95 {s_out vdd}  s_outb}
         {xsas/XPR   p  0.42 0.15 3.85 {vdd s_outb} s_out}
         {xsas/XPPR  p  0.42 0.15 4.85 {s_outb vdd} pch_b}
     }
-    chan {{sel_s} {vdd} {s_out s_outb} {sel_s_b} {bl blb} {} {sel_s}}
+    chan {{vdd} {s_out s_outb} {bl blb}}
     row p b {} {
         {xsas/XPGL  p  0.42 0.15 1.95 {s_out bl}   pg_s_b}
         {xsas/XPGR  p  0.42 0.15 3.85 {blb s_outb} pg_s_b}
@@ -125,7 +125,7 @@ set stack {
         {xlat/XNOUT n  0.5  0.15 2.9  {q vss}    qbi}
         {xlat/XNA1  n  0.84 0.15 4.5  {xlat/na1 qi} qbi}
     }
-    chan {{qi} {qbi} {} {} {} {sel_s_b} {} {sel_s} {} {sel_s_b}}
+    chan {{qi} {qbi} {} {} {sel_s_b} {} {sel_s} {} {sel_s_b}}
     row p t {0.45 5.35} {
         {xlat/XPB3  ph 0.42 0.15 1.3  {vdd qbi}  qi}
         {xlat/XPOUT ph 1.0  0.15 2.9  {q vdd}    qbi}
@@ -414,8 +414,8 @@ dict for {key xs} $stubx {
 # which lets the tracks sit two apart where the pair's metal3 has ended.
 set selx {1.62 4.18}
 set crossings {
-    8  0 3 6 2.9  tall
-    14 5 7 9 2.26 out
+    7  1 4 7 2.9  tall
+    14 4 6 8 2.26 out
 }
 set only {}          ;# {net x channel} -> the one track a vertical joins there
 set flatpads {}      ;# {net x channel} -> direction of a flat via3 pad
@@ -534,7 +534,7 @@ foreach {layer net x c1 c2} $verticals {
 # where s_out starts, evens l_out; its length was set on the extracted
 # coupling. A vss stub as long in the mirror slot, hung from the vss track
 # above, gives l_outb the same load.
-set stub 2.8
+set stub 4.0
 set ty [lindex $chans 4 0 0]
 via2 sel_s_b 0.98 $ty
 via3flat 0.98 $ty -1
