@@ -86,7 +86,7 @@ set stack {
         {xsas/XPR   p  0.42 0.15 3.85 {vdd s_outb} s_out}
         {xsas/XPPR  p  0.42 0.15 4.85 {s_outb vdd} pch_b}
     }
-    chan {{vdd} {s_out s_outb} {bl blb}}
+    chan {{s_out s_outb} {vdd} {bl blb}}
     row p b {} {
         {xsas/XPGL  p  0.42 0.15 1.95 {s_out bl}   pg_s_b}
         {xsas/XPGR  p  0.42 0.15 3.85 {blb s_outb} pg_s_b}
@@ -554,6 +554,7 @@ foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x 
 # heavier; their length was set on the extracted offset without mismatch.
 # The pass-gate enable stubs make those tracks mirror images about the axis.
 set trims {
+    7 5 s_out 4.5
     11 2 pg_s_b 3.71
     11 3 pg_l_b 1.09
 }
