@@ -19,10 +19,11 @@ set globals {pch_b pge sae cal_l vdd vss}
 
 # Vertical slots (um), 0.64 apart so that via pads on neighbouring slots clear:
 #   0.34 l_out (metal4) | 0.98 s_out | 1.62 select (metal4) | 2.26 bl (metal4), qbi
-#   2.9 pch_b, q (metal3), pg_l_b (metal4), tails and pg_s_b (metal1)
+#   2.9 q (metal3), pg_l_b (metal4), tails and pg_s_b (metal1)
 #   3.54 blb (metal4), qi | 4.18 select (metal4) | 4.82 s_outb | 5.46 l_outb (metal4)
 # sel_s_b starts in the left select slot and sel_s in the right one; they
-# swap sides in channels 9 and 15 (SELECT LINES).
+# swap sides in channels 7 and 14 (SELECT LINES). pch_b has no vertical: every
+# device on it faces channel 7.
 
 # STACK, TOP TO BOTTOM
 # chan {track ...}: each track a list of nets that share its height.
@@ -549,9 +550,9 @@ rect metal4 4.67 [expr {$ty - $stub}] 4.97 $ty
 foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] -$height }
 
 # TRIMS
-# {channel track net x}: the net's track reaches on to x. The l_out stubs
-# even the large amplifier, whose pull-up gate drops and tail leave l_outb
-# heavier; their length was set on the extracted offset without mismatch.
+# {channel track net x}: the net's track reaches on to x. The s_out stub
+# runs on under sel_s_b in the pch_b channel and evens the small pair's
+# coupling to the select lines; its length was set on the extracted coupling.
 # The pass-gate enable stubs make those tracks mirror images about the axis.
 set trims {
     7 5 s_out 4.5
