@@ -96,7 +96,7 @@ Without trims both amplifiers of this row order read within 1 mV at tt (large 0.
 
 ### Select lines
 
-sel_s and sel_s_b both change with cal_l as a calibration read starts, in opposite directions, so any difference in how a pair's two lines couple to them is a differential kick. They run on metal4 in the select slots (1.62 and 4.18 um) from the tail channel to the select rows and swap sides twice, in the pch_b channel and in the channel between the latch rows. In a crossing channel the line that comes down on the right takes the top track to a metal1 jog on the axis, drops and leaves on the bottom track to the left, while the other crosses on the middle track. Where the pair's metal3 has ended (between the latch rows) the via3 pads lie flat towards the edge, so the three tracks sit two pitches apart; in the pch_b channel they sit three apart, below the pch_b track, and s_outb and s_out lie above and below the middle track. A metal4 stub of sel_s_b, 4.0 um long in the s_out slot above the tail channel, evens l_out, and a vss stub as long in the mirror slot gives l_outb the same load. The crossing channels, the track order and the stub length were set on the extracted coupling of uncommitted states between f2d9d2c and 80c5627.
+sel_s and sel_s_b both change with cal_l as a calibration read starts, in opposite directions, so any difference in how a pair's two lines couple to them is a differential kick. They run on metal4 in the select slots (1.62 and 4.18 um) from the tail channel to the select rows and swap sides twice, in the pch_b channel and in the channel between the latch rows. In a crossing channel the line that comes down on the right takes the top track to a metal1 jog (on the axis in the pch_b channel, at 2.26 um between the latch rows), drops and leaves on the bottom track to the left, while the other crosses on the middle track. Where the pair's metal3 has ended (between the latch rows) the via3 pads lie flat towards the edge, so the three tracks sit two pitches apart; in the pch_b channel they sit three apart, below the pch_b track, and s_outb and s_out lie above and below the middle track. A metal4 stub of sel_s_b, 4.0 um long in the s_out slot above the tail channel, evens l_out, and a vss stub as long in the mirror slot gives l_outb the same load. The crossing channels, the track order and the stub length were set on the extracted coupling of uncommitted states between f2d9d2c and 80c5627.
 
 Coupling from `signoff extract signoff/colread.toml colread` on 80c5627 (fF; difference = coupling to sel_s minus coupling to sel_s_b):
 
