@@ -127,9 +127,9 @@ cwl15 wl15 0 32.1f
 * Loads of the other 15 columns and the line wire, as in the column slice.
 * The lines that switch in every read return through vline, which gives
 * their charge.
-cpch pch_b line 225.5f
+cpch pch_b line 132.5f
 cpge pge line 123.7f
-csae sae line 107.9f
+csae sae line 106.4f
 vline line 0 0
 cwde wde 0 47.1f
 ccal cal_l 0 69.6f

@@ -30,4 +30,4 @@ array set column_gate_um {pch_b 3.10 pge 3.34 sae 2.84 cal_l 1.26 wclk 1.26 wde 
 # capacitance-only extraction of the drawn colread. The core's columns are
 # extracted instances that carry it themselves; the column slice adds it
 # for the 15 columns that it stands in for.
-array set colread_track_ff {pch_b 9.5 pge 2.4 sae 2.0 cal_l 1.5}
+array set colread_track_ff {pch_b 3.3 pge 2.4 sae 1.9 cal_l 1.5}
