@@ -47,6 +47,14 @@ XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends timing_nand2s
 
+* Only input a raises the output on a timed edge, so its PMOS is the wide one.
+.subckt timing_nand2a a b y vdd vss wn=0.84 wpa=0.84 wpb=0.84
+XNA y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XNB mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
+XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 ad={0.29*wpa} as={0.29*wpa} pd={2*wpa+0.58} ps={2*wpa+0.58}
+XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 ad={0.29*wpb} as={0.29*wpb} pd={2*wpb+0.58} ps={2*wpb+0.58}
+.ends timing_nand2a
+
 * Standard-Vt PMOS where the rising output is timed.
 .subckt timing_nor2s a b y vdd vss wn=0.42 wp=1.68
 XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -179,10 +187,12 @@ xad4 ad3 act_dd vdd vss timing_inv
 * pch_b rises with act and falls when act_dd has fallen. sae holds it up as
 * well, because the amplifier nodes precharge with no switch against the
 * tail, so pch_b can never fall while a tail is on.
-xpn act act_dd sae pchn vdd vss timing_nor3 wn=0.84 wp=4.0
+* Only the rising edge of pch_b is timed, so the devices that pull it down
+* and their predrivers are kept small.
+xpn act act_dd sae pchn vdd vss timing_nor3 wn=0.84 wp=2.0
 xpd1 pchn pch1 vdd vss timing_inv wn=0.42 wp=0.84
-xpd2 pch1 pchi vdd vss timing_inv wn=1.1 wp=2.2
-xpd3 pchi pch_b vdd vss timing_inv wn=3.3 wp=6.6
+xpd2 pch1 pchi vdd vss timing_inv wn=1.1 wp=1.1
+xpd3 pchi pch_b vdd vss timing_inv wn=1.65 wp=6.6
 
 * TAP1
 * Taken from wlenq, two stages ahead of wlen, because the pass gates cut off
@@ -258,10 +268,10 @@ xwld wlenb wlen vdd vss timing_inv wn=0.5 wp=0.8
 * act_dd clears it. wlen itself still follows saen, because closing wlen
 * from wl_rep would ring through the replica row.
 xcs wl_rep welb closesb vdd vss timing_nand2 wn=2.0 wp=0.42
-xcl closesb closehb close vdd vss timing_nand2s wn=1.0 wp=2.0
+xcl closesb closehb close vdd vss timing_nand2a wn=1.0 wpa=5.5 wpb=2.0
 xch close act_dd closehb vdd vss timing_nand2
-* 3 um NMOS for a fast fall into 16 decoder inputs
-xwdl close wlenb wlend vdd vss timing_nor2s wn=3.0 wp=8.0
+* 4.5 um NMOS for a fast fall into 16 decoder inputs
+xwdl close wlenb wlend vdd vss timing_nor2s wn=4.5 wp=8.0
 
 * WDE
 xwd act wel wstopn wdeb vdd vss timing_nand3 wn=1.26 wp=0.84
