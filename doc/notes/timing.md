@@ -10,7 +10,7 @@ timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the 
 
 A read samples in three steps (see Sampling order). The AOI222 sample gate fires on tap1 with cal_l or on tap2 in a read, and pge falls two stages later, which cuts the selected amplifier from its bitlines. The tail line sae rises a set delay after that, and pch_b cannot fall again until sae has. wlen falls two stages after the AOI output through a NAND with a standard-Vt PMOS.
 
-In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row, so tap2 and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver.
+In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (4.5 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. The latch NAND has a 5.5 um standard-Vt PMOS on its set input and 2 um on its hold input, because only the set edge is timed. wlen itself keeps following saen and drives only the replica row, so tap2 and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver.
 
 The write-driver flops run on wclk, not clk. A latch in timing_ctrl, transparent while clk is low, holds NAND(en, we), and wclk is clk ANDed with it (NAND2 and a 1/4 um standard-Vt inverter for about 38 fF), so wclk pulses only in a write cycle. The gate delays the clock edge at the write-driver master by 85 ps at ff_hot to 156 ps at ss_cold. Each write_driver therefore passes d through three inverters instead of one, the middle one with 0.8 um channels, so that the complement of d reaches the master well after the clock has closed it (see Hold at the pins). The first version had 0.4 um channels, which gave 7 to 53 ps of margin with d changing at the clock edge in a build-only deck with timing_ctrl, one write_driver and 37 fF on wclk.
 
@@ -108,6 +108,32 @@ Attempts, energy of the read of word 2 at tt from the split deck:
 
 These figures come from a build-only one-column deck (build/h1/energy.sp, the taps stimulus with colread and write_driver on their own supply, integrated from 21 to 36 ns over the tap2 read) with `signoff sim build/h1/dev.toml energy --corner tt`. Its macro estimate, the slice's supply plus 15 times the column supply, fell from 6.94 pJ (commit 8559423) to 6.50 pJ. It overstates the macro figure by about 0.9 pJ, because its own column fires the large amplifier and the slice's line loads are estimates, so only its changes are used.
 
+With the drawn colread in the macro (6.59 pJ at tt, commit 4715805) we split the two blocks again, stage by stage (doc/notes/read_energy.md, Timing control and decoder). Two changes went in at commit 26850da:
+
+- Only the rising edge of pch_b is timed (precharge off ahead of the wordline). Its falling edge starts the restore after sae has fallen and has several nanoseconds to spare, so the NOR3 PMOS went from 4.0 to 2.0 um, the second inverter's PMOS from 2.2 to 1.1 um and the output NMOS from 3.3 to 1.65 um. This saved 23 fC in the pch_b group and 5 fC on act and act_dd. pch_b now falls 590 ps after sae at tt instead of 380 ps. The lighter NOR3 output also lets pch_b rise earlier (0.77 ns after the clock instead of 0.85 ns), and act, with less gate on it, opens the wordline about 20 ps earlier.
+- The data wordline closed about 280 ps after it opened at tt, and the bitlines kept discharging until then. The close latch NAND now has a 5.5 um PMOS on its set input (2 um on the hold input) and the wlend NOR a 4.5 um NMOS, so at tt the wordline is open for 224 ps instead of 278 ps. The close group costs 23 fC more, but each column saves about 3.6 fC, and the swing at close in the taps bench fell from 437 to 382 mV at tt, from 380 to 334 mV at fs_cold and from 426 to 363 mV at ss_cold, which brings close_swing inside 400 mV at ss_cold. The larger NOR delays the rise of wlend by about 17 ps at ss_cold, so clk to wordline there is 1.80 ns against 1.84 ns before.
+
+`signoff sim signoff/cupsenseram.toml taps --corner tt,fs_cold,ss_cold` (extracted colread) gave:
+
+| Figure | Corner | Commit 4715805 | Commit 26850da |
+|---|---|---|---|
+| tap2_swing_mv | tt | 452.9 | 394.3 |
+| | fs_cold | 386.2 | 335.7 |
+| | ss_cold | 446.7 | 380.2 |
+| close_swing_mv | tt | 437.1 | 382.2 |
+| | fs_cold | 379.7 | 333.9 |
+| | ss_cold | 425.5 | 362.6 |
+| sae_width_ns | fs_cold | 1.749 | 1.722 |
+| | ss_cold | 2.236 | 2.220 |
+| tail_off_to_precharge_ps | tt | 232 | 359 |
+| stray_wordlines | every corner | 0 | 0 |
+
+On both commits the tap1 read gives a negative bitline difference at the cut-off, so tap_ratio and tap1_swing_mv are not printed, and cut_to_tail is negative (-220 and -202 ps at tt), because the drawn colread's pass gates cut off after the tail turns on. These rows wait for the colread change and were not judged here.
+
+The wider standard-Vt PMOS in the close latch is off in standby. The latch carries 7.5 um of standard-Vt PMOS against 4 um before, which a single-device operating point (build-only deck) puts at about 84 nA more at ff_hot (24 nA/um at 1.98 V and 70 C). macro_standby was not run on this commit.
+
+The wordline load is now 33.8 fF, about half of what the row inverter was sized for, so we tried halving the row inverter (1.0/1.65 um) and the NAND3 (0.84 um, which also lightens wlend). The wordline pulse is too short for that: in the taps bench the wordline of the tap1 read peaked at 0.85 V and the tap2 read at 1.55 V, so the bench could not time the wordline, and we kept the old sizes (see Failures met).
+
 We left the flops and the address path of the decoder alone. The address flops switch because the address changes, and the other decoder stages drive real wordline load, so none of them offered a cheap saving.
 
 ## Loads at the 6.0 um pitch
@@ -117,7 +143,7 @@ The column pitch is 6.0 um (scripts/column_pitch.tcl). That file holds every wir
 | Line | Gate a column | Load in the core | Driver |
 |---|---|---|---|
 | wordline | 2 access gates, 1.15 fF | 33.8 fF (15.4 fF wire) | NAND3 1.26/0.84 um, inverter 2.0/3.3 um |
-| pch_b | 3.10 um (precharge 0.5, 0.5, 0.42 and 4 node precharge of 0.42) | 136 fF | NOR3 0.84/4.0, then 0.42/0.84, 1.1/2.2 and 3.3/6.6 um |
+| pch_b | 3.10 um (precharge 0.5, 0.5, 0.42 and 4 node precharge of 0.42) | 136 fF | NOR3 0.84/2.0, then 0.42/0.84, 1.1/1.1 and 1.65/6.6 um |
 | pge | 1.68 um (4 NAND inputs of 0.42) | 106 fF | NAND3 2.0/2.5, inverter 6/6 um |
 | sae | 2.84 um (tails of 0.84 and 2.0) | 130 fF | see Sampling order, last stage 3/14 um |
 | cal_l | 1.26 um (select NOR) | 97 fF | 0.5/1.0 and 1.6/3.2 um |
@@ -186,9 +212,14 @@ The row input_hold_margin in sweeps/sweeps.toml asks for at least 50 ps at every
 
 - The small amplifier cannot move the output latch away from its held state with the tap1 signal. In the whole-macro run at tt every calibration read returned the old q, and in a copy of the taps deck with q started at 0 the tap1 read left q at 0 with 85 mV and with 131 mV on the bitlines at the cut-off, while the amplifier nodes carried 54 mV of the right sign when the tail turned on. A slower sae edge (last PMOS 4 or 1.5 um instead of 14 um) did not help. The cause is in out_latch: each amplifier node sits on the NMOS next to the output of its NAND3. In the NAND whose output is low the whole stack conducts and that node sees the full channel of its 0.84 um NMOS, while in the other NAND the feedback device is off, the stack floats near vdd less a threshold and its node sees almost none. About 1 fF of the small amplifier's 5 fF node then depends on the stored bit, and the node that holds the old value falls more slowly as both nodes drop together. With each stack reordered (amplifier node at the bottom, the other amplifier's node in the middle, the feedback device next to the output) every node sees a full channel whatever is stored, and the toggling tap1 read and the whole-macro run at tt above both pass. The column bench with that change kept the small amplifier in 3 of 4 samples at tt (`signoff sim build/varC.toml column --corner tt --samples 4`, read_failures = 0). The change belongs to colread and was made only in build-only copies, so the committed schematic still has the fault.
 
+- A row driver halved for the 33.8 fF wordline (inverter 1.0/1.65 um, NAND3 0.84 um) left the wordline pulse too short, because the replica row slows with the data rows and the close latch still trips on it: in the taps bench at tt the tap1 read's wordline peaked at 0.85 V and the tap2 read's at 1.55 V (1.43 and 1.79 V before), so the bench found no second rising wordline edge to time. The row driver keeps its sizes.
+
+- An hvt hold PMOS of 0.84 um in the close latch NAND (commit 03bb07e), meant to take back the standby leakage of the wider latch, passed the taps bench at tt, fs_cold and ss_cold within 2 mV of commit 26850da, but the macro bench at tt gave sel_errors = 7 and read_energy_pj = 6.83 (`signoff sim signoff/cupsenseram.toml macro --corner tt`). The calibration reads sample at tap1, where the taps bench already gives a negative bitline difference with the drawn colread, so the selects are likely to sit close to their decision with this colread. The cause was not traced and the change was reverted (commit 8ed0603).
+
 ## Not yet done
 
 - The address and control flops have been run in the macro bench with every input valid only from 1.0 ns before to 0.2 ns after the edge, at the five corners of the CI run, and their margins at that hold are measured by `make hold-margins`. A hold shorter than 0.2 ns at the source has not been run.
 - A write followed by a write at an 8 ns period has not been run.
 - The timing of the lean colread has been run on its schematic only, with 3 fF a line a column for its drawn wiring. The taps rows at the cut-off instant, cut_to_tail and tail_off_to_precharge must be run again on the extracted colread, with that estimate set to 0.
 - Column and whole-macro runs have been made at tt alone.
+- The pch_b and close-latch changes of commit 26850da were run in the taps bench at tt, fs_cold and ss_cold and in the macro bench at tt and ss_cold only. The column bench, the hold margins, macro_rw and macro_standby were not run on them.
