@@ -136,7 +136,7 @@ The cuts are in doc/notes/timing.md (Read energy). In the same deck the column's
 | 26850da | 6.497 pJ | 0 | 0 | 2.421 |
 | 03bb07e | 6.83 pJ | 7 (sel_errors) | 0 | 2.418 |
 
-Every row is from `signoff sim signoff/cupsenseram.toml macro --corner tt` with the drawn colread extracted in every column. Commit 03bb07e differs from 26850da only in the close latch's hold PMOS (0.84 um hvt instead of 2 um standard-Vt), and it was reverted in commit 8ed0603, whose netlists are those of 26850da (see doc/notes/timing.md, Failures met). At ss_cold (`signoff sim signoff/cupsenseram.toml macro --corner ss_cold`) commit 26850da gave errors = 0, fire_errors = 0, access_ns = 3.961 and read_energy_pj = 5.358. No ss_cold run of commit 4715805 was made here.
+Every row is from `signoff sim signoff/cupsenseram.toml macro --corner tt` with the drawn colread extracted in every column. Commit 03bb07e differs from 26850da only in the close latch's hold PMOS (0.84 um hvt instead of 2 um standard-Vt), and it was reverted in commit 8ed0603, whose netlists are those of 26850da (see doc/notes/timing.md, Failures met). The same run at commit 9bf2a05 gave the figures of 26850da again (6.497 pJ, errors = 0, access_ns = 2.421). At ss_cold (`signoff sim signoff/cupsenseram.toml macro --corner ss_cold`) commit 26850da gave errors = 0, fire_errors = 0, access_ns = 3.961 and read_energy_pj = 5.358. No ss_cold run of commit 4715805 was made here.
 
 ## Findings
 
