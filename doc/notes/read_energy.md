@@ -24,8 +24,11 @@ Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt`, o
 | 12 | attempt 11 in its kept row order with 0.84 um standard-Vt node precharge | 9.57 pJ, errors 3 |
 | 13 | attempt 12 at the 19.6 um column pitch that the drawn colread sets, with the wordline and global-line drivers sized for it | 11.07 pJ, errors 0 |
 | 14 | attempt 13 with the clk line from its pin beside the timing block only and the longer write-driver data delay (doc/notes/timing.md, Hold at the pins), clean-clone CI run of commit 3244923 | 11.11 pJ, errors 0 at all five corners |
-| 15 | commit 26850da: pch_b pull-down chain and its predrivers sized for the untimed edge, faster close latch and wlend NOR (against 6.59 pJ at commit 4715805) | 6.497 pJ, errors 0 |
-| 16 | commit 03bb07e: attempt 15 with an hvt hold PMOS in the close latch; reverted | 6.83 pJ, 7 selection errors |
+| 15 | lean colread of 55 devices placed at 5.8 um (32.3 fF of switched wiring), array and global lines at that pitch, pge falling at the tap and the tail line after it, commit 4715805 | 6.59 pJ, errors 0, access 2.46 ns |
+| 16 | attempt 15 with wider pass-gate enable PMOS (1.0 and 1.5 um) and crossed select lines (34.9 fF), commit 226203a | 6.89 pJ, errors 0, access 2.53 ns |
+| 17 | attempt 15 with the pch_b pull-down chain and its predrivers sized for the untimed edge, faster close latch and wlend NOR, commit 26850da | 6.497 pJ, errors 0 |
+| 18 | attempt 17 with an hvt hold PMOS in the close latch, commit 03bb07e; reverted | 6.83 pJ, 7 selection errors |
+| 19 | attempt 16 with cal_l latched while clk is low, two more stages ahead of the tail line and one pch_b channel in colread (29.2 fF), commit 3111cdc | 6.53 pJ, errors 0, access 2.61 ns |
 
 After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit. Attempt 5 meets the limit at 5.475 pJ with errors = 0, access_ns = 1.821 and fire_errors = 0 at tt, but not the 4.8 pJ design target, which keeps room for the extracted colread.
 
