@@ -47,14 +47,6 @@ XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} 
 XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends timing_nand2s
 
-* Only input a raises the output on a timed edge, so its PMOS is the wide one.
-.subckt timing_nand2a a b y vdd vss wn=0.84 wpa=0.84 wpb=0.84
-XNA y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNB mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wpa} l=0.15 ad={0.29*wpa} as={0.29*wpa} pd={2*wpa+0.58} ps={2*wpa+0.58}
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wpb} l=0.15 ad={0.29*wpb} as={0.29*wpb} pd={2*wpb+0.58} ps={2*wpb+0.58}
-.ends timing_nand2a
-
 * Standard-Vt PMOS where the rising output is timed.
 .subckt timing_nor2s a b y vdd vss wn=0.42 wp=1.68
 XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -176,7 +168,7 @@ xs2i sel2b sel2 vdd vss timing_inv
 * so the amplifier select has settled before the precharge lets go. Taken
 * from the call flop it settled only after the wordline had opened, and at
 * fs_cold the small amplifier's pass gates never opened in the tap1 read.
-xcl clk cal cal_nl vdd vss timing_latch
+xcal clk cal cal_nl vdd vss timing_latch
 xcd cal_nl cal_l vdd vss timing_inv wn=1.6 wp=3.2
 
 * ACCESS DELAYS
@@ -275,10 +267,10 @@ xwld wlenb wlen vdd vss timing_inv wn=0.5 wp=0.8
 * act_dd clears it. wlen itself still follows saen, because closing wlen
 * from wl_rep would ring through the replica row.
 xcs wl_rep welb closesb vdd vss timing_nand2 wn=2.0 wp=0.42
-xcl closesb closehb close vdd vss timing_nand2a wn=1.0 wpa=5.5 wpb=2.0
+xcl closesb closehb close vdd vss timing_nand2s wn=1.0 wp=2.0
 xch close act_dd closehb vdd vss timing_nand2
-* 4.5 um NMOS for a fast fall into 16 decoder inputs
-xwdl close wlenb wlend vdd vss timing_nor2s wn=4.5 wp=8.0
+* 3 um NMOS for a fast fall into 16 decoder inputs
+xwdl close wlenb wlend vdd vss timing_nor2s wn=3.0 wp=8.0
 
 * WDE
 xwd act wel wstopn wdeb vdd vss timing_nand3 wn=1.26 wp=0.84
