@@ -10,7 +10,7 @@ timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the 
 
 A read samples in three steps (see Sampling order). The AOI222 sample gate fires on tap1 with cal_l or on tap2 in a read, and pge falls two stages later, which cuts the selected amplifier from its bitlines. The tail line sae rises a set delay after that, and pch_b cannot fall again until sae has. wlen falls two stages after the AOI output through a NAND with a standard-Vt PMOS.
 
-In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (4.5 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. The latch NAND has a 5.5 um standard-Vt PMOS on its set input and 2 um on its hold input, because only the set edge is timed. wlen itself keeps following saen and drives only the replica row, so tap2 and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver.
+In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row, so tap2 and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver.
 
 The write-driver flops run on wclk, not clk. A latch in timing_ctrl, transparent while clk is low, holds NAND(en, we), and wclk is clk ANDed with it (NAND2 and a 1/4 um standard-Vt inverter for about 38 fF), so wclk pulses only in a write cycle. The gate delays the clock edge at the write-driver master by 85 ps at ff_hot to 156 ps at ss_cold. Each write_driver therefore passes d through three inverters instead of one, the middle one with 0.8 um channels, so that the complement of d reaches the master well after the clock has closed it (see Hold at the pins). The first version had 0.4 um channels, which gave 7 to 53 ps of margin with d changing at the clock edge in a build-only deck with timing_ctrl, one write_driver and 37 fF on wclk.
 
@@ -111,7 +111,7 @@ These figures come from a build-only one-column deck (build/h1/energy.sp, the ta
 With the drawn colread in the macro (6.59 pJ at tt, commit 4715805) we split the two blocks again, stage by stage (doc/notes/read_energy.md, Timing control and decoder). Two changes went in at commit 26850da:
 
 - Only the rising edge of pch_b is timed (precharge off ahead of the wordline). Its falling edge starts the restore after sae has fallen and has several nanoseconds to spare, so the NOR3 PMOS went from 4.0 to 2.0 um, the second inverter's PMOS from 2.2 to 1.1 um and the output NMOS from 3.3 to 1.65 um. This saved 23 fC in the pch_b group and 5 fC on act and act_dd. pch_b now falls 590 ps after sae at tt instead of 380 ps. The lighter NOR3 output also lets pch_b rise earlier (0.77 ns after the clock instead of 0.85 ns), and act, with less gate on it, opens the wordline about 20 ps earlier.
-- The data wordline closed about 280 ps after it opened at tt, and the bitlines kept discharging until then. The close latch NAND now has a 5.5 um PMOS on its set input (2 um on the hold input) and the wlend NOR a 4.5 um NMOS, so at tt the wordline is open for 224 ps instead of 278 ps. The close group costs 23 fC more, but each column saves about 3.6 fC, and the swing at close in the taps bench fell from 437 to 382 mV at tt, from 380 to 334 mV at fs_cold and from 426 to 363 mV at ss_cold, which brings close_swing inside 400 mV at ss_cold. The larger NOR delays the rise of wlend by about 17 ps at ss_cold, so clk to wordline there is 1.80 ns against 1.84 ns before.
+- The data wordline closed about 280 ps after it opened at tt, and the bitlines kept discharging until then. The close latch NAND now has a 5.5 um PMOS on its set input (2 um on the hold input) and the wlend NOR a 4.5 um NMOS, so at tt the wordline is open for 224 ps instead of 278 ps. The close group costs 23 fC more, but each column saves about 3.6 fC, and the swing at close in the taps bench fell from 437 to 382 mV at tt, from 380 to 334 mV at fs_cold and from 426 to 363 mV at ss_cold, which brings close_swing inside 400 mV at ss_cold. The larger NOR delays the rise of wlend by about 17 ps at ss_cold, so clk to wordline there is 1.80 ns against 1.84 ns before. This second change was taken out again at commit 1fc5e81 (see Failures met).
 
 `signoff sim signoff/cupsenseram.toml taps --corner tt,fs_cold,ss_cold` (extracted colread) gave:
 
@@ -130,7 +130,7 @@ With the drawn colread in the macro (6.59 pJ at tt, commit 4715805) we split the
 
 On both commits the tap1 read gives a negative bitline difference at the cut-off, so tap_ratio and tap1_swing_mv are not printed, and cut_to_tail is negative (-220 and -202 ps at tt), because the drawn colread's pass gates cut off after the tail turns on. These rows wait for the colread change and were not judged here.
 
-The wider standard-Vt PMOS in the close latch is off in standby. The latch carries 7.5 um of standard-Vt PMOS against 4 um before, which a single-device operating point (build-only deck) puts at about 84 nA more at ff_hot (24 nA/um at 1.98 V and 70 C). macro_standby was not run on this commit.
+While it stood, the wider standard-Vt PMOS in the close latch was off in standby. The latch carries 7.5 um of standard-Vt PMOS against 4 um before, which a single-device operating point (build-only deck) puts at about 84 nA more at ff_hot (24 nA/um at 1.98 V and 70 C). macro_standby was not run on this commit.
 
 The wordline load is now 33.8 fF, about half of what the row inverter was sized for, so we tried halving the row inverter (1.0/1.65 um) and the NAND3 (0.84 um, which also lightens wlend). The wordline pulse is too short for that: in the taps bench the wordline of the tap1 read peaked at 0.85 V and the tap2 read at 1.55 V, so the bench could not time the wordline, and we kept the old sizes (see Failures met).
 
@@ -215,6 +215,8 @@ The row input_hold_margin in sweeps/sweeps.toml asks for at least 50 ps at every
 - A row driver halved for the 33.8 fF wordline (inverter 1.0/1.65 um, NAND3 0.84 um) left the wordline pulse too short, because the replica row slows with the data rows and the close latch still trips on it: in the taps bench at tt the tap1 read's wordline peaked at 0.85 V and the tap2 read's at 1.55 V (1.43 and 1.79 V before), so the bench found no second rising wordline edge to time. The row driver keeps its sizes.
 
 - An hvt hold PMOS of 0.84 um in the close latch NAND (commit 03bb07e), meant to take back the standby leakage of the wider latch, passed the taps bench at tt, fs_cold and ss_cold within 2 mV of commit 26850da, but the macro bench at tt gave sel_errors = 7 and read_energy_pj = 6.83 (`signoff sim signoff/cupsenseram.toml macro --corner tt`). The calibration reads sample at tap1, where the taps bench already gives a negative bitline difference with the drawn colread, so the selects are likely to sit close to their decision with this colread. The cause was not traced and the change was reverted (commit 8ed0603).
+
+- With the faster close of commit 26850da merged beside the later sampling order (pge at the tap, the pass-gate enables widened in colread, two more stages ahead of the tail line), the taps bench at five corners gave a tap2 swing at the cut-off of only 121.9 mV at fs_cold against the 120 mV of tap2_swing, which the 30 mismatch samples of the column bench would not keep. The close latch NAND and the wlend NOR went back to 2.0 um PMOS and 3 um NMOS. The same commit gives the cal latch its own instance name (xcal): it had been merged as xcl beside the close latch's xcl, and the figures taken on commits 9f7383a to 3111cdc ran with that clash.
 
 ## Not yet done
 
