@@ -182,12 +182,10 @@ xad4 ad3 act_dd vdd vss timing_inv
 * pch_b rises with act and falls when act_dd has fallen. sae holds it up as
 * well, because the amplifier nodes precharge with no switch against the
 * tail, so pch_b can never fall while a tail is on.
-* Only the rising edge of pch_b is timed, so the devices that pull it down
-* and their predrivers are kept small.
-xpn act act_dd sae pchn vdd vss timing_nor3 wn=0.84 wp=2.0
+xpn act act_dd sae pchn vdd vss timing_nor3 wn=0.84 wp=4.0
 xpd1 pchn pch1 vdd vss timing_inv wn=0.42 wp=0.84
-xpd2 pch1 pchi vdd vss timing_inv wn=1.1 wp=1.1
-xpd3 pchi pch_b vdd vss timing_inv wn=1.65 wp=6.6
+xpd2 pch1 pchi vdd vss timing_inv wn=1.1 wp=2.2
+xpd3 pchi pch_b vdd vss timing_inv wn=3.3 wp=6.6
 
 * TAP1
 * Taken from wlenq, two stages ahead of wlen, because the pass gates cut off

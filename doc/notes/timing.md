@@ -143,7 +143,7 @@ The column pitch is 6.0 um (scripts/column_pitch.tcl). That file holds every wir
 | Line | Gate a column | Load in the core | Driver |
 |---|---|---|---|
 | wordline | 2 access gates, 1.15 fF | 33.8 fF (15.4 fF wire) | NAND3 1.26/0.84 um, inverter 2.0/3.3 um |
-| pch_b | 3.10 um (precharge 0.5, 0.5, 0.42 and 4 node precharge of 0.42) | 136 fF | NOR3 0.84/2.0, then 0.42/0.84, 1.1/1.1 and 1.65/6.6 um |
+| pch_b | 3.10 um (precharge 0.5, 0.5, 0.42 and 4 node precharge of 0.42) | 136 fF | NOR3 0.84/4.0, then 0.42/0.84, 1.1/2.2 and 3.3/6.6 um |
 | pge | 1.68 um (4 NAND inputs of 0.42) | 106 fF | NAND3 2.0/2.5, inverter 6/6 um |
 | sae | 2.84 um (tails of 0.84 and 2.0) | 130 fF | see Sampling order, last stage 3/14 um |
 | cal_l | 1.26 um (select NOR) | 97 fF | 0.5/1.0 and 1.6/3.2 um |
@@ -217,6 +217,7 @@ The row input_hold_margin in sweeps/sweeps.toml asks for at least 50 ps at every
 - An hvt hold PMOS of 0.84 um in the close latch NAND (commit 03bb07e), meant to take back the standby leakage of the wider latch, passed the taps bench at tt, fs_cold and ss_cold within 2 mV of commit 26850da, but the macro bench at tt gave sel_errors = 7 and read_energy_pj = 6.83 (`signoff sim signoff/cupsenseram.toml macro --corner tt`). The calibration reads sample at tap1, where the taps bench already gives a negative bitline difference with the drawn colread, so the selects are likely to sit close to their decision with this colread. The cause was not traced and the change was reverted (commit 8ed0603).
 
 - With the faster close of commit 26850da merged beside the later sampling order (pge at the tap, the pass-gate enables widened in colread, two more stages ahead of the tail line), the taps bench at five corners gave a tap2 swing at the cut-off of only 121.9 mV at fs_cold against the 120 mV of tap2_swing, which the 30 mismatch samples of the column bench would not keep. The close latch NAND and the wlend NOR went back to 2.0 um PMOS and 3 um NMOS. The same commit gives the cal latch its own instance name (xcal): it had been merged as xcl beside the close latch's xcl, and the figures taken on commits 9f7383a to 3111cdc ran with that clash.
+- The lighter pch_b pull-down chain of commit 26850da, beside the cal latch, gave sel_errors = 7 in the macro bench at tt (the odd columns of the checkerboard left the small amplifier, `signoff sim signoff/cupsenseram.toml macro --corner tt` on commit 1fc5e81, 6.78 pJ). Either change alone passed (the cal latch with the earlier pch_b chain 6.53 pJ, the call flop with the lighter chain 6.45 pJ, errors 0 in both, build-only copies of 1fc5e81). The cause was not traced; the pch_b chain is back at its earlier sizes (NOR3 PMOS 4.0 um, 1.1/2.2 and 3.3/6.6 um), and the calibration selects of the macro are taken to have little margin with the drawn colread.
 
 ## Not yet done
 
