@@ -29,6 +29,7 @@ Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt`, o
 | 17 | attempt 15 with the pch_b pull-down chain and its predrivers sized for the untimed edge, faster close latch and wlend NOR, commit 26850da | 6.497 pJ, errors 0 |
 | 18 | attempt 17 with an hvt hold PMOS in the close latch, commit 03bb07e; reverted | 6.83 pJ, 7 selection errors |
 | 19 | attempt 16 with cal_l latched while clk is low, two more stages ahead of the tail line and one pch_b channel in colread (29.2 fF), commit 3111cdc | 6.53 pJ, errors 0, access 2.61 ns |
+| 20 | attempt 19 with the changes of attempt 17, commit 1fc5e81 (the faster close had already gone back, doc/notes/timing.md) | 6.78 pJ, 7 selection errors; the pch_b chain went back to its attempt 19 sizes, which is the design of commit cd08771 (6.53 pJ, as attempt 19) |
 
 After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit. Attempt 5 meets the limit at 5.475 pJ with errors = 0, access_ns = 1.821 and fire_errors = 0 at tt, but not the 4.8 pJ design target, which keeps room for the extracted colread.
 

@@ -108,7 +108,7 @@ Attempts, energy of the read of word 2 at tt from the split deck:
 
 These figures come from a build-only one-column deck (build/h1/energy.sp, the taps stimulus with colread and write_driver on their own supply, integrated from 21 to 36 ns over the tap2 read) with `signoff sim build/h1/dev.toml energy --corner tt`. Its macro estimate, the slice's supply plus 15 times the column supply, fell from 6.94 pJ (commit 8559423) to 6.50 pJ. It overstates the macro figure by about 0.9 pJ, because its own column fires the large amplifier and the slice's line loads are estimates, so only its changes are used.
 
-With the drawn colread in the macro (6.59 pJ at tt, commit 4715805) we split the two blocks again, stage by stage (doc/notes/read_energy.md, Timing control and decoder). Two changes went in at commit 26850da:
+With the drawn colread in the macro (6.59 pJ at tt, commit 4715805) we split the two blocks again, stage by stage (doc/notes/read_energy.md, Timing control and decoder). Two changes went in at commit 26850da, and both were taken out again later (see Failures met):
 
 - Only the rising edge of pch_b is timed (precharge off ahead of the wordline). Its falling edge starts the restore after sae has fallen and has several nanoseconds to spare, so the NOR3 PMOS went from 4.0 to 2.0 um, the second inverter's PMOS from 2.2 to 1.1 um and the output NMOS from 3.3 to 1.65 um. This saved 23 fC in the pch_b group and 5 fC on act and act_dd. pch_b now falls 590 ps after sae at tt instead of 380 ps. The lighter NOR3 output also lets pch_b rise earlier (0.77 ns after the clock instead of 0.85 ns), and act, with less gate on it, opens the wordline about 20 ps earlier.
 - The data wordline closed about 280 ps after it opened at tt, and the bitlines kept discharging until then. The close latch NAND now has a 5.5 um PMOS on its set input (2 um on the hold input) and the wlend NOR a 4.5 um NMOS, so at tt the wordline is open for 224 ps instead of 278 ps. The close group costs 23 fC more, but each column saves about 3.6 fC, and the swing at close in the taps bench fell from 437 to 382 mV at tt, from 380 to 334 mV at fs_cold and from 426 to 363 mV at ss_cold, which brings close_swing inside 400 mV at ss_cold. The larger NOR delays the rise of wlend by about 17 ps at ss_cold, so clk to wordline there is 1.80 ns against 1.84 ns before. This second change was taken out again at commit 1fc5e81 (see Failures met).
