@@ -164,11 +164,15 @@ xs1i sel1b sel1 vdd vss timing_inv
 xs2i sel2b sel2 vdd vss timing_inv
 
 * CAL_L DRIVER
-* cal_l follows the cal pin while clk is low and holds through the access,
-* so the amplifier select has settled before the precharge lets go. Taken
-* from the call flop it settled only after the wordline had opened, and at
-* fs_cold the small amplifier's pass gates never opened in the tap1 read.
-xcal clk cal cal_nl vdd vss timing_latch
+* cal_l follows the cal pin while clk is low and no access is active, and
+* holds through the access, so the amplifier select has settled before the
+* precharge lets go. Taken from the call flop it settled only after the
+* wordline had opened, and at fs_cold the small amplifier's pass gates never
+* opened in the tap1 read. Opened on clk alone, the latch let cal_l fall at
+* the falling edge of a calibration read that was still sensing at ss_cold.
+xco clk act cal_openb vdd vss timing_nor2
+xci cal_openb cal_open vdd vss timing_inv
+xcal cal_open cal cal_nl vdd vss timing_latch
 xcd cal_nl cal_l vdd vss timing_inv wn=1.6 wp=3.2
 
 * ACCESS DELAYS
