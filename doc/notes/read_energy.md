@@ -30,8 +30,21 @@ Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt`, o
 | 18 | attempt 17 with an hvt hold PMOS in the close latch, commit 03bb07e; reverted | 6.83 pJ, 7 selection errors |
 | 19 | attempt 16 with cal_l latched while clk is low, two more stages ahead of the tail line and one pch_b channel in colread (29.2 fF), commit 3111cdc | 6.53 pJ, errors 0, access 2.61 ns |
 | 20 | attempt 19 with the changes of attempt 17, commit 1fc5e81 (the faster close had already gone back, doc/notes/timing.md) | 6.78 pJ, 7 selection errors; the pch_b chain went back to its attempt 19 sizes, which is the design of commit cd08771 (6.53 pJ, as attempt 19) |
+| 21 | attempt 19 with the cal latch opened only while no access is active, commit e2a6e5e | 6.566 pJ, errors 0, access 2.63 ns |
 
 After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit. Attempt 5 meets the limit at 5.475 pJ with errors = 0, access_ns = 1.821 and fire_errors = 0 at tt, but not the 4.8 pJ design target, which keeps room for the extracted colread.
+
+## The lean colread
+
+Attempts 15 to 21 run the lean colread (55 devices and 8 dummies, doc/notes/colread.md) drawn at 5.8 um and extracted in every column, with the array, the replica row and the global lines estimated at that pitch. The figure fell from 11.11 to about 6.5 pJ, but it is still above the specification's 6 pJ, and the 5.0 pJ design target is not reached. read_energy and supply_current therefore stay on the pending list.
+
+On commit 4715805 (6.59 pJ) the tt macro run's supply charge split over the time after each read's clock edge as 0.80 pJ in the first 0.8 ns (pch_b rises), 1.88 pJ from 0.8 to 1.6 ns (wordline, pge, sae and the bitlines), 1.83 pJ from 1.6 to 3.2 ns (the amplifiers and the output latch), 1.69 pJ from 3.2 to 5.0 ns (the precharge restores the bitlines and the fallen amplifier node) and 0.39 pJ after that, integrated from that run's macro_wave.txt by a build-only script. The model's block bench on the same commit gives 67 fC for a column on the small amplifier and 207 fC for one on the large amplifier, so the four large columns of the macro bench cost about as much as eleven small ones.
+
+What remains, by the rule of about 52 fJ a read for each femtofarad that switches in a column:
+
+- The colread's switched wiring is 29.2 fF a column against the 15 fF of the energy table (about 0.7 pJ over). The small amplifier's nodes alone carry 11.3 fF, because they still run about 22 um from the tails to the output latch.
+- A column on the large amplifier draws three times the charge of one on the small amplifier. pg_l_b carries 15.8 fF, 9.3 fF of it to the bitlines, and l_out runs the height of the cell.
+- The pass-gate enables' wider PMOS on pge (1.0 and 1.5 um), needed for the cut-off, add 1.7 um of gate a column to pge.
 
 ## With the drawn colread
 

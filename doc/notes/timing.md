@@ -218,6 +218,7 @@ The row input_hold_margin in sweeps/sweeps.toml asks for at least 50 ps at every
 
 - With the faster close of commit 26850da merged beside the later sampling order (pge at the tap, the pass-gate enables widened in colread, two more stages ahead of the tail line), the taps bench at five corners gave a tap2 swing at the cut-off of only 121.9 mV at fs_cold against the 120 mV of tap2_swing, which the 30 mismatch samples of the column bench would not keep. The close latch NAND and the wlend NOR went back to 2.0 um PMOS and 3 um NMOS. The same commit gives the cal latch its own instance name (xcal): it had been merged as xcl beside the close latch's xcl, and the figures taken on commits 9f7383a to 3111cdc ran with that clash.
 - The lighter pch_b pull-down chain of commit 26850da, beside the cal latch, gave sel_errors = 7 in the macro bench at tt (the odd columns of the checkerboard left the small amplifier, `signoff sim signoff/cupsenseram.toml macro --corner tt` on commit 1fc5e81, 6.78 pJ). Either change alone passed (the cal latch with the earlier pch_b chain 6.53 pJ, the call flop with the lighter chain 6.45 pJ, errors 0 in both, build-only copies of 1fc5e81). The cause was not traced; the pch_b chain is back at its earlier sizes (NOR3 PMOS 4.0 um, 1.1/2.2 and 3.3/6.6 um), and the calibration selects of the macro are taken to have little margin with the drawn colread.
+- With cal_l taken from a latch open whenever clk was low, the macro bench at ss_cold lost the small amplifier in 14 columns (sel_errors = 14, `signoff sim signoff/cupsenseram.toml macro --corner ss_cold` on commit cd08771), and q stayed 0000 through both calibration reads. At ss_cold a read runs past the falling clock edge (pch_b falls 5.4 ns after the edge at a 10 ns period), and the controller lowers cal on that edge, so cal_l moved the select while the calibration read was still sensing. The latch now opens only while clk is low and act is low (a NOR2 and an inverter ahead of it). On commit e2a6e5e the macro bench gave errors = 0 at tt (6.566 pJ, 2.63 ns), ss_cold (4.25 ns) and fs_cold (3.20 ns); ff_hot and sf_hot were last run on cd08771 (errors 0).
 
 ## Not yet done
 
