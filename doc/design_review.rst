@@ -172,7 +172,7 @@ A test or run named below is the one that covers the finding in this project. Wh
    * - C7
      - The small amplifier's pass gates closed 270 to 500 ps after sae and its tail turned on before that, so calibration tested it on about the signal of a normal read and it was kept in every sample.
      - blocker
-     - pge falls at the tap, the pass-gate enables rise within 100 ps through wider PMOS, and the tail line sae rises six stages later from the timing block. The taps and column benches take the swing when the enable of the amplifier in use passes 0.8 of vdd. cal_l is latched while clk is low, so the select has settled before the precharge lets go.
+     - pge falls at the tap, the pass-gate enables rise within 100 ps through wider PMOS, and the tail line sae rises six stages later from the timing block. The taps and column benches take the swing when the enable of the amplifier in use passes 0.8 of vdd. cal_l is latched while clk is low and no access is active, so the select has settled before the precharge lets go.
      - taps rows at the cut-off at five corners; cut_to_tail at fs_cold and ss_cold; small_sa_selected against the prediction in doc/notes/column.md
    * - B1
      - A tail on sae with only a series select would turn on before the pass gates close, by stage count.

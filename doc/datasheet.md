@@ -18,7 +18,7 @@ cupsenseram is a 256-bit SRAM hard macro, 16 words of 16 bits, on SKY130. It is 
 | clk | input | rising edge starts an access when en is high |
 | en | input | access enable |
 | we | input | 1 writes d to word a, 0 reads word a |
-| cal | input | calibration read: tap1 and the small amplifier in every column (controller only); the small-amplifier select follows cal while clk is low |
+| cal | input | calibration read: tap1 and the small amplifier in every column (controller only); the small-amplifier select follows cal while clk is low and no access is active |
 | a[3:0] | input | word address |
 | d[15:0] | input | write data |
 | sel[15:0] | input | 1 keeps the small amplifier of that column, 0 uses the large one |
@@ -44,7 +44,7 @@ The controller cupsenseram_cal adds rst_n (active low) and ready, and owns en, w
 | input hold after clk rising | 0.2 ns | the benches drive the complement from this point on; at that hold every input flop has at least 109 ps of margin on the schematic (make hold-margins, doc/notes/timing.md) |
 | clock period in the benches | 10 ns (100 MHz), and 100 ns (10 MHz) for the supply current after calibration at 10 ns | reads are self-timed and do not depend on the period |
 | sel change | only while no access is active | sel is not latched; the controller moves it 1.5 cycles after its last access |
-| cal | valid from the falling clk edge before the access to 0.2 ns after its rising edge | cal_l follows cal through a latch that is open while clk is low, so the amplifier select settles before the access; the controller changes cal on the falling edge |
+| cal | valid from the falling clk edge before the access to 0.2 ns after its rising edge | cal_l follows cal through a latch that is open while clk is low and no access is active, so the amplifier select settles before the access; the controller changes cal on the falling edge |
 
 ## Physical
 
