@@ -109,7 +109,7 @@ SPEC ?= build/signoff/cupsenseram/spec
 RUN ?= sign-off run in build/
 plots:
 	tclsh scripts/plot_figures.tcl $(SPEC) "$(RUN)" build/plots
-	cp build/plots/energy_access.png build/plots/tap_swings.png build/plots/sa_offsets.png doc/
+	cp build/plots/energy_access.png build/plots/tap_swings.png build/plots/read_waveforms.png build/plots/sa_offsets.png doc/
 
 pending:
 	@echo "== signoff/pending"

@@ -195,7 +195,7 @@ proc main {spec run out_folder} {
 
     # TAP SWINGS
     set taps [corner_figures $spec taps run.log {tap1_swing_mv tap2_swing_mv}]
-    write_plot $out_folder tap_swings "Bitline swing when sae fires, one column slice" $run \
+    write_plot $out_folder tap_swings "Bitline swing at the cut-off, one column slice" $run \
         [panel 80 50 520 200 $corners [list [list "tap1" "#b8431d" [by_corner $taps tap1_swing_mv]] \
              [list "tap2" "#1f5fa8" [by_corner $taps tap2_swing_mv]]] mV]
 
