@@ -17,13 +17,11 @@ netlists:
 	@mkdir -p build/generated
 	tclsh scripts/gen_array.tcl build/generated/sram_array.spice
 	tclsh scripts/gen_core.tcl build/generated/cupsenseram_core.spice
-	tclsh scripts/gen_slice.tcl build/generated/column_slice.inc
 	tclsh scripts/gen_macro_harness.tcl build/generated/macro_harness.inc build/generated/macro_preset.svh
 	tclsh scripts/gen_column_stimulus.tcl build/generated/column_stimulus.inc build/generated/column_reads.txt \
 	    build/generated/column_both_stimulus.inc build/generated/column_both_reads.txt
 	cmp build/generated/sram_array.spice spice/sram_array.spice
 	cmp build/generated/cupsenseram_core.spice spice/cupsenseram_core.spice
-	cmp build/generated/column_slice.inc benches/column_slice.inc
 	cmp build/generated/macro_harness.inc benches/macro_harness.inc
 	cmp build/generated/macro_preset.svh tb/macro_preset.svh
 	cmp build/generated/column_stimulus.inc benches/column_stimulus.inc
@@ -34,7 +32,6 @@ netlists:
 generate:
 	tclsh scripts/gen_array.tcl spice/sram_array.spice
 	tclsh scripts/gen_core.tcl spice/cupsenseram_core.spice
-	tclsh scripts/gen_slice.tcl benches/column_slice.inc
 	tclsh scripts/gen_macro_harness.tcl benches/macro_harness.inc tb/macro_preset.svh
 	tclsh scripts/gen_column_stimulus.tcl benches/column_stimulus.inc benches/column_reads.txt \
 	    benches/column_both_stimulus.inc benches/column_both_reads.txt
@@ -109,7 +106,7 @@ SPEC ?= build/signoff/cupsenseram/spec
 RUN ?= sign-off run in build/
 plots:
 	tclsh scripts/plot_figures.tcl $(SPEC) "$(RUN)" build/plots
-	cp build/plots/energy_access.png build/plots/tap_swings.png build/plots/read_waveforms.png build/plots/sa_offsets.png doc/
+	cp build/plots/energy_access.png build/plots/tap_swings.png build/plots/sa_offsets.png doc/
 
 pending:
 	@echo "== signoff/pending"

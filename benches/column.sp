@@ -12,7 +12,7 @@ column: calibration by the controller rule, then every word read once on one col
 
 .control
 set num_threads=1
-save clk q bl blb sel xs.pge xs.xcol.pg_s_b xs.xcol.pg_l_b
+save clk q bl blb sel xs.sae
 tran 1n $&stop_time
 
 * CALIBRATION RULE
@@ -29,9 +29,7 @@ end
 
 set wr_singlescale
 set wr_vecnames
-let pge = v(xs.pge)
-let pgs = v(xs.xcol.pg_s_b)
-let pgl = v(xs.xcol.pg_l_b)
-wrdata column_wave.txt clk q bl blb sel pge pgs pgl
+let sae = v(xs.sae)
+wrdata column_wave.txt clk q bl blb sae sel
 .endc
 .end

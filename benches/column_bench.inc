@@ -27,8 +27,8 @@ xs clk en we cal a0 a1 a2 a3 d sel q bl blb vdd vss column_slice
 
 * INITIAL STATE
 * Words hold word mod 2 (word 15 is written by the calibration), the
-* replica and full-row cells hold 0, one node of each amplifier starts at
-* 0 V and the output latch holds q low. Only the low node of each cell is set.
+* replica and full-row cells hold 0, and the two amplifiers start apart.
+* Only the low node of each latch is set.
 .ic v(xs.xc0.q)=0 v(xs.xc1.qb)=0 v(xs.xc2.q)=0 v(xs.xc3.qb)=0
 .ic v(xs.xc4.q)=0 v(xs.xc5.qb)=0 v(xs.xc6.q)=0 v(xs.xc7.qb)=0
 .ic v(xs.xc8.q)=0 v(xs.xc9.qb)=0 v(xs.xc10.q)=0 v(xs.xc11.qb)=0
@@ -40,7 +40,7 @@ xs clk en we cal a0 a1 a2 a3 d sel q bl blb vdd vss column_slice
 .ic v(xs.xrepc5.q)=0 v(xs.xrepc6.q)=0 v(xs.xrepc7.q)=0 v(xs.xrepc8.q)=0 v(xs.xrepc9.q)=0
 .ic v(xs.xrepc10.q)=0 v(xs.xrepc11.q)=0 v(xs.xrepc12.q)=0 v(xs.xrepc13.q)=0 v(xs.xrepc14.q)=0
 .ic v(xs.xrepc15.q)=0
-.ic v(xs.xcol.s_out)=0 v(xs.xcol.l_out)=0 v(xs.xcol.qi)=0
+.ic v(xs.xcol.s_outb)=0 v(xs.xcol.l_out)=0
 
 .include ../spice/colread.spice
 .include column_slice.inc

@@ -105,35 +105,35 @@ xrepc13 repbl13 repblb13 wl_rep vdd_a 0 sram_cell
 xw5c14 vdd_x vdd_x wl5 vdd_a 0 sram_cell
 xrepc14 repbl14 repblb14 wl_rep vdd_a 0 sram_cell
 xrepc15 repbl15 repblb15 wl_rep vdd_a 0 sram_cell
-cwl5 wl5 0 14.8f
-cwlrep wl_rep 0 14.8f
-cwl0 wl0 0 32.1f
-cwl1 wl1 0 32.1f
-cwl2 wl2 0 32.1f
-cwl3 wl3 0 32.1f
-cwl4 wl4 0 32.1f
-cwl6 wl6 0 32.1f
-cwl7 wl7 0 32.1f
-cwl8 wl8 0 32.1f
-cwl9 wl9 0 32.1f
-cwl10 wl10 0 32.1f
-cwl11 wl11 0 32.1f
-cwl12 wl12 0 32.1f
-cwl13 wl13 0 32.1f
-cwl14 wl14 0 32.1f
-cwl15 wl15 0 32.1f
+cwl5 wl5 0 50.2f
+cwlrep wl_rep 0 50.2f
+cwl0 wl0 0 64.3f
+cwl1 wl1 0 64.3f
+cwl2 wl2 0 64.3f
+cwl3 wl3 0 64.3f
+cwl4 wl4 0 64.3f
+cwl6 wl6 0 64.3f
+cwl7 wl7 0 64.3f
+cwl8 wl8 0 64.3f
+cwl9 wl9 0 64.3f
+cwl10 wl10 0 64.3f
+cwl11 wl11 0 64.3f
+cwl12 wl12 0 64.3f
+cwl13 wl13 0 64.3f
+cwl14 wl14 0 64.3f
+cwl15 wl15 0 64.3f
 
 * GLOBAL LINES
 * Loads of the other 15 columns and the line wire, as in the column slice.
 * The lines that switch in every read return through vline, which gives
 * their charge.
-cpch pch_b line 132.5f
-cpge pge line 123.7f
-csae sae line 106.4f
+cpch pch_b line 206f
+cpge pge line 217f
+csae sae line 421f
 vline line 0 0
-cwde wde 0 47.1f
-ccal cal_l 0 69.6f
-cwclk wclk 0 47.1f
+cwde wde 0 160f
+ccal cal_l 0 175f
+cwclk wclk 0 92f
 cclk clk 0 10f
 
 * LONE CELL
@@ -152,23 +152,20 @@ xcell cbl cblb cwl vdd_x 0 sram_cell
 .ic v(xrepc8.q)=0 v(xrepc9.q)=0 v(xrepc10.q)=0 v(xrepc11.q)=0 v(xrepc12.q)=0 v(xrepc13.q)=0 v(xrepc14.q)=0 v(xrepc15.q)=0
 .ic v(xtc.xfa.s)=0 v(xtc.xfw.s)=0 v(xtc.xfc.s)=0
 .ic v(xrd.xf0.s)=0 v(xrd.xf1.s)=0 v(xrd.xf2.s)=0 v(xrd.xf3.s)=0
-.ic v(xcell.q)=0 v(xcol.s_out)=0 v(xcol.l_out)=0 v(xcol.qi)=0
+.ic v(xcell.q)=0 v(xcol.s_outb)=0 v(xcol.l_out)=0
 
 .control
 set num_threads=1
 * Truncation control at 1, as in the taps bench, keeps the tap1 window
 * within a few picoseconds.
 option trtol=1
-save vdd_t clk bl blb sae pge wl5 q xcol.s_out xcol.s_outb xcol.l_out xcol.l_outb xcol.pg_s_b xcol.pg_l_b
+save vdd_t clk bl blb sae wl5 q xcol.s_out xcol.s_outb xcol.l_out xcol.l_outb
 + i(vtim) i(vdec) i(vcol) i(varr) i(vwrd) i(vline) i(vcbl)
 tran 50p 42n
 
-* THRESHOLDS
-* An amplifier samples the bitlines when its pass-gate enable is within a
-* PMOS threshold of vdd, taken as 0.8 of vdd at every corner.
+* THRESHOLD
 meas tran supply find v(vdd_t) at=1n
 let half = supply/2
-let cut = 0.8*supply
 
 * EDGES
 meas tran tclk1 when v(clk)=$&half rise=1
@@ -178,25 +175,13 @@ meas tran tclk4 when v(clk)=$&half rise=4
 meas tran twl1 when v(wl5)=$&half rise=1
 meas tran twl3 when v(wl5)=$&half rise=2
 meas tran twlc3 when v(wl5)=$&half fall=2
-
-* CUT-OFF
-* Each read's amplifier is cut from the bitlines as its pass-gate enable
-* rises after pge falls. The enables are taken from pge's fall on, because
-* the other amplifier's enable can dip while cal_l or sel settles at the
-* start of a read.
-meas tran tpge1 when v(pge)=$&half fall=1
-meas tran tpge2 when v(pge)=$&half fall=2
-meas tran tpge3 when v(pge)=$&half fall=3
-let from1 = tpge1 - 0.3n
-let from2 = tpge2 - 0.3n
-let from3 = tpge3 - 0.3n
-meas tran tcut1 when v(xcol.pg_s_b)=$&cut rise=1 td=$&from1
-meas tran tcut2 when v(xcol.pg_l_b)=$&cut rise=1 td=$&from2
-meas tran tcut3 when v(xcol.pg_s_b)=$&cut rise=1 td=$&from3
+meas tran tsae1 when v(sae)=$&half rise=1
+meas tran tsae2 when v(sae)=$&half rise=2
+meas tran tsae3 when v(sae)=$&half rise=3
 
 * SWING
 let diff = abs(v(bl)-v(blb))
-meas tran swing3 find diff at=$&tcut3
+meas tran swing3 find diff at=$&tsae3
 meas tran close3 find diff at=$&twlc3
 
 * DECISIONS
@@ -204,8 +189,8 @@ meas tran close3 find diff at=$&twlc3
 * the first small read at tap2 (3).
 let lmin = (v(xcol.l_out)+v(xcol.l_outb)-abs(v(xcol.l_out)-v(xcol.l_outb)))/2
 let smin = (v(xcol.s_out)+v(xcol.s_outb)-abs(v(xcol.s_out)-v(xcol.s_outb)))/2
-meas tran tlarge when lmin=$&half fall=1 td=$&tcut2
-meas tran tsmall when smin=$&half fall=1 td=$&tcut3
+meas tran tlarge when lmin=$&half fall=1 td=$&tsae2
+meas tran tsmall when smin=$&half fall=1 td=$&tsae3
 meas tran tq2 when v(q)=$&half cross=1 td=$&tlarge
 meas tran tq3 when v(q)=$&half cross=1 td=$&tsmall
 
@@ -229,11 +214,11 @@ meas tran qline3 integ iline from=$&tclk3 to=$&tclk4
 * Times in ns, current in uA, charge in fC; source currents flow into the
 * positive node, so a supply's charge is negated.
 let t_clk_wl = 1e9*(twl3-tclk3)
-let t_wl_tap1 = 1e9*(tcut1-twl1)
-let t_wl_tap2 = 1e9*(tcut3-twl3)
-let t_cut_close = 1e9*(twlc3-tcut3)
-let t_small = 1e9*(tsmall-tcut3)
-let t_large = 1e9*(tlarge-tcut2)
+let t_wl_tap1 = 1e9*(tsae1-twl1)
+let t_wl_tap2 = 1e9*(tsae3-twl3)
+let t_sae_close = 1e9*(twlc3-tsae3)
+let t_small = 1e9*(tsmall-tsae3)
+let t_large = 1e9*(tlarge-tsae2)
 let t_q_small = 1e9*(tq3-tsmall)
 let t_q_large = 1e9*(tq2-tlarge)
 let t_access = 1e9*(tq3-tclk3)
@@ -251,7 +236,7 @@ let q_line3 = 0.5e15*qline3
 echo "block t_clk_wl_ns $&t_clk_wl"
 echo "block t_wl_tap1_ns $&t_wl_tap1"
 echo "block t_wl_tap2_ns $&t_wl_tap2"
-echo "block t_cut_close_ns $&t_cut_close"
+echo "block t_sae_close_ns $&t_sae_close"
 echo "block t_small_resolve_ns $&t_small"
 echo "block t_large_resolve_ns $&t_large"
 echo "block t_q_small_ns $&t_q_small"

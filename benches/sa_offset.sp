@@ -7,7 +7,7 @@ vvdd vdd 0 dc {vdd}
 * BITLINES
 * Each side is a 15 kOhm cell-like source into 45 fF of bitline. The search alters
 * vdp and vdn to set the difference around a common level 200 mV below vdd.
-vcm cm 0 pwl(0 {vdd} 2.1n {vdd} 2.2n {vdd-0.2})
+vcm cm 0 pwl(0 {vdd} 6.2n {vdd} 6.3n {vdd-0.2})
 vdp sbl cm dc 0
 vdn sblb cm dc 0
 rbl sbl bl 15k
@@ -16,21 +16,19 @@ cbl bl 0 45f
 cblb blb 0 45f
 
 * CONTROLS
-* The order is the one timing_ctrl gives a read. pch_b rises, pge opens the
-* selected amplifier's pass gates for 4 ns (about six source time constants)
-* and falls, and sae rises 200 ps after pge falls. The large amplifier's
-* pass-gate enable reaches 0.8 of vdd up to 165 ps after pge falls (ss_cold),
-* so 150 ps turned its tail on first there; 200 ps leaves 37 ps or more at
-* every corner. sae falls before pch_b does, because the node precharge has
-* no series switch. sae stays high for 6 ns, about 20 regeneration time
-* constants of the large amplifier at ss_cold, so that the last bisection
-* steps, tens of microvolts from the threshold, resolve: with 3 ns the
-* extracted large amplifier left q at 0.28 of vdd 0.2 mV from its threshold
-* at ss_cold. q is read 0.8 ns after the precharge, once the output latch
-* has settled.
-vpch npch 0 pwl(0 0 2n 0 2.1n {vdd} 12.6n {vdd} 12.7n 0)
-vpge npge 0 pwl(0 0 2.1n 0 2.2n {vdd} 6.1n {vdd} 6.2n 0)
-vsae nsae 0 pwl(0 0 6.3n 0 6.4n {vdd} 12.35n {vdd} 12.45n 0)
+* pch_b stays low for 6 ns so that the node precharge (two hvt devices in series)
+* restores the node that starts at 0 V. After 1 ns on the schematic, and 3 ns on
+* the extracted block, the large amplifier's nodes were still 0.3 to 0.7 V apart
+* at tt, and this difference, shared onto the bitlines, still offset them by
+* 0.6 mV and 9 mV when sae fired.
+* pge opens the pass gates for 4 ns, about six source time constants, before sae fires.
+* sae stays high for 6 ns, about 20 regeneration time constants of the large amplifier
+* at fs_cold, so that the last bisection step (25 uV a side) resolves before the output
+* latch lets go. With a 2 ns window an input below about 1.3 mV left both amplifier
+* nodes near 0.7 V, and the output latch then decided by its own race.
+vpch npch 0 pwl(0 0 6n 0 6.1n {vdd} 16.4n {vdd} 16.5n 0)
+vpge npge 0 pwl(0 0 6.2n 0 6.3n {vdd} 10.2n {vdd} 10.3n 0)
+vsae nsae 0 pwl(0 0 10.2n 0 10.3n {vdd} 16.2n {vdd} 16.3n 0)
 vsel nsel 0 dc 0
 vcal ncal 0 dc 0
 rpch npch pch_b 2k
@@ -48,17 +46,14 @@ cq q 0 10f
 .option bypass=1
 
 * POWER-UP STATE
-* One node of each amplifier starts at 0 V, so that the node precharge must
-* restore it. The output latch starts with q low: its inputs load the
-* amplifier's nodes by its state, so the offset found is the one after a
-* read of 0.
-.ic v(xcol.s_out)=0 v(xcol.l_out)=0 v(xcol.qi)=0
+* Amplifier nodes start unequal so that their own precharge must restore them.
+.ic v(xcol.qi)=0 v(xcol.l_out)=0 v(xcol.s_outb)=0
 
 .control
 set num_threads=1
 save q
 let sa_tstep = 20p
-let sa_tstop = 13.5n
+let sa_tstop = 17n
 .include sa_offset_search.inc
 .endc
 .end

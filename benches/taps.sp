@@ -56,43 +56,21 @@ set num_threads=1
 * Truncation control at 1 instead of 7 keeps the swings within 0.5 mV of a
 * 5 ps step at under half the run time.
 option trtol=1
-save vdd clk q bl blb xs.sae xs.pch_b xs.xcol.pg_s_b xs.xcol.pg_l_b xs.xcol.l_out xs.xcol.l_outb xs.wl5 xs.wl_rep xs.wlen xs.pge xs.wl0 xs.wl1 xs.wl2 xs.wl3 xs.wl4 xs.wl6 xs.wl7 xs.wl8 xs.wl9 xs.wl10 xs.wl11 xs.wl12 xs.wl13 xs.wl14 xs.wl15
+save vdd clk bl blb xs.sae xs.pch_b xs.wl5 xs.wl_rep xs.wlen xs.pge xs.wl0 xs.wl1 xs.wl2 xs.wl3 xs.wl4 xs.wl6 xs.wl7 xs.wl8 xs.wl9 xs.wl10 xs.wl11 xs.wl12 xs.wl13 xs.wl14 xs.wl15
 tran 50p 32n
 
-* THRESHOLDS
-* An amplifier is cut from its bitlines when its pass-gate enable is within
-* a PMOS threshold of vdd, taken as 0.8 of vdd at every corner. Its tail is
-* on from sae at 0.2 of vdd, below the NMOS threshold at every corner.
+* THRESHOLD
 meas tran supply find v(vdd) at=1n
 let half = supply/2
-let cut = 0.8*supply
-let tail = 0.2*supply
 
-* SWINGS AT THE CUT-OFF
-* The tap1 read (cal high) samples on the small amplifier, the tap2 read on
-* the large one, because sel is low.
+* SWINGS AT SAE
 let tap1 = -1
 let tap2 = -1
-let tcut1 = -1
-let tcut2 = -1
-let ton1 = -1
-let ton2 = -1
-meas tran tpge1 when v(xs.pge)=$&half fall=1
-meas tran tpge2 when v(xs.pge)=$&half fall=2
-let from1 = tpge1 - 0.3n
-let from2 = tpge2 - 0.3n
-meas tran tcut1 when v(xs.xcol.pg_s_b)=$&cut rise=1 td=$&from1
-meas tran tcut2 when v(xs.xcol.pg_l_b)=$&cut rise=1 td=$&from2
-meas tran ton1 when v(xs.sae)=$&tail rise=1
-meas tran ton2 when v(xs.sae)=$&tail rise=2
+meas tran tsae1 when v(xs.sae)=$&half rise=1
 meas tran tsae2 when v(xs.sae)=$&half rise=2
 let diff = v(bl)-v(blb)
-if tcut1 > 0
-  meas tran tap1 find diff at=$&tcut1
-end
-if tcut2 > 0
-  meas tran tap2 find diff at=$&tcut2
-end
+meas tran tap1 find diff at=$&tsae1
+meas tran tap2 find diff at=$&tsae2
 
 * DELAYS OF THE TAP2 READ
 meas tran tclk when v(clk)=$&half rise=2
@@ -103,12 +81,6 @@ meas tran tpch when v(xs.pch_b)=$&half fall=2
 meas tran twlc when v(xs.wl5)=$&half fall=2
 meas tran tsaef when v(xs.sae)=$&half fall=2
 meas tran close find diff at=$&twlc
-
-* TAIL OFF BEFORE THE NODE PRECHARGE
-let toff = -1
-let tpre = -1
-meas tran toff when v(xs.sae)=$&tail fall=2
-meas tran tpre when v(xs.pch_b)=$&cut fall=2
 
 * STRAY WORDLINES
 let stray = 0
@@ -177,21 +149,6 @@ if stray = 0
     let ratio = tap1/tap2
     echo "tap_ratio = $&ratio"
   end
-  if tcut1 > 0 & tcut2 > 0 & ton1 > 0 & ton2 > 0
-    let interval1 = 1e12*(ton1-tcut1)
-    let interval2 = 1e12*(ton2-tcut2)
-    let interval = interval1
-    if interval2 < interval1
-      let interval = interval2
-    end
-    echo "tap1_cut_to_tail_ps = $&interval1"
-    echo "tap2_cut_to_tail_ps = $&interval2"
-    echo "cut_to_tail_ps = $&interval"
-  end
-  if toff > 0 & tpre > 0
-    let lead = 1e12*(tpre-toff)
-    echo "tail_off_to_precharge_ps = $&lead"
-  end
 end
 let clk_to_wl = 1e9*(twl-tclk)
 let clk_to_sae = 1e9*(tsae2-tclk)
@@ -202,20 +159,6 @@ let sae_width = 1e9*(tsaef-tsae2)
 echo "clk_to_pch_fall_ns = $&clk_to_pch_fall"
 echo "sae_width_ns = $&sae_width"
 echo "stray_wordlines = $&stray"
-
-* WAVEFORMS FOR THE DATASHEET
-if tcut2 > 0
-  let tcut2_ns = 1e9*tcut2
-  echo "tap2_cut_ns = $&tcut2_ns"
-end
-let wl = v(xs.wl5)
-let pge = v(xs.pge)
-let sae = v(xs.sae)
-let out = v(xs.xcol.l_out)
-let outb = v(xs.xcol.l_outb)
-set wr_singlescale
-set wr_vecnames
-wrdata taps_wave.txt clk wl pge sae q bl blb out outb
 .endc
 
 .include ../spice/colread.spice

@@ -1,160 +1,215 @@
-# Rows of devices alternate with channels of horizontal metal2 tracks, top
-# to bottom. A row's gates face one channel (side t: the one above, b: the
-# one below) and its source and drain strips the other; a terminal drops on
-# metal1 straight to the nearest track of its net in that channel. Every row
-# that touches an amplifier node is mirror-symmetric about x = 2.9 with out
-# on the left and outb on the right.
+# Draws colread, one column of the read path, from the kit's device generators.
+#
+# Usage, from the project root:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/colread.tcl
+# writes build/layout/colread.mag and one cell a device size beside it.
 
 set root [file normalize [file dirname [info script]]/..]
-source $root/scripts/column_pitch.tcl
 set out $root/build/layout
 file mkdir $out
 cd $out
 snap internal
 
-set W 5.8            ;# drawn width; globals, wells and vdd/vss reach both edges
-set pitch 0.42       ;# metal2 track pitch (0.28 wide tracks, 0.14 apart)
-set edge 0.40        ;# track centre to the metal1 of the rows around a channel
-set globals {pch_b pge sae cal_l vdd vss}
-
-# Vertical slots (um), 0.64 apart so that via pads on neighbouring slots clear:
-#   0.34 l_out (metal4) | 0.98 s_out | 1.62 select (metal4) | 2.26 bl (metal4), qbi
-#   2.9 q (metal3), pg_l_b (metal4), tails and pg_s_b (metal1)
-#   3.54 blb (metal4), qi | 4.18 select (metal4) | 4.82 s_outb | 5.46 l_outb (metal4)
-# sel_s_b starts in the left select slot and sel_s in the right one; they
-# swap sides in channels 7 and 14 (SELECT LINES). pch_b has no vertical: every
-# device on it faces channel 7.
-
-# STACK, TOP TO BOTTOM
-# chan {track ...}: each track a list of nets that share its height.
-# row KIND SIDE TAPS {device ...}: device {name type w l cx {strip nets, left
-# to right} gate}; type n, p or ph (hvt). Dummies have every terminal on vss.
-set stack {
-    chan {{vdd} {l_outb} {vdd} {l_out} {vdd} {pg_l_b}}
-    row p t {2.9} {
-        {xsal/XPL   p  1.0  0.3  0.85 {vdd l_out}  l_outb}
-        {xsal/XPGL  p  0.84 0.15 2.0  {l_out bl}   pg_l_b}
-        {xsal/XPGR  p  0.84 0.15 3.8  {blb l_outb} pg_l_b}
-        {xsal/XPR   p  1.0  0.3  4.95 {l_outb vdd} l_out}
+# ROWS, TOP TO BOTTOM
+# Each row holds one device kind, p (with hvt) or n, and lists its devices from
+# left to right as {name type w l left gate right}; type n, p or ph (hvt).
+# Dummies (dum) have every terminal on vss. The large amplifier sits at the top
+# under the bitline row, the output latch's input gates in the middle and the
+# small amplifier below them, so each amplifier's nodes stay within a few rows.
+set rows {
+    n {
+        {xsel/XNGS2   n  0.42 0.15 vss     sel_s   xsel/ngs}
+        {xsel/XNGS1   n  0.42 0.15 xsel/ngs pge    pg_s_b}
+        {xsel/XNES2   n  0.42 0.15 vss     sel_s   xsel/nes}
+        {xsel/XNES1   n  0.42 0.15 xsel/nes sae    xsel/sae_s_b}
+        {xsel/XNIS    n  0.5  0.15 vss     xsel/sae_s_b sae_s}
+        {xsel/XNO1    n  0.42 0.15 xsel/sel_s_b sel vss}
+        {xsel/XNO2    n  0.42 0.15 vss     cal_l   xsel/sel_s_b}
+        {xsel/XNS     n  0.42 0.15 sel_s   xsel/sel_s_b vss}
+        {xsel/XNIL    n  1.0  0.15 sae_l   xsel/sae_l_b vss}
+        {xsel/XNEL1   n  0.42 0.15 xsel/sae_l_b sae xsel/nel}
+        {xsel/XNEL2   n  0.42 0.15 xsel/nel xsel/sel_s_b vss}
+        {xsel/XNGL1   n  0.42 0.15 pg_l_b  pge     xsel/ngl}
+        {xsel/XNGL2   n  0.42 0.15 xsel/ngl xsel/sel_s_b vss}
     }
-    chan {{vdd} {bl blb} {l_out l_outb} {vss} {l_outb} {vss} {l_out} {vss}}
-    row n t {} {
-        {xsal/dum1  n  1.0  0.5  0.875 {vss vss}   vss}
-        {xsal/XNL1  n  1.0  0.5  2.225 {l_out tail_l} l_outb}
-        {xsal/XNR1  n  1.0  0.5  3.575 {tail_l l_outb} l_out}
-        {xsal/dum2  n  1.0  0.5  4.925 {vss vss}   vss}
+    p {
+        {xsel/XPGS2   ph 0.42 0.15 vdd     sel_s   pg_s_b}
+        {xsel/XPGS1   p  0.42 0.15 pg_s_b  pge     vdd}
+        {xsel/XPES2   ph 0.42 0.15 vdd     sel_s   xsel/sae_s_b}
+        {xsel/XPES1   ph 0.42 0.15 xsel/sae_s_b sae vdd}
+        {xsel/XPIS    p  1.0  0.15 vdd     xsel/sae_s_b sae_s}
+        {xsel/XPO1    ph 0.84 0.15 vdd     sel     xsel/no}
+        {xsel/XPO2    ph 0.84 0.15 xsel/no cal_l   xsel/sel_s_b}
+        {xsel/XPS     ph 0.84 0.15 vdd     xsel/sel_s_b sel_s}
+        {xsel/XPIL    p  2.0  0.15 sae_l   xsel/sae_l_b vdd}
+        {xsel/XPEL1   ph 0.42 0.15 vdd     sae     xsel/sae_l_b}
+        {xsel/XPEL2   ph 0.42 0.15 xsel/sae_l_b xsel/sel_s_b vdd}
+        {xsel/XPGL1   p  0.42 0.15 vdd     pge     pg_l_b}
+        {xsel/XPGL2   ph 0.42 0.15 pg_l_b  xsel/sel_s_b vdd}
     }
-    chan {{vss} {l_out tail_l l_outb} {vss} {l_out} {vss} {l_outb} {vss}}
-    row n b {} {
-        {xsal/dum3  n  1.0  0.5  0.875 {vss vss}   vss}
-        {xsal/XNR2  n  1.0  0.5  2.225 {l_outb tail_l} l_out}
-        {xsal/XNL2  n  1.0  0.5  3.575 {tail_l l_out} l_outb}
-        {xsal/dum4  n  1.0  0.5  4.925 {vss vss}   vss}
+    p {
+        {xsas/XPSL    p  0.84 0.15 vdd     sae_s   xsas/npl}
+        {xsas/XPPL    p  0.84 0.15 xsas/npl pch_b  s_out}
+        {xsas/XPPR    p  0.84 0.15 s_outb  pch_b   xsas/npr}
+        {xsas/XPSR    p  0.84 0.15 xsas/npr sae_s  vdd}
+        {xpre/XPBL    ph 0.5  0.15 vdd     pch_b   bl}
+        {xpre/XPEQ    ph 0.42 0.15 bl      pch_b   blb}
+        {xpre/XPBLB   ph 0.5  0.15 blb     pch_b   vdd}
+        {xsal/XPSL    p  0.84 0.15 vdd     sae_l   xsal/npl}
+        {xsal/XPPL    p  0.84 0.15 xsal/npl pch_b  l_out}
+        {xsal/XPPR    p  0.84 0.15 l_outb  pch_b   xsal/npr}
+        {xsal/XPSR    p  0.84 0.15 xsal/npr sae_l  vdd}
     }
-    chan {{l_out l_outb} {vss} {tail_l} {ts_l ts_s} {tail_s}}
-    row n b {} {
-        {xsal/XNS   n  2.0  0.15 1  {vss ts_l}   sel_s_b}
-        {xsal/XNT   n  2.0  0.15 2  {ts_l tail_l} sae}
-        {xsas/XNT   n  0.84 0.15 3.8  {tail_s ts_s} sae}
-        {xsas/XNS   n  0.84 0.15 4.8  {ts_s vss}   sel_s}
+    p {
+        {xsas/XPGL    p  0.42 0.15 bl      pg_s_b  s_out}
+        {xsas/XPL     p  0.42 0.15 vdd     s_outb  s_out}
+        {xsas/XPR     p  0.42 0.15 s_outb  s_out   vdd}
+        {xsas/XPGR    p  0.42 0.15 s_outb  pg_s_b  blb}
+        {xsal/XPGL    p  0.84 0.15 bl      pg_l_b  l_out}
+        {xsal/XPL1    p  0.5  0.3  vdd     l_outb  l_out}
+        {xsal/XPR1    p  0.5  0.3  l_outb  l_out   vdd}
+        {xsal/XPR2    p  0.5  0.3  vdd     l_out   l_outb}
+        {xsal/XPL2    p  0.5  0.3  l_out   l_outb  vdd}
+        {xsal/XPGR    p  0.84 0.15 l_outb  pg_l_b  blb}
     }
-    chan {{sel_s_b sel_s} {sae} {s_out s_outb} {vss}}
-    row n t {} {
-        {xsas/dum3  n  0.5  0.4  1.025 {vss vss}   vss}
-        {xsas/XNR2  n  0.5  0.4  2.275 {s_outb tail_s} s_out}
-        {xsas/XNL2  n  0.5  0.4  3.525 {tail_s s_out} s_outb}
-        {xsas/dum4  n  0.5  0.4  4.775 {vss vss}   vss}
+    n {
+        {xsas/dum1    n  0.5  0.4  vss     vss     vss}
+        {xsas/XNL1    n  0.5  0.4  s_out   s_outb  xsas/tail}
+        {xsas/XNR1    n  0.5  0.4  xsas/tail s_out s_outb}
+        {xsas/XNR2    n  0.5  0.4  s_outb  s_out   xsas/tail}
+        {xsas/XNL2    n  0.5  0.4  xsas/tail s_outb s_out}
+        {xsas/dum2    n  0.5  0.4  vss     vss     vss}
+        {xsal/dum1    n  1.0  0.5  vss     vss     vss}
+        {xsal/XNL1    n  1.0  0.5  l_out   l_outb  xsal/tail}
+        {xsal/XNR1    n  1.0  0.5  xsal/tail l_out l_outb}
+        {xsal/XNR2    n  1.0  0.5  l_outb  l_out   xsal/tail}
+        {xsal/XNL2    n  1.0  0.5  xsal/tail l_outb l_out}
+        {xsal/dum2    n  1.0  0.5  vss     vss     vss}
     }
-    chan {{vss} {s_outb} {s_out} {vss} {tail_s} {s_out s_outb}}
-    row n b {} {
-        {xsas/dum1  n  0.5  0.4  1.025 {vss vss}   vss}
-        {xsas/XNL1  n  0.5  0.4  2.275 {s_out tail_s} s_outb}
-        {xsas/XNR1  n  0.5  0.4  3.525 {tail_s s_outb} s_out}
-        {xsas/dum2  n  0.5  0.4  4.775 {vss vss}   vss}
+    n {
+        {xsas/XNT     n  0.84 0.15 vss     sae_s   xsas/tail}
+        {xlat/XNA2    n  0.42 0.15 vss     s_out   xlat/na1}
+        {xlat/XNA1    n  0.42 0.15 xlat/na1 sel_s  xlat/fa}
+        {xlat/XNB1    n  0.42 0.15 xlat/fb sel_s   xlat/nb1}
+        {xlat/XNB2    n  0.42 0.15 xlat/nb1 s_outb vss}
+        {xlat/XNSI    n  0.42 0.15 xlat/sel_s_b sel_s vss}
+        {xlat/XNA4    n  0.42 0.15 vss     l_out   xlat/na2}
+        {xlat/XNA3    n  0.42 0.15 xlat/na2 xlat/sel_s_b xlat/fa}
+        {xlat/XNB3    n  0.42 0.15 xlat/fb xlat/sel_s_b xlat/nb2}
+        {xlat/XNB4    n  0.42 0.15 xlat/nb2 l_outb vss}
+        {xsal/XNT1    n  1.0  0.15 vss     sae_l   xsal/tail}
+        {xsal/XNT2    n  1.0  0.15 xsal/tail sae_l vss}
     }
-    chan {{vss} {s_outb} {s_out} {vss} {bl l_outb} {vdd} {blb l_out}}
-    row p b {} {
-        {xsal/XPPL  p  0.42 0.15 0.7  {l_out vdd}  pch_b}
-        {xpre/XPBL  ph 0.5  0.15 1.8  {vdd bl}     pch_b}
-        {xpre/XPEQ  ph 0.42 0.15 2.9  {bl blb}     pch_b}
-        {xpre/XPBLB ph 0.5  0.15 4.0  {blb vdd}    pch_b}
-        {xsal/XPPR  p  0.42 0.15 5.1  {vdd l_outb} pch_b}
+    p {
+        {xlat/XPA2    ph 0.84 0.15 vdd     s_out   xlat/pa1}
+        {xlat/XPA1    ph 0.84 0.15 xlat/pa1 sel_s  vdd}
+        {xlat/XPB1    ph 0.84 0.15 vdd     sel_s   xlat/pb1}
+        {xlat/XPB2    ph 0.84 0.15 xlat/pb1 s_outb vdd}
+        {xlat/XPSI    ph 0.42 0.15 vdd     sel_s   xlat/sel_s_b}
+        {xlat/XPA4    ph 0.84 0.15 xlat/pa1 l_out  xlat/fa}
+        {xlat/XPA3    ph 0.84 0.15 xlat/fa xlat/sel_s_b xlat/pa1}
+        {xlat/XPB3    ph 0.84 0.15 xlat/pb1 xlat/sel_s_b xlat/fb}
+        {xlat/XPB4    ph 0.84 0.15 xlat/fb l_outb  xlat/pb1}
     }
-    chan {{pch_b} {sel_s} {vdd} {s_outb} {sel_s_b} {s_out} {} {sel_s}}
-    row p t {} {
-        {xsas/XPPL  p  0.42 0.15 0.95 {vdd s_out}  pch_b}
-        {xsas/XPL   p  0.42 0.15 1.95 {s_out vdd}  s_outb}
-        {xsas/XPR   p  0.42 0.15 3.85 {vdd s_outb} s_out}
-        {xsas/XPPR  p  0.42 0.15 4.85 {s_outb vdd} pch_b}
+    p {
+        {xlat/XPSB2   ph 0.42 0.15 vdd     xlat/fb xlat/set_b}
+        {xlat/XPSB1   ph 0.42 0.15 xlat/set_b sae  vdd}
+        {xlat/XPQ1    ph 0.84 0.15 vdd     xlat/set_b qi}
+        {xlat/XPQ2    ph 0.42 0.15 qi      xlat/qbi vdd}
+        {xlat/XPQB2   ph 0.42 0.15 vdd     qi      xlat/qbi}
+        {xlat/XPQB1   ph 0.84 0.15 xlat/qbi xlat/reset_b vdd}
+        {xlat/XPRB1   ph 0.42 0.15 vdd     sae     xlat/reset_b}
+        {xlat/XPRB2   ph 0.42 0.15 xlat/reset_b xlat/fa vdd}
+        {xlat/XPOUT   ph 1.0  0.15 vdd     xlat/qbi q}
     }
-    chan {{s_out s_outb} {vdd} {bl blb}}
-    row p b {} {
-        {xsas/XPGL  p  0.42 0.15 1.95 {s_out bl}   pg_s_b}
-        {xsas/XPGR  p  0.42 0.15 3.85 {blb s_outb} pg_s_b}
+    n {
+        {xlat/XNSB2   n  0.42 0.15 vss     xlat/fb xlat/nsb}
+        {xlat/XNSB1   n  0.42 0.15 xlat/nsb sae    xlat/set_b}
+        {xlat/XNQ2    n  0.64 0.15 vss     xlat/qbi xlat/nq}
+        {xlat/XNQ1    n  0.64 0.15 xlat/nq xlat/set_b qi}
+        {xlat/XNQB2   n  0.64 0.15 vss     qi      xlat/nqb}
+        {xlat/XNQB1   n  0.64 0.15 xlat/nqb xlat/reset_b xlat/qbi}
+        {xlat/XNRB1   n  0.42 0.15 xlat/reset_b sae xlat/nrb}
+        {xlat/XNRB2   n  0.42 0.15 xlat/nrb xlat/fa vss}
+        {xlat/XNOUT   n  0.5  0.15 q       xlat/qbi vss}
     }
-    chan {{pg_s_b} {pg_l_b} {vdd}}
-    row p b {} {
-        {xsel/XPGL2 ph 0.42 0.15 0.9  {vdd pg_l_b} sel_s_b}
-        {xsel/XPGS1 p  1.0  0.15 2.05 {vdd pg_s_b} pge}
-        {xsel/XPGS2 ph 0.42 0.15 3.75 {pg_s_b vdd} sel_s}
-        {xsel/XPGL1 p  1.5  0.15 4.9  {pg_l_b vdd} pge}
-    }
-    chan {{sel_s_b} {sel_s} {pge}}
-    row n t {} {
-        {xsel/XNGL2 n  0.42 0.15 0.95 {vss xsel/ngl} sel_s_b}
-        {xsel/XNGS1 n  0.42 0.15 1.95 {xsel/ngs pg_s_b} pge}
-        {xsel/XNGS2 n  0.42 0.15 3.85 {xsel/ngs vss} sel_s}
-        {xsel/XNGL1 n  0.42 0.15 4.85 {pg_l_b xsel/ngl} pge}
-    }
-    chan {{xsel/ngl} {xsel/ngs} {pg_s_b} {pg_l_b} {vss} {vdd} {qbi qi}}
-    row p b {2.9} {
-        {xlat/XPB1  ph 0.42 0.15 0.95 {vdd qbi}  s_out}
-        {xlat/XPB2  ph 0.42 0.15 1.95 {qbi vdd}  l_out}
-        {xlat/XPA2  ph 0.42 0.15 3.85 {vdd qi}   l_outb}
-        {xlat/XPA1  ph 0.42 0.15 4.85 {qi vdd}   s_outb}
-    }
-    chan {{s_out s_outb} {l_out l_outb}}
-    row n t {} {
-        {xlat/XNB3  n  0.84 0.15 0.95 {vss xlat/nb2} s_out}
-        {xlat/XNB2  n  0.84 0.15 1.95 {xlat/nb2 xlat/nb1} l_out}
-        {xlat/XNA2  n  0.84 0.15 3.85 {xlat/na1 xlat/na2} l_outb}
-        {xlat/XNA3  n  0.84 0.15 4.85 {xlat/na2 vss} s_outb}
-    }
-    chan {{vss} {xlat/nb2 xlat/na2} {xlat/nb1 xlat/na1} {qbi qi} {q}}
-    row n b {0.45 5.35} {
-        {xlat/XNB1  n  0.84 0.15 1.3  {qbi xlat/nb1} qi}
-        {xlat/XNOUT n  0.5  0.15 2.9  {q vss}    qbi}
-        {xlat/XNA1  n  0.84 0.15 4.5  {xlat/na1 qi} qbi}
-    }
-    chan {{qi} {qbi} {} {} {sel_s_b} {} {sel_s} {} {sel_s_b}}
-    row p t {0.45 5.35} {
-        {xlat/XPB3  ph 0.42 0.15 1.3  {vdd qbi}  qi}
-        {xlat/XPOUT ph 1.0  0.15 2.9  {q vdd}    qbi}
-        {xlat/XPA3  ph 0.42 0.15 4.5  {qi vdd}   qbi}
-    }
-    chan {{vdd} {qbi qi} {q} {xsel/no} {sel_s_b sel_s} {vdd}}
-    row p b {0.55 5.1} {
-        {xsel/XPO1  ph 0.84 0.15 1.4  {vdd xsel/no} sel}
-        {xsel/XPO2  ph 0.84 0.15 2.4  {xsel/no sel_s_b} cal_l}
-        {xsel/XPS   ph 0.84 0.15 4  {sel_s vdd}   sel_s_b}
-    }
-    chan {{sel} {cal_l} {sel_s_b}}
-    row n t {0.55 5.1} {
-        {xsel/XNO1  n  0.42 0.15 1.4  {vss sel_s_b} sel}
-        {xsel/XNO2  n  0.42 0.15 2.4  {sel_s_b vss} cal_l}
-        {xsel/XNS   n  0.42 0.15 4  {sel_s vss}   sel_s_b}
-    }
-    chan {{sel_s_b sel_s} {vss}}
 }
 
-# DEVICE CELLS
-# One cell a size and gate side, drawn by the kit's generator without guard
-# ring. Its diffusion, strips and gate pad are read back from the saved file.
+set ports {bl blb pch_b pge sae sel cal_l q vdd vss}
+set probed {sae_l sae_s l_out l_outb s_out s_outb qi}
+
+# RULES AND PLACES (um)
+set devgap 0.3       ;# diffusion to diffusion in a row
+set typegap 0.5      ;# between hvt and standard-Vt PMOS
+set tapx 0.2         ;# left edge of the row taps
+set tapw 0.42
+set taph 0.6
+set tapgap 0.4
+set pitch 0.42       ;# metal2 tracks, so that pads on neighbouring tracks clear
+set margin 0.35      ;# track pad to the nearest device metal
+set near 0.40        ;# stubs closer than this must not overlap in height
+set apart 0.54       ;# track end to the next net's track start, pads included
+set m3x0 0.5
+set m3pitch 0.64
+
 proc u {x} { return [expr {round($x * 200.0)}] }
 proc rect {layer x1 y1 x2 y2} {
     box [u [expr {min($x1, $x2)}]] [u [expr {min($y1, $y2)}]] [u [expr {max($x1, $x2)}]] [u [expr {max($y1, $y2)}]]
     paint $layer
 }
+
+# DEVICE CELLS
+# One cell a size, drawn by the kit's generator without guard ring, gate
+# contact on top. Its terminal shapes are read back from the saved file.
+proc device_cell {type w l} {
+    global geometry
+    set name [string map {. p} "${type}_${w}_${l}"]
+    if {[info exists geometry($name)]} { return $name }
+    set gen [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 ph sky130_fd_pr__pfet_01v8_hvt} $type]
+    set par [sky130::${gen}_defaults]
+    dict set par w $w
+    dict set par l $l
+    dict set par guard 0
+    dict set par topc 1
+    dict set par botc 0
+    cellname create $name
+    load $name
+    sky130::${gen}_draw $par
+    save $name
+    set geometry($name) [read_geometry $name.mag]
+    return $name
+}
+
+proc read_geometry {file} {
+    set fd [open $file]
+    set layer ""
+    set diff {}
+    set metal {}
+    set all {}
+    set well {}
+    foreach line [split [read $fd] \n] {
+        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
+        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
+        set r [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
+        if {$layer eq "checkpaint"} continue
+        if {$layer in {ndiff pdiff nmos pmos pmoshvt}} { lappend diff $r }
+        if {$layer eq "metal1"} { lappend metal $r }
+        if {$layer eq "nwell"} { lappend well $r }
+        if {$layer ni {nwell pwell hvtp}} { lappend all $r }
+    }
+    close $fd
+    set d [bbox $diff]
+    lassign $d dx1 dy1 dx2 dy2
+    set s {}; set dr {}; set g {}
+    foreach r $metal {
+        lassign $r x1 y1 x2 y2
+        if {$y1 >= $dy2} { lappend g $r } elseif {$x2 <= 0} { lappend s $r } else { lappend dr $r }
+    }
+    set geo [dict create diff $d source [bbox $s] drain [bbox $dr] gate [bbox $g] extent [bbox $all]]
+    if {[llength $well]} { dict set geo well [bbox $well] }
+    return $geo
+}
+
 proc bbox {rects} {
     set b [lindex $rects 0]
     foreach r $rects {
@@ -165,469 +220,490 @@ proc bbox {rects} {
     }
     return $b
 }
-proc device_cell {type w l side} {
-    global geo
-    set name [string map {. p} "${type}_${w}_${l}_$side"]
-    if {[info exists geo($name)]} { return $name }
-    set gen [dict get {n sky130_fd_pr__nfet_01v8 p sky130_fd_pr__pfet_01v8 ph sky130_fd_pr__pfet_01v8_hvt} $type]
-    set par [sky130::${gen}_defaults]
-    dict set par w $w
-    dict set par l $l
-    dict set par guard 0
-    dict set par topc [expr {$side eq "t"}]
-    dict set par botc [expr {$side eq "b"}]
-    cellname create $name
-    load $name
-    sky130::${gen}_draw $par
-    save $name
-    set fd [open $name.mag]
-    set layer ""
-    foreach k {diff m1 all} { set $k {} }
-    foreach line [split [read $fd] \n] {
-        if {[regexp {^<< (\S+) >>} $line -> layer]} continue
-        if {![regexp {^rect (-?\d+) (-?\d+) (-?\d+) (-?\d+)} $line -> x1 y1 x2 y2]} continue
-        set r [list [expr {$x1 / 200.0}] [expr {$y1 / 200.0}] [expr {$x2 / 200.0}] [expr {$y2 / 200.0}]]
-        if {$layer in {ndiff pdiff nmos pmos pmoshvt}} { lappend diff $r }
-        if {$layer eq "metal1"} { lappend m1 $r }
-        if {$layer ne "checkpaint"} { lappend all $r }
-    }
-    close $fd
-    lassign [bbox $diff] dx1 dy1 dx2 dy2
-    set s {}; set d {}; set g {}
-    foreach r $m1 {
-        lassign $r x1 y1 x2 y2
-        if {$y1 >= $dy2 || $y2 <= $dy1} { lappend g $r } elseif {$x2 <= 0} { lappend s $r } else { lappend d $r }
-    }
-    set geo($name) [dict create diff [bbox $diff] strips [list [bbox $s] [bbox $d]] gate [bbox $g] extent [bbox $all]]
-    return $name
-}
 
-# HEIGHTS
-# Channel tracks are 0.42 apart and 0.40 from the metal1 of the rows on either
-# side. A row's metal1 top and bottom follow from its devices' gate pads and strips.
-set y 0.0
-set chans {}         ;# per channel: list of {y nets}
-set rows {}          ;# per row: kind side taps base devices
-set i 0
-while {$i < [llength $stack]} {
-    set what [lindex $stack $i]
-    if {$what eq "chan"} {
-        set tracks {}
-        set k 0
-        foreach t [lindex $stack [incr i]] {
-            lappend tracks [list [expr {$y - $edge - $k * $pitch}] $t]
-            incr k
-        }
-        lappend chans $tracks
-        set y [expr {$y - 2 * $edge - ($k - 1) * $pitch}]
-    } else {
-        lassign [lrange $stack [expr {$i + 1}] [expr {$i + 4}]] kind side taps devs
-        incr i 4
-        set top -1e9; set bot 1e9
-        foreach dev $devs {
-            lassign $dev name type w l
-            set g $geo([device_cell $type $w $l $side])
-            lassign [dict get $g diff] dx1 dy1 dx2 dy2
-            foreach r [concat [dict get $g strips] [list [dict get $g gate]]] {
-                set top [expr {max($top, [lindex $r 3] - $dy1)}]
-                set bot [expr {min($bot, [lindex $r 1] - $dy1)}]
-            }
-        }
-        set base [expr {$y - $top}]
-        lappend rows [list $kind $side $taps $base $devs [expr {[llength $chans] - 1}]]
-        set y [expr {$base + $bot}]
+proc centre {r} { return [expr {([lindex $r 0] + [lindex $r 2]) / 2.0}] }
+
+foreach {kind list} $rows {
+    foreach dev $list {
+        lassign $dev name type w l
+        device_cell $type $w $l
     }
-    incr i
 }
-set height [expr {-$y}]
 
 cellname create colread
 load colread
 box 0 0 0 0
 
-# DEVICES, TAPS AND WELLS
-# Each device: diffusion centred on cx, bottom on the row's baseline. A
-# terminal is {net x y channel}: y is where its metal1 leaves the device.
-set terms {}
-set wells {}
-foreach r $rows {
-    lassign $r kind side taps base devs above
-    set below [expr {$above + 1}]
-    set ylo 1e9; set yhi -1e9
-    foreach dev $devs {
-        lassign $dev name type w l cx nets gate
-        set cell [device_cell $type $w $l $side]
-        set g $geo($cell)
-        lassign [dict get $g diff] dx1 dy1 dx2 dy2
-        set ox [expr {$cx - ($dx1 + $dx2) / 2.0}]
-        set oy [expr {$base - $dy1}]
-        box [u $ox] [u $oy] [u $ox] [u $oy]
-        getcell $cell child 0 0
-        lassign [dict get $g extent] ex1 ey1 ex2 ey2
-        set ylo [expr {min($ylo, $oy + $ey1)}]
-        set yhi [expr {max($yhi, $oy + $ey2)}]
-        foreach net $nets s [dict get $g strips] {
-            lassign $s x1 y1 x2 y2
-            set x [expr {$ox + ($x1 + $x2) / 2.0}]
-            set span [list [expr {$oy + $y1}] [expr {$oy + $y2}] [expr {$ox + $x1}] [expr {$ox + $x2}]]
-            if {$side eq "t"} {
-                lappend terms [list $net $x [expr {$oy + $y1 + 0.05}] $below $span]
-            } else {
-                lappend terms [list $net $x [expr {$oy + $y2 - 0.05}] $above $span]
+# True when upper-lower pairs of nets close a loop.
+proc cyclic {pairs} {
+    set next {}
+    foreach p $pairs { dict lappend next [lindex $p 0] [lindex $p 1] }
+    set state {}
+    proc visit {n} {
+        upvar 1 next next state state
+        if {[dict exists $state $n]} { return [expr {[dict get $state $n] == 1}] }
+        dict set state $n 1
+        if {[dict exists $next $n]} {
+            foreach m [dict get $next $n] { if {[visit $m]} { return 1 } }
+        }
+        dict set state $n 2
+        return 0
+    }
+    foreach p $pairs { if {[visit [lindex $p 0]]} { return 1 } }
+    return 0
+}
+# PLACEMENT IN EACH ROW
+# Every device's diffusion starts on the row's baseline (row-local y = 0).
+# A terminal is {net x channel y}; the left and right contacts go down into
+# the channel below the row, the gate up into the channel above it. Each row
+# is shifted right by the step that leaves the fewest of its gates under a
+# contact of another net in the row above, because such a pair orders the
+# two nets' tracks and a cross-coupled pair can order them both ways.
+set placed {}        ;# per row: list of {name cell ox oy}
+set rowtop {}
+set rowbottom {}
+set rowwell {}
+set terminals {}
+set width 0.0
+set contacts {}      ;# contacts of the row above
+set rowtaps {}
+set r 0
+foreach {kind list} $rows {
+    set x [expr {$tapx + $tapw + $tapgap}]
+    set prev ""
+    set devs {}
+    set top $taph
+    set bottom 0.0
+    set rowterms {}
+    foreach dev $list {
+        lassign $dev name type w l left gate right
+        set cell [string map {. p} "${type}_${w}_${l}"]
+        set geo $geometry($cell)
+        lassign [dict get $geo diff] dx1 dy1 dx2 dy2
+        lassign [dict get $geo extent] ex1 ey1 ex2 ey2
+        set gap $devgap
+        if {$prev ne "" && $prev ne $type} { set gap $typegap }
+        if {$prev eq ""} { set gap 0.0 }
+        set ox [expr {$x + $gap - $ex1}]
+        set oy [expr {-$dy1}]
+        set x [expr {$ox + $ex2}]
+        set prev $type
+        lappend devs [list $name $cell $ox $oy]
+        set top [expr {max($top, $oy + $ey2)}]
+        set bottom [expr {min($bottom, $oy + $ey1)}]
+        lappend rowterms [list $left [expr {$ox + [centre [dict get $geo source]]}] [expr {$r + 1}] 0.0]
+        lappend rowterms [list $right [expr {$ox + [centre [dict get $geo drain]]}] [expr {$r + 1}] 0.0]
+        lappend rowterms [list $gate [expr {$ox + [centre [dict get $geo gate]]}] $r [expr {$oy + [lindex [dict get $geo gate] 3]}]]
+    }
+    set best {}
+    for {set step 0} {$step <= 40} {incr step} {
+        set shift [expr {$step * 0.05}]
+        set pairs {}
+        foreach t $rowterms {
+            lassign $t net tx tc ly
+            if {$ly == 0.0} continue
+            foreach c $contacts {
+                if {[lindex $c 0] ne $net && abs([lindex $c 1] - $tx - $shift) < $near} { lappend pairs [list [lindex $c 0] $net] }
             }
         }
-        lassign [dict get $g gate] x1 y1 x2 y2
-        set x [expr {$ox + ($x1 + $x2) / 2.0}]
-        if {$side eq "t"} {
-            lappend terms [list $gate $x [expr {$oy + $y2 - 0.05}] $above]
-        } else {
-            lappend terms [list $gate $x [expr {$oy + $y1 + 0.05}] $below]
+        set bad [expr {[llength $pairs] + 1000 * [cyclic $pairs]}]
+        if {![llength $best] || $bad < [lindex $best 1]} { set best [list $shift $bad] }
+    }
+    if {[lindex $best 1] >= 1000} { error "row $r: every shift orders its gates and the contacts above both ways" }
+    set shift [lindex $best 0]
+    # a tap at each end keeps every diffusion within the latch-up distance
+    set taps [list $tapx [expr {$x + $shift + $tapgap}]]
+    set well [list [expr {$tapx - 0.2}] -0.2 [expr {[lindex $taps 1] + $tapw + 0.2}] [expr {$taph + 0.2}]]
+    set moved {}
+    foreach dev $devs {
+        lassign $dev name cell ox oy
+        set ox [expr {$ox + $shift}]
+        lappend moved [list $name $cell $ox $oy]
+        if {[dict exists $geometry($cell) well]} {
+            lassign [dict get $geometry($cell) well] wx1 wy1 wx2 wy2
+            set well [bbox [list $well [list [expr {$ox + $wx1}] [expr {$oy + $wy1}] [expr {$ox + $wx2}] [expr {$oy + $wy2}]]]]
         }
     }
-    # taps: 0.42 wide, 0.42 tall, on the baseline; their metal1 joins the
-    # supply track on the strip side
-    set supply [dict get {p vdd n vss} $kind]
+    set contacts {}
     foreach tx $taps {
-        set diff [dict get {p nsubdiff n psubdiff} $kind]
-        set x1 [expr {$tx - 0.21}]; set x2 [expr {$tx + 0.21}]
-        set y1 $base; set y2 [expr {$base + 0.42}]
-        rect $diff $x1 $y1 $x2 $y2
-        rect ${diff}cont [expr {$tx - 0.085}] [expr {$y1 + 0.125}] [expr {$tx + 0.085}] [expr {$y2 - 0.125}]
-        rect locali [expr {$tx - 0.085}] [expr {$y1 + 0.045}] [expr {$tx + 0.085}] [expr {$y2 - 0.045}]
-        rect viali [expr {$tx - 0.085}] [expr {$y1 + 0.125}] [expr {$tx + 0.085}] [expr {$y2 - 0.125}]
-        rect metal1 [expr {$tx - 0.115}] [expr {$y1 + 0.065}] [expr {$tx + 0.115}] [expr {$y2 - 0.065}]
-        if {$side eq "t"} {
-            lappend terms [list $supply $tx [expr {$y1 + 0.1}] $below]
-        } else {
-            lappend terms [list $supply $tx [expr {$y2 - 0.1}] $above]
-        }
+        set supply [dict get {p vdd n vss} $kind]
+        lappend contacts [list $supply [expr {$tx + $tapw / 2.0}]]
+        lappend terminals [list $supply [expr {$tx + $tapw / 2.0}] [expr {$r + 1}] 0.0]
     }
-    lappend wells [list $kind [expr {$ylo - 0.1}] [expr {$yhi + 0.1}]]
+    foreach t $rowterms {
+        lassign $t net tx tc ly
+        set tx [expr {$tx + $shift}]
+        lappend terminals [list $net $tx $tc $ly]
+        if {$ly == 0.0} { lappend contacts [list $net $tx] }
+    }
+    set width [expr {max($width, [lindex $taps 1] + $tapw)}]
+    lappend placed $moved
+    lappend rowtaps $taps
+    lappend rowtop $top
+    lappend rowbottom $bottom
+    lappend rowwell $well
+    incr r
 }
-# an n-well over each p row, joined across the channel to a p row above it
-set prev {}
-foreach w $wells {
-    lassign $w kind y1 y2
-    if {$kind eq "p"} {
-        if {[lindex $prev 0] eq "p"} { set y2 [lindex $prev 1] }
-        rect nwell 0 $y1 $W $y2
+set nrows $r
+set nchannels [expr {$nrows + 1}]
+
+# VERTICAL LINES
+# A net joins its tracks in consecutive channels by vertical segments, on
+# metal3 where a slot near its terminals is free and on metal4 otherwise. A
+# metal4 segment drops through a metal3 pad at each end. Two nets may share a
+# slot on one layer when one ends in a channel where the other starts; the
+# upper one's track must then lie two tracks above the lower one's, so that
+# their pads clear. Segments that pass two or more channels go to metal4 first.
+set netchannels {}
+set netx {}
+foreach t $terminals {
+    lassign $t net x c
+    dict lappend netchannels $net $c
+    dict lappend netx [list $net $c] $x
+}
+set segments {}
+dict for {net cs} $netchannels {
+    set cs [lsort -integer -unique $cs]
+    dict set netchannels $net $cs
+    for {set i 1} {$i < [llength $cs]} {incr i} {
+        set lo [lindex $cs [expr {$i - 1}]]
+        set hi [lindex $cs $i]
+        lappend segments [list $net $lo $hi [expr {$hi - $lo}]]
     }
-    set prev $w
+}
+set nslots [expr {int(($width - $m3x0) / $m3pitch) + 1}]
+set occupied {}      ;# {layer slot} -> list of {net lo hi}
+
+# Returns the orderings {channel upper lower} that sharing needs, or "clash".
+proc share {layer slot net lo hi} {
+    global occupied
+    set orders {}
+    if {![dict exists $occupied [list $layer $slot]]} { return $orders }
+    foreach use [dict get $occupied [list $layer $slot]] {
+        lassign $use other a b
+        if {$other eq $net || $hi < $a || $b < $lo} continue
+        if {$lo == $hi && $a == $b} { return clash }
+        if {$hi == $a && $lo < $hi} { lappend orders [list $a $net $other]; continue }
+        if {$b == $lo && $a < $b} { lappend orders [list $b $other $net]; continue }
+        if {$lo == $hi && $lo == $a} { lappend orders [list $a $net $other]; continue }
+        if {$lo == $hi && $lo == $b} { lappend orders [list $b $other $net]; continue }
+        if {$a == $b && $a == $lo} { lappend orders [list $a $other $net]; continue }
+        if {$a == $b && $a == $hi} { lappend orders [list $a $net $other]; continue }
+        return clash
+    }
+    return $orders
 }
 
-# TRACKS AND STUBS
-# A terminal drops on metal1 to the nearest track of its net in its channel.
-proc track_y {c net from} {
-    global chans
-    set best {}
-    foreach t [lindex $chans $c] {
-        lassign $t y nets
-        if {$net ni $nets} continue
-        if {![llength $best] || abs($y - $from) < abs($best - $from)} { set best $y }
+# stub constraints of each channel, {upper lower} pairs
+set stubpairs {}
+for {set c 0} {$c < $nchannels} {incr c} {
+    set above {}
+    set below {}
+    foreach t $terminals {
+        lassign $t net x tc ly
+        if {$tc != $c} continue
+        if {$c < $nrows && $ly != 0.0} { lappend below [list $net $x] } else { lappend above [list $net $x] }
     }
-    if {![llength $best]} { error "no track for $net in channel $c" }
-    return $best
+    set pairs {}
+    foreach a $above {
+        foreach b $below {
+            if {[lindex $a 0] ne [lindex $b 0] && abs([lindex $a 1] - [lindex $b 1]) < $near} {
+                lappend pairs [list [lindex $a 0] [lindex $b 0]]
+            }
+        }
+    }
+    dict set stubpairs $c [lsort -unique $pairs]
 }
-set m1 {}            ;# {net x1 y1 x2 y2} for the spacing check
-set m2 {}
-set reach {}         ;# {channel y net} -> x positions on the track
-set stubx {}
-proc addrect {var layer net x1 y1 x2 y2} {
-    upvar #0 $var list
-    lappend list [list $net [expr {min($x1, $x2)}] [expr {min($y1, $y2)}] [expr {max($x1, $x2)}] [expr {max($y1, $y2)}]]
-    rect $layer $x1 $y1 $x2 $y2
+
+for {set c 0} {$c < $nchannels} {incr c} {
+    if {[cyclic [dict get $stubpairs $c]]} { error "contacts and gates order channel $c both ways: [dict get $stubpairs $c]" }
 }
-proc via1 {net x y} {
-    addrect m1 metal1 $net [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+proc loops {orders} {
+    global stubpairs orderings
+    set channels {}
+    foreach o $orders { lappend channels [lindex $o 0] }
+    foreach c [lsort -unique $channels] {
+        set pairs [dict get $stubpairs $c]
+        foreach o [concat $orderings $orders] {
+            if {[lindex $o 0] == $c} { lappend pairs [lrange $o 1 2] }
+        }
+        if {[cyclic $pairs]} { return 1 }
+    }
+    return 0
+}
+
+set vertical {}      ;# list of {net lo hi x layer}
+set orderings {}
+foreach item [lsort -integer -decreasing -index 3 $segments] {
+    lassign $item net lo hi
+    set xs [concat [dict get $netx [list $net $lo]] [dict get $netx [list $net $hi]]]
+    set mean [expr {[tcl::mathfunc::double [::tcl::mathop::+ {*}$xs]] / [llength $xs]}]
+    set order {}
+    for {set s 0} {$s < $nslots} {incr s} {
+        lappend order [list $s [expr {abs($m3x0 + $s * $m3pitch - $mean)}]]
+    }
+    set order [lsort -real -index 1 $order]
+    set layers {metal3 metal4}
+    if {$hi - $lo >= 3} { set layers {metal4 metal3} }
+    set chosen {}
+    foreach layer $layers {
+        foreach o $order {
+            set s [lindex $o 0]
+            set need [share $layer $s $net $lo $hi]
+            if {$need eq "clash"} continue
+            if {$layer eq "metal4"} {
+                set top [share metal3 $s $net $lo $lo]
+                set bottom [share metal3 $s $net $hi $hi]
+                if {$top eq "clash" || $bottom eq "clash"} continue
+                set need [concat $need $top $bottom]
+            }
+            if {[loops $need]} continue
+            set chosen [list $s $layer $need]
+            break
+        }
+        if {[llength $chosen]} break
+    }
+    if {![llength $chosen]} { error "no vertical slot for $net from channel $lo to $hi, width $width, $nslots slots" }
+    lassign $chosen s layer need
+    dict lappend occupied [list $layer $s] [list $net $lo $hi]
+    if {$layer eq "metal4"} {
+        dict lappend occupied [list metal3 $s] [list $net $lo $lo] [list $net $hi $hi]
+    }
+    set orderings [concat $orderings $need]
+    lappend vertical [list $net $lo $hi [expr {$m3x0 + $s * $m3pitch}] $layer]
+}
+set width [expr {max($width, $m3x0 + ($nslots - 1) * $m3pitch + 0.17)}]
+
+# TRACKS IN EACH CHANNEL
+# Left-edge packing on metal2 under the vertical constraints of a channel: a
+# contact from the row above that lies within one pad of a gate from the row
+# below must land on a higher track than that gate, and the orderings above
+# keep two tracks between nets that share a slot.
+set trackof {}       ;# {channel net} -> track index
+set span {}          ;# {channel net} -> {x1 x2}
+set ntracks {}
+for {set c 0} {$c < $nchannels} {incr c} {
+    set xs {}
+    set above {}
+    set below {}
+    foreach t $terminals {
+        lassign $t net x tc ly
+        if {$tc != $c} continue
+        dict lappend xs $net $x
+        if {$c < $nrows && $ly != 0.0} { lappend below [list $net $x] } else { lappend above [list $net $x] }
+    }
+    foreach v $vertical {
+        lassign $v net lo hi x
+        if {$c == $lo || $c == $hi} { dict lappend xs $net $x }
+    }
+    set pred {}
+    dict for {net v} $xs { dict set pred $net {} }
+    foreach a $above {
+        foreach b $below {
+            if {[lindex $a 0] eq [lindex $b 0]} continue
+            if {abs([lindex $a 1] - [lindex $b 1]) < $near} {
+                dict lappend pred [lindex $b 0] [list [lindex $a 0] 1]
+            }
+        }
+    }
+    foreach o $orderings {
+        lassign $o oc upper lower
+        if {$oc == $c} { dict lappend pred $lower [list $upper 2] }
+    }
+    set remaining [dict keys $xs]
+    set k 0
+    while {[llength $remaining]} {
+        set ready {}
+        set waiting 0
+        foreach net $remaining {
+            set ok 1
+            foreach p [dict get $pred $net] {
+                lassign $p other w
+                if {![dict exists $trackof [list $c $other]]} { set ok 0; break }
+                if {[dict get $trackof [list $c $other]] + $w > $k} { set ok 0; set waiting 1 }
+            }
+            if {$ok} {
+                set nx [dict get $xs $net]
+                lappend ready [list $net [tcl::mathfunc::min {*}$nx] [tcl::mathfunc::max {*}$nx]]
+            }
+        }
+        if {![llength $ready] && !$waiting} { error "vertical constraint cycle in channel $c among $remaining" }
+        set last -1e9
+        foreach item [lsort -real -index 1 $ready] {
+            lassign $item net x1 x2
+            if {$x1 - $last < $apart} continue
+            dict set trackof [list $c $net] $k
+            dict set span [list $c $net] [list $x1 $x2]
+            set i [lsearch -exact $remaining $net]
+            set remaining [lreplace $remaining $i $i]
+            set last $x2
+        }
+        incr k
+    }
+    lappend ntracks $k
+}
+
+# HEIGHTS
+# Channel c lies above row c. Track k of a channel sits k pitches below its top.
+set y 0.0
+set channeltop {}
+set baseline {}
+for {set c 0} {$c < $nchannels} {incr c} {
+    lappend channeltop $y
+    set n [lindex $ntracks $c]
+    set y [expr {$y - 0.16 - ($n > 0 ? ($n - 1) * $pitch : 0) - 0.16 - $margin}]
+    if {$c < $nrows} {
+        set b [expr {$y - [lindex $rowtop $c]}]
+        lappend baseline $b
+        set y [expr {$b + [lindex $rowbottom $c] - $margin}]
+    }
+}
+set height [expr {-$y}]
+proc tracky {c net} {
+    global channeltop trackof pitch
+    return [expr {[lindex $channeltop $c] - 0.16 - [dict get $trackof [list $c $net]] * $pitch}]
+}
+
+# DEVICES, TAPS AND WELLS
+set r 0
+foreach {kind list} $rows {
+    set b [lindex $baseline $r]
+    foreach dev [lindex $placed $r] {
+        lassign $dev name cell ox oy
+        box [u $ox] [u [expr {$b + $oy}]] [u $ox] [u [expr {$b + $oy}]]
+        getcell $cell child 0 0
+    }
+    foreach tx [lindex $rowtaps $r] {
+        set tx2 [expr {$tx + $tapw}]
+        set diff [dict get {p nsubdiff n psubdiff} $kind]
+        rect $diff $tx $b $tx2 [expr {$b + $taph}]
+        rect ${diff}cont [expr {$tx + 0.125}] [expr {$b + 0.12}] [expr {$tx2 - 0.125}] [expr {$b + $taph - 0.12}]
+        rect locali [expr {$tx + 0.08}] [expr {$b + 0.04}] [expr {$tx2 - 0.08}] [expr {$b + $taph - 0.04}]
+        rect viali [expr {$tx + 0.125}] [expr {$b + 0.12}] [expr {$tx2 - 0.125}] [expr {$b + $taph - 0.12}]
+        rect metal1 [expr {$tx + 0.095}] $b [expr {$tx2 - 0.095}] [expr {$b + $taph - 0.06}]
+    }
+    if {$kind eq "p"} {
+        lassign [lindex $rowwell $r] wx1 wy1 wx2 wy2
+        set wtop [expr {$b + $wy2}]
+        # a P row just above joins this well across the channel
+        if {$r > 0 && [lindex $rows [expr {2 * ($r - 1)}]] eq "p"} {
+            set wtop [expr {[lindex $baseline [expr {$r - 1}]] + [lindex [lindex $rowwell [expr {$r - 1}]] 1]}]
+        }
+        rect nwell $wx1 [expr {$b + $wy1}] $wx2 $wtop
+    }
+    incr r
+}
+
+# STUBS AND TRACKS
+proc pad1 {x y} {
+    rect metal1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
     rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-    addrect m2 metal2 $net [expr {$x - 0.16}] [expr {$y - 0.14}] [expr {$x + 0.16}] [expr {$y + 0.14}]
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
 }
-proc via2 {net x y} {
-    addrect m2 metal2 $net [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+proc pad2 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
     rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
     rect metal3 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
-proc via3 {x y} {
+
+# Stubs of one net that land within a pad of each other share one via, and
+# the metal2 between neighbouring pads of a track is filled to pad height, to
+# avoid notches.
+set landing {}       ;# {channel net} -> stub x positions
+foreach t $terminals {
+    lassign $t net x c ly
+    set ty [tracky $c $net]
+    if {$c < $nrows && $ly != 0.0} {
+        set from [expr {[lindex $baseline $c] + $ly - 0.05}]
+    } else {
+        set from [expr {[lindex $baseline [expr {$c - 1}]] + 0.05}]
+    }
+    rect metal1 [expr {$x - 0.07}] $from [expr {$x + 0.07}] $ty
+    dict lappend landing [list $c $net] $x
+}
+set m2pads {}
+dict for {key xs} $landing {
+    lassign $key c net
+    set ty [tracky $c $net]
+    set k [dict get $trackof $key]
+    set clusters {}
+    foreach x [lsort -real $xs] {
+        if {[llength $clusters] && $x - [lindex $clusters end end] < 0.6} {
+            lset clusters end [concat [lindex $clusters end] $x]
+        } else {
+            lappend clusters [list $x]
+        }
+    }
+    foreach cluster $clusters {
+        set x1 [lindex $cluster 0]
+        set x2 [lindex $cluster end]
+        pad1 $x1 $ty
+        dict lappend m2pads $key [list $x1 0.16]
+        if {$x2 == $x1} continue
+        rect metal1 [expr {$x1 - 0.16}] [expr {$ty - 0.13}] [expr {$x2 + 0.16}] [expr {$ty + 0.13}]
+        foreach t $terminals {
+            lassign $t other tx tc ly
+            if {$tc != $c || $other eq $net || $tx < $x1 - 0.35 || $tx > $x2 + 0.35} continue
+            set ok [dict get $trackof [list $c $other]]
+            if {($ly == 0.0 && $ok > $k) || ($ly != 0.0 && $ok < $k)} { error "$other crosses the joined stubs of $net in channel $c" }
+        }
+    }
+}
+foreach v $vertical {
+    lassign $v net lo hi x
+    dict lappend m2pads [list $lo $net] [list $x 0.185]
+    dict lappend m2pads [list $hi $net] [list $x 0.185]
+}
+dict for {key k} $trackof {
+    lassign $key c net
+    set ty [tracky $c $net]
+    lassign [dict get $span $key] x1 x2
+    rect metal2 $x1 [expr {$ty - 0.07}] $x2 [expr {$ty + 0.07}]
+    set prev {}
+    foreach p [lsort -real -index 0 [dict get $m2pads $key]] {
+        if {[llength $prev] && [lindex $p 0] - [lindex $p 1] - [lindex $prev 0] - [lindex $prev 1] < 0.3} {
+            rect metal2 [expr {[lindex $prev 0]}] [expr {$ty - 0.13}] [expr {[lindex $p 0]}] [expr {$ty + 0.13}]
+        }
+        set prev $p
+    }
+}
+proc pad3 {x y} {
     rect metal3 [expr {$x - 0.17}] [expr {$y - 0.36}] [expr {$x + 0.17}] [expr {$y + 0.36}]
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
 }
-foreach t $terms {
-    lassign $t net x y c
-    set ty [track_y $c $net $y]
-    addrect m1 metal1 $net [expr {$x - 0.07}] $y [expr {$x + 0.07}] $ty
-    # a stub beside another of its net on the track shares that one's via
-    set shared 0
-    if {[dict exists $stubx [list $c $ty $net]]} {
-        foreach other [dict get $stubx [list $c $ty $net]] { if {abs($other - $x) < 0.45} { set shared 1 } }
-    }
-    if {$shared} {
-        addrect m1 metal1 $net [expr {$x - 0.16}] [expr {$ty - 0.13}] [expr {$x + 0.16}] [expr {$ty + 0.13}]
-    } else {
-        via1 $net $x $ty
-    }
-    dict lappend reach [list $c $ty $net] $x
-    dict lappend stubx [list $c $ty $net] $x
-}
-
-# P-taps in channels, on the vss track, for the n rows that have no room for
-# one (every n diffusion within 15 um of a tap)
-set chantaps {3 vss {0.3 5.5} 8 vdd {0.45 5.35}}
-foreach {c net xs} $chantaps {
-    set diff [dict get {vss psubdiff vdd nsubdiff} $net]
-    foreach x $xs {
-        set ty [track_y $c $net 0]
-        # a tap beside a stub of its net sits on that stub's via
-        set key [list $c $ty $net]
-        set shared 0
-        if {[dict exists $stubx $key]} {
-            foreach other [dict get $stubx $key] { if {abs($other - $x) < 0.45} { set x $other; set shared 1 } }
-        }
-        rect $diff [expr {$x - 0.21}] [expr {$ty - 0.21}] [expr {$x + 0.21}] [expr {$ty + 0.21}]
-        rect ${diff}cont [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
-        rect locali [expr {$x - 0.085}] [expr {$ty - 0.165}] [expr {$x + 0.085}] [expr {$ty + 0.165}]
-        rect viali [expr {$x - 0.085}] [expr {$ty - 0.085}] [expr {$x + 0.085}] [expr {$ty + 0.085}]
-        if {!$shared} { via1 $net $x $ty }
-        dict lappend reach $key $x
-        dict lappend stubx $key $x
+foreach v $vertical {
+    lassign $v net lo hi x layer
+    set y1 [tracky $lo $net]
+    set y2 [tracky $hi $net]
+    rect $layer [expr {$x - 0.17}] $y2 [expr {$x + 0.17}] $y1
+    foreach y [list $y1 $y2] {
+        pad2 $x $y
+        if {$layer eq "metal4"} { pad3 $x $y }
     }
 }
-
-# Pads of one net on one track closer than a pad and a space are joined.
-dict for {key xs} $stubx {
-    lassign $key c ty net
-    set xs [lsort -real $xs]
-    for {set i 1} {$i < [llength $xs]} {incr i} {
-        set a [lindex $xs [expr {$i - 1}]]
-        set b [lindex $xs $i]
-        if {$b - $a > 0.01 && $b - $a < 0.62} { addrect m1 metal1 $net $a [expr {$ty - 0.13}] $b [expr {$ty + 0.13}] }
-    }
-}
-
-# SELECT LINES
-# sel_s and sel_s_b change together with cal_l as a calibration read starts,
-# so they swap sides twice on their way down: every pair line then runs
-# beside each of them for about the same length. In a crossing channel the
-# net that comes down on the right takes the top track to the jog, drops on
-# metal1 and leaves on the bottom track to the left; the other net crosses
-# on the middle track. {channel top middle bottom jog-x pads}: track
-# indices; with pads out the via3 pads lie flat and reach towards the edge,
-# which lets the tracks sit two apart where the pair's metal3 has ended.
-set selx {1.62 4.18}
-set crossings {
-    7  1 4 7 2.9  tall
-    14 4 6 8 2.26 out
-}
-set only {}          ;# {net x channel} -> the one track a vertical joins there
-set flatpads {}      ;# {net x channel} -> direction of a flat via3 pad
-set left sel_s_b; set right sel_s
-set c1 4
-foreach {c k middle bottom jog side} [concat $crossings {17 {} {} {} {} {}}] {
-    lappend verticals metal4 $left [lindex $selx 0] $c1 $c metal4 $right [lindex $selx 1] $c1 $c
-    if {$k eq ""} break
-    dict set only [list $right [lindex $selx 1] $c] $k
-    dict set only [list $left [lindex $selx 0] $c] $middle
-    dict set only [list $left [lindex $selx 1] $c] $middle
-    dict set only [list $right [lindex $selx 0] $c] $bottom
-    if {$side eq "out"} {
-        foreach net [list $left $right] {
-            foreach x $selx dir {-1 1} { dict set flatpads [list $net $x $c] $dir }
-        }
-    }
-    set ytop [lindex $chans $c $k 0]
-    set ybottom [lindex $chans $c $bottom 0]
-    via1 $right $jog $ytop
-    via1 $right $jog $ybottom
-    addrect m1 metal1 $right [expr {$jog - 0.07}] $ytop [expr {$jog + 0.07}] $ybottom
-    dict lappend reach [list $c $ytop $right] $jog
-    dict lappend reach [list $c $ybottom $right] $jog
-    lassign [list $right $left] left right
-    set c1 $c
-}
-proc via3flat {x y dir} {
-    rect metal3 [expr {$dir > 0 ? $x - 0.19 : $x - 0.55}] [expr {$y - 0.19}] [expr {$dir > 0 ? $x + 0.55 : $x + 0.19}] [expr {$y + 0.19}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-}
-
-# VERTICAL LINES
-# {layer net x first-channel last-channel}: joins the net's tracks in every
-# channel from the first to the last at x.
-set verticals [concat {
-    metal4 bl       2.26  1  8
-    metal4 blb      3.54  1  8
-    metal4 l_out    0.34  0 12
-    metal4 l_outb   5.46  0 12
-    metal3 s_out    0.98  4 12
-    metal3 s_outb   4.82  4 12
-    metal1 tail_l   2.9   2  3
-    metal1 tail_s   2.9   3  5
-    metal4 pg_l_b   2.9   0 11
-    metal1 pg_s_b   2.9   9 11
-    metal3 qbi      2.26 11 15
-    metal3 qi       3.54 11 15
-    metal3 q        2.9  13 15
-} $verticals]
-foreach {layer net x c1 c2} $verticals {
-    set ys {}
-    for {set c $c1} {$c <= $c2} {incr c} {
-        set first [llength $ys]
-        set k -1
-        foreach t [lindex $chans $c] {
-            incr k
-            lassign $t ty nets
-            if {$net ni $nets} continue
-            set key [list $net $x $c]
-            if {[dict exists $only $key] && [dict get $only $key] != $k} continue
-            lappend ys $ty
-            dict lappend reach [list $c $ty $net] $x
-            set near {}
-            foreach t $terms {
-                lassign $t tn tx
-                if {$tn eq $net && abs($tx - $x) < 0.45 && [track_y [lindex $t 3] $net [lindex $t 2]] == $ty && [lindex $t 3] == $c} { lappend near $tx }
-            }
-            switch $layer {
-                metal1 {
-                    if {[llength $near]} {
-                        foreach tx $near { addrect m1 metal1 $net $x [expr {$ty - 0.13}] $tx [expr {$ty + 0.13}] }
-                    } else {
-                        via1 $net $x $ty
-                    }
-                }
-                metal3 { via2 $net $x $ty }
-                metal4 {
-                    via2 $net $x $ty
-                    if {[dict exists $flatpads $key]} { via3flat $x $ty [dict get $flatpads $key] } else { via3 $x $ty }
-                }
-            }
-        }
-        # two via3 pads of one channel are joined on metal3
-        if {$layer eq "metal4" && [llength $ys] > 1} {
-            set here [lrange $ys $first end]
-            if {[llength $here] > 1} {
-                rect metal3 [expr {$x - 0.17}] [tcl::mathfunc::min {*}$here] [expr {$x + 0.17}] [tcl::mathfunc::max {*}$here]
-            }
-        }
-    }
-    if {[llength $ys] < 2} continue
-    set w [dict get {metal1 0.14 metal3 0.3 metal4 0.3} $layer]
-    set y1 [tcl::mathfunc::min {*}$ys]
-    set y2 [tcl::mathfunc::max {*}$ys]
-    # a metal1 line fills the gap to the strips of its own net that it passes
-    if {$layer eq "metal1"} {
-        foreach t $terms {
-            lassign $t tn tx ty tc span
-            if {$tn ne $net || abs($tx - $x) >= 0.45 || ![llength $span]} continue
-            lassign $span sy1 sy2 sx1 sx2
-            if {$sy2 < $y1 || $sy1 > $y2} continue
-            addrect m1 metal1 $net [expr {min($x, $sx1)}] $sy1 [expr {max($x, $sx2)}] $sy2
-        }
-    }
-    if {$layer eq "metal1"} {
-        addrect m1 metal1 $net [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-    } else {
-        rect $layer [expr {$x - $w / 2}] $y1 [expr {$x + $w / 2}] $y2
-    }
-}
-# TRIM OF THE SELECT LINES
-# The crossings leave l_out beside sel_s a little longer than beside
-# sel_s_b. A metal4 stub of sel_s_b over the s_out slot, above the point
-# where s_out starts, evens l_out; its length was set on the extracted
-# coupling. A vss stub as long in the mirror slot, hung from the vss track
-# above, gives l_outb the same load.
-set stub 4.0
-set ty [lindex $chans 4 0 0]
-via2 sel_s_b 0.98 $ty
-via3flat 0.98 $ty -1
-rect metal3 0.98 [expr {$ty - 0.19}] 1.62 [expr {$ty + 0.19}]
-rect metal4 0.83 $ty 1.13 [expr {$ty + $stub}]
-set ty [lindex $chans 3 1 0]
-via2 vss 4.82 $ty
-via3 4.82 $ty
-rect metal4 4.67 [expr {$ty - $stub}] 4.97 $ty
-
-# bl and blb run through the cell on metal4
-foreach {net x} {bl 2.26 blb 3.54} { rect metal4 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] -$height }
-
-# TRIMS
-# {channel track net x}: the net's track reaches on to x. The s_out stub
-# runs on under sel_s_b in the pch_b channel and evens the small pair's
-# coupling to the select lines; its length was set on the extracted coupling.
-# The pass-gate enable stubs make those tracks mirror images about the axis.
-set trims {
-    7 5 s_out 4.5
-    11 2 pg_s_b 3.71
-    11 3 pg_l_b 1.09
-}
-foreach {c k net x} $trims {
-    set ty [lindex $chans $c $k 0]
-    if {$net ni [lindex $chans $c $k 1]} { error "trim: $net has no track $k in channel $c" }
-    dict lappend reach [list $c $ty $net] $x
-}
-
-dict for {key xs} $reach {
-    lassign $key c ty net
-    set x1 [tcl::mathfunc::min {*}$xs]
-    set x2 [tcl::mathfunc::max {*}$xs]
-    if {$net in $globals} { set x1 0; set x2 $W }
-    addrect m2 metal2 $net $x1 [expr {$ty - 0.14}] $x2 [expr {$ty + 0.14}]
-}
-
-# SPACING CHECK
-# Different nets on metal1 or metal2 closer than 0.14 um stop the script.
-set clashes 0
-foreach layer {m1 m2} {
-    set list [lsort -real -index 1 [set $layer]]
-    set n [llength $list]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $list $i] na ax1 ay1 ax2 ay2
-        for {set j [expr {$i + 1}]} {$j < $n} {incr j} {
-            lassign [lindex $list $j] nb bx1 by1 bx2 by2
-            if {$bx1 >= $ax2 + 0.14} break
-            if {$na eq $nb} continue
-            if {$by1 < $ay2 + 0.14 - 1e-6 && $ay1 < $by2 + 0.14 - 1e-6 && $bx1 < $ax2 + 0.14 - 1e-6} {
-                puts "too close on $layer: $na [lrange [lindex $list $i] 1 end] and $nb [lrange [lindex $list $j] 1 end]"
-                incr clashes
-            }
-        }
-    }
-}
-if {$clashes} { error "$clashes metal spacing clashes between nets" }
 
 # LABELS
-# Ports on metal2 tracks (bl and blb on their metal4), in the order of the
-# schematic. vdd and vss are labelled on every piece: the level above joins
-# them. Internal nets that benches probe or set are labelled too.
-set ports {bl blb pch_b pge sae sel cal_l q vdd vss}
-set probed {l_out l_outb s_out s_outb qi pg_s_b pg_l_b sel_s sel_s_b}
-proc put_label {net layer x y index} {
+# Every port and every net that a bench probes is labelled in the top cell.
+proc pin {net index} {
+    global trackof
+    set key [lindex [lsort -index 0 -integer [lmap k [dict keys $trackof] { if {[lindex $k 1] ne $net} continue; set k }]] 0]
+    set c [lindex $key 0]
+    set y [tracky $c $net]
+    foreach t $::terminals {
+        if {[lindex $t 0] eq $net && [lindex $t 2] == $c} { set x [lindex $t 1]; break }
+    }
     box [u $x] [u $y] [u $x] [u $y]
-    label $net c $layer
+    label $net c metal2
     if {$index > 0} {
         port make $index
-        port use [expr {$net in {vdd vss} ? ($net eq "vdd" ? "power" : "ground") : "signal"}]
+        port use signal
     }
 }
 set index 0
-foreach net [concat $ports $probed] {
-    if {$net in $ports} { incr index; set i $index } else { set i 0 }
-    if {$net in {bl blb}} {
-        put_label $net metal4 [dict get {bl 2.26 blb 3.54} $net] -0.2 $i
-        continue
-    }
-    foreach key [lsort -real -decreasing -index 1 [dict keys $reach]] {
-        lassign $key c ty n
-        if {$n ne $net} continue
-        set xs [dict get $reach $key]
-        set x [expr {$net in $globals ? $W / 2.0 : ([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs]) / 2.0}]
-        put_label $net metal2 $x $ty $i
-        if {$net ni {vdd vss}} break
-    }
-}
+foreach net $ports { pin $net [incr index] }
+foreach net $probed { pin $net 0 }
 
-# The array's pitch must hold the drawn cell.
-if {$W > $column_pitch_um} { error "colread is $W um wide, more than the column pitch of $column_pitch_um um" }
-
-puts [format "colread: %d rows, width %.2f um, height %.2f um" [llength $rows] $W $height]
+puts [format "colread: %d rows, width %.2f um, height %.2f um" $nrows $width $height]
 save colread
 quit -noprompt

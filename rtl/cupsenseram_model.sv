@@ -38,11 +38,11 @@ module cupsenseram_model (
   real i_cell_ua          = 90.0;    // cell read current, bitline at vdd
   real c_bl_ff            = 75.0;    // one bitline with its cells, wire, write driver and colread
   real t_clk_wl_ns        = 1.0;     // clk to the data wordline
-  real t_wl_tap1_ns       = 0.08;    // wordline to the pass gates' cut-off on tap1
-  real t_wl_tap2_ns       = 0.22;    // wordline to the pass gates' cut-off on tap2
-  real t_cut_close_ns     = 0.15;    // cut-off to the wordline falling
-  real t_small_resolve_ns = 0.25;    // cut-off to the small amplifier's decision
-  real t_large_resolve_ns = 0.35;    // cut-off to the large amplifier's decision
+  real t_wl_tap1_ns       = 0.08;    // wordline to sae on tap1
+  real t_wl_tap2_ns       = 0.22;    // wordline to sae on tap2
+  real t_sae_close_ns     = 0.15;    // sae to the wordline falling
+  real t_small_resolve_ns = 0.25;    // sae to the small amplifier's decision
+  real t_large_resolve_ns = 0.35;    // sae to the large amplifier's decision
   real t_latch_q_ns       = 0.25;    // decision to q
   real e_small_fj         = 80.0;    // small amplifier, select and latch, q held
   real e_large_fj         = 100.0;   // large amplifier, select and latch, q held
@@ -65,7 +65,7 @@ module cupsenseram_model (
     else if (name == "t_clk_wl_ns") t_clk_wl_ns = value;
     else if (name == "t_wl_tap1_ns") t_wl_tap1_ns = value;
     else if (name == "t_wl_tap2_ns") t_wl_tap2_ns = value;
-    else if (name == "t_cut_close_ns") t_cut_close_ns = value;
+    else if (name == "t_sae_close_ns") t_sae_close_ns = value;
     else if (name == "t_small_resolve_ns") t_small_resolve_ns = value;
     else if (name == "t_large_resolve_ns") t_large_resolve_ns = value;
     else if (name == "t_latch_q_ns") t_latch_q_ns = value;
@@ -131,7 +131,7 @@ module cupsenseram_model (
                                          input logic [15:0] toggles);
     real restore;
     real amplifiers;
-    restore    = 16.0 * c_bl_ff * swing_v(window_ns(tap1) + t_cut_close_ns) * vdd_v;
+    restore    = 16.0 * c_bl_ff * swing_v(window_ns(tap1) + t_sae_close_ns) * vdd_v;
     amplifiers = 0.0;
     for (int c = 0; c < 16; c++) begin
       amplifiers += small_used[c] ? e_small_fj : e_large_fj;

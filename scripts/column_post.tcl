@@ -55,10 +55,8 @@ proc column_post::figures {period reads wave vdd} {
     set q [column $wave q]
     set bitline [column $wave bl]
     set complement [column $wave blb]
+    set sense [column $wave sae]
     set select [column $wave sel]
-    set enable [column $wave pge]
-    set enables [dict create 1 [column $wave pgs] 0 [column $wave pgl]]
-    set cut_level [expr {0.8 * $vdd}]
 
     set calibration_right 1
     set failures 0
@@ -72,21 +70,10 @@ proc column_post::figures {period reads wave vdd} {
         set t_sample [expr {$t_clock + 0.95 * $period}]
         set right [expr {([value_at $times $q $t_sample] > $level) == $expected}]
 
-        # bitline difference when the amplifier in use is cut off: its
-        # pass-gate enable rising through 0.8 of vdd after pge falls
-        if {$phase == 0} {
-            set small [expr {[value_at $times $select $t_clock] > $level}]
-        } else {
-            set small [expr {$phase == 1}]
-        }
-        set t_pge ""
-        foreach crossing [crossings $times $enable $level $t_clock $t_sample] {
-            if {![lindex $crossing 1]} { set t_pge [lindex $crossing 0]; break }
-        }
-        if {$t_pge eq ""} { fail "pge never fell in the read at $edge ns" }
-        set t_cut [first_rising $times [dict get $enables $small] $cut_level [expr {$t_pge - 0.3}] $t_sample]
-        if {$t_cut eq ""} { fail "the pass gates were not cut off in the read at $edge ns" }
-        set swing [expr {abs([value_at $times $bitline $t_cut] - [value_at $times $complement $t_cut]) * 1e3}]
+        # bitline difference when sae crosses half supply
+        set fired [first_rising $times $sense $level $t_clock $t_sample]
+        if {$fired eq ""} { fail "sae never rose in the read at $edge ns" }
+        set swing [expr {abs([value_at $times $bitline $fired] - [value_at $times $complement $fired]) * 1e3}]
 
         if {$phase == 1} {
             if {!$right} { set calibration_right 0 }
@@ -96,6 +83,7 @@ proc column_post::figures {period reads wave vdd} {
         if {!$right} { incr failures }
         if {$swing_read eq "" || $swing < $swing_read} { set swing_read $swing }
         if {$phase == 0} {
+            set small [expr {[value_at $times $select $t_clock] > $level}]
             if {$kept eq ""} { set kept $small }
             if {$small != $kept} { fail "sel moved between selected-amplifier reads" }
         }

@@ -14,8 +14,9 @@ set columns 16
 set bitline_um_per_cell 2.5
 set bitline_ff_per_um 0.9
 
-# A wordline spans 16 column pitches (column_pitch.tcl), wire beside the
-# access gates of about 1.15 fF a cell at L = 0.40.
+# A wordline spans 16 column pitches at 0.16 fF/um. The pitch is set by the
+# drawn colread and is far wider than a cell, so a row carries about 54 fF of
+# wire beside its access gates (about 1.15 fF a cell at L = 0.40).
 source [file join [file dirname [info script]] column_pitch.tcl]
 set wordline_um_per_cell $column_pitch_um
 

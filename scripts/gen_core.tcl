@@ -6,17 +6,20 @@ set columns 16
 set rows 16
 
 # GLOBAL LINE LOADS
-# Wire only, because the columns' gates and colread's own tracks are in
-# the netlist. A line crosses the 16 columns and runs into the timing block, and
-# the crossing is counted over the whole pitch, so the load errs high. The
-# estimates are in column_pitch.tcl.
+# Wire only, the columns' own gates and the drawn colread's own tracks are in
+# the netlist. A line crosses the 16 columns and 20 um into the timing block.
+# The crossing is counted over the whole pitch although part of it is a
+# colread track, so the load errs high. clk reaches only the decoder's and
+# timing_ctrl's flops, because the write drivers run on wclk, so the clk pin
+# sits beside the timing block and its line runs 20 um into it and 30 um
+# along the decoder.
 source [file join [file dirname [info script]] column_pitch.tcl]
+set met2_ff_per_um 0.2
+set timing_entry_um 20
+set decoder_clock_um 30
 set line_um [expr {$columns * $column_pitch_um + $timing_entry_um}]
-set wire_ff [expr {$line_um * $met2_ff_per_um}]
+set line_ff [format %.1f [expr {$line_um * $met2_ff_per_um}]]
 set clock_ff [format %.1f [expr {($timing_entry_um + $decoder_clock_um) * $met2_ff_per_um}]]
-foreach net {pch_b pge sae wde cal_l wclk} {
-    set line_ff($net) [format %.1f $wire_ff]
-}
 
 # The replica row copies a real wordline: 16 cells and the same wire share
 # as gen_array.tcl gives a row. Each replica cell keeps its own unconnected
@@ -75,7 +78,7 @@ for {set column 0} {$column < $columns} {incr column} {
 
 lappend lines "" "* GLOBAL LINES"
 foreach net {pch_b pge sae wde cal_l wclk} {
-    lappend lines "cline_$net $net vss $line_ff($net)f"
+    lappend lines "cline_$net $net vss ${line_ff}f"
 }
 lappend lines "cline_clk clk vss ${clock_ff}f"
 lappend lines ".ends cupsenseram_core"

@@ -20,23 +20,6 @@ close $channel
 if {![regexp -line {^MemAvailable:\s+(\d+) kB$} $text -> available_kb]} {
     fail "no MemAvailable line in /proc/meminfo"
 }
-
-# A container's memory limit is not in /proc/meminfo, so it bounds the
-# memory too where cgroup v2 gives one.
-set limit_path /sys/fs/cgroup/memory.max
-set usage_path /sys/fs/cgroup/memory.current
-if {[file readable $limit_path] && [file readable $usage_path]} {
-    set channel [open $limit_path r]
-    set limit [string trim [read $channel]]
-    close $channel
-    set channel [open $usage_path r]
-    set usage [string trim [read $channel]]
-    close $channel
-    if {[string is wideinteger -strict $limit] && [string is wideinteger -strict $usage]} {
-        set available_kb [expr {min($available_kb, ($limit - $usage) / 1024)}]
-    }
-}
-
 if {[catch {exec nproc} cores] || ![string is integer -strict $cores]} { fail "nproc failed" }
 
 set by_memory [expr {int($available_kb / 1048576.0 / $run_gb)}]

@@ -86,7 +86,7 @@ proc macro_post::figures {schedule wave vdd} {
     set clock [column $wave clk]
     set supply [column $wave isupply]
     set period [dict get $schedule period]
-    set has_fire [dict exists $wave lmin0]
+    set has_fire [dict exists $wave sael0]
 
     set sel [dict get $schedule sel]
     set sel_errors [popcount [expr {$sel ^ [dict get $schedule sel_expected]}]]
@@ -121,12 +121,9 @@ proc macro_post::figures {schedule wave vdd} {
                 set access [expr {[lindex $toggles end 0] - $t_clock}]
                 if {$access_worst eq "" || $access > $access_worst} { set access_worst $access }
             }
-            # a fire pulls the lower of the large amplifier's nodes through half supply
             if {$has_fire} {
-                set fired 0
-                foreach crossing [crossings $times [column $wave lmin$bit] $level $t_clock $t_sample] {
-                    if {![lindex $crossing 1]} { set fired 1 }
-                }
+                set fire [column $wave sael$bit]
+                set fired [expr {[llength [crossings $times $fire $level $t_clock $t_sample]] > 0}]
                 set large [expr {(($sel >> $bit) & 1) == 0}]
                 if {$fired != $large} { incr fire_errors }
             }

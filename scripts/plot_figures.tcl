@@ -1,7 +1,6 @@
 # usage: tclsh scripts/plot_figures.tcl SPEC_FOLDER RUN_LABEL OUT_FOLDER
-# SPEC_FOLDER is a sign-off run's build/signoff/cupsenseram/spec; the offset
-# samples are read from build/signoff/colread/spec beside it. Writes
-# energy_access, tap_swings, read_waveforms and sa_offsets as SVG and, through ImageMagick, PNG.
+# SPEC_FOLDER is a sign-off run's build/signoff/cupsenseram/spec. Writes
+# energy_access, tap_swings and sa_offsets as SVG and, through ImageMagick, PNG.
 
 source [file join [file dirname [info script]] wave.tcl]
 set wave::program plot_figures
@@ -34,12 +33,6 @@ proc corner_figures {spec bench log names} {
         dict set result $corner [figures [file join $spec $bench $corner $log] $names]
     }
     return $result
-}
-
-# The offset bench runs in the colread configuration only.
-proc offset_spec {spec} {
-    set signoff [file dirname [file dirname [file normalize $spec]]]
-    return [file join $signoff colread spec]
 }
 
 # Samples are taken in the order of their number; a gap fails.
@@ -114,49 +107,6 @@ proc panel {left top width height categories series unit} {
     return $out
 }
 
-# One panel of waveforms against time. traces: list of {label colour name};
-# marker: a time drawn as a dashed line with its label.
-proc trace_panel {left top width height wave t_from t_to low high unit traces marker label} {
-    set times [wave::column $wave time]
-    set bottom [expr {$top + $height}]
-    set right [expr {$left + $width}]
-    set out {}
-    lassign [axis_range [list $low $high]] tick_low tick_high step
-    for {set tick $low} {$tick <= $high + $step / 2} {set tick [expr {$tick + $step}]} {
-        set y [scale $tick $low $high $bottom $top]
-        lappend out [format {<line x1="%.1f" y1="%.1f" x2="%.1f" y2="%.1f" stroke="#cccccc"/>} $left $y $right $y]
-        lappend out [svg_text [expr {$left - 6}] [expr {$y + 4}] [format %g $tick] end 11]
-    }
-    lappend out [svg_text [expr {$left - 40}] [expr {$top - 8}] $unit start 11]
-    set time_step [lindex [axis_range [list 0 [expr {$t_to - $t_from}]]] 2]
-    for {set tick [expr {ceil($t_from / $time_step) * $time_step}]} {$tick <= $t_to} {set tick [expr {$tick + $time_step}]} {
-        set x [scale $tick $t_from $t_to $left $right]
-        lappend out [svg_text $x [expr {$bottom + 16}] [format %g $tick] middle 11]
-    }
-    lappend out [svg_text $right [expr {$bottom + 30}] ns end 11]
-    set legend_x [expr {$left + 8}]
-    foreach item $traces {
-        lassign $item name colour column
-        set values [wave::column $wave $column]
-        set points {}
-        foreach t $times v $values {
-            if {$t < $t_from || $t > $t_to} continue
-            if {$v < $low} { set v $low }
-            if {$v > $high} { set v $high }
-            lappend points [format %.1f,%.1f [scale $t $t_from $t_to $left $right] [scale $v $low $high $bottom $top]]
-        }
-        if {[llength $points] < 2} { fail "no points of $column between $t_from and $t_to ns" }
-        lappend out [format {<polyline points="%s" fill="none" stroke="%s" stroke-width="1.5"/>} [join $points] $colour]
-        lappend out [format {<rect x="%.1f" y="%.1f" width="10" height="10" fill="%s"/>} $legend_x [expr {$top - 22}] $colour]
-        lappend out [svg_text [expr {$legend_x + 14}] [expr {$top - 13}] $name start 11]
-        set legend_x [expr {$legend_x + 14 + 7 * [string length $name] + 10}]
-    }
-    set x [scale $marker $t_from $t_to $left $right]
-    lappend out [format {<line x1="%.1f" y1="%.1f" x2="%.1f" y2="%.1f" stroke="black" stroke-dasharray="4,3"/>} $x $top $x $bottom]
-    lappend out [svg_text [expr {$x + 4}] [expr {$bottom - 6}] $label start 11]
-    return $out
-}
-
 proc write_plot {out_folder name title run panels} {
     global font
     set body {}
@@ -195,25 +145,12 @@ proc main {spec run out_folder} {
 
     # TAP SWINGS
     set taps [corner_figures $spec taps run.log {tap1_swing_mv tap2_swing_mv}]
-    write_plot $out_folder tap_swings "Bitline swing at the cut-off, one column slice" $run \
+    write_plot $out_folder tap_swings "Bitline swing when sae fires, one column slice" $run \
         [panel 80 50 520 200 $corners [list [list "tap1" "#b8431d" [by_corner $taps tap1_swing_mv]] \
              [list "tap2" "#1f5fa8" [by_corner $taps tap2_swing_mv]]] mV]
 
-    # ONE READ AT TT
-    # The tap2 read of the taps bench, on the large amplifier, around the
-    # instant its pass gates cut it off.
-    set cut [dict get [figures [file join $spec taps tt run.log] {tap2_cut_ns}] tap2_cut_ns]
-    set wave [wave::read_wave [file join $spec taps tt taps_wave.txt]]
-    set t_from [expr {$cut - 1.5}]
-    set t_to [expr {$cut + 2.5}]
-    write_plot $out_folder read_waveforms "One read at tt, taps bench, tap2 on the large amplifier" $run [concat \
-        [trace_panel 60 60 240 180 $wave $t_from $t_to 0 2 V \
-             {{clk #888888 clk} {wl #1f5fa8 wl} {pge #2a9d3a pge} {sae #b8431d sae} {q #000000 q}} $cut cut-off] \
-        [trace_panel 380 60 240 180 $wave $t_from $t_to 0 2 V \
-             {{bl #1f5fa8 bl} {blb #6fa8dc blb} {out #b8431d out} {outb #e69138 outb}} $cut cut-off]]
-
     # OFFSETS
-    set samples [sample_figures [offset_spec $spec] sa_offset tt {large_offset_mv small_offset_mv}]
+    set samples [sample_figures $spec sa_offset tt {large_offset_mv small_offset_mv}]
     set large {}
     set small {}
     set numbers {}

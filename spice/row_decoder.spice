@@ -68,7 +68,7 @@ xqb q qb vdd vss rowdec_inv wn=0.64 wp=1.28
 * and the predecoders see the load they were timed for.
 .subckt rowdec_driver pa pb wlen wl vdd vss
 xn pa pb wlen wlb vdd vss rowdec_nand3 wn=1.26 wp=0.84
-xd wlb wl vdd vss rowdec_inv wn=2.0 wp=3.3
+xd wlb wl vdd vss rowdec_inv wn=4.0 wp=6.5
 .ends rowdec_driver
 
 .subckt row_decoder clk a0 a1 a2 a3 wlen wlend wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wl_rep vdd vss

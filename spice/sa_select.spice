@@ -1,8 +1,8 @@
 * sa_select
-.subckt sa_select sel cal_l pge pg_s_b pg_l_b sel_s sel_s_b vdd vss
+.subckt sa_select sel cal_l pge sae pg_s_b pg_l_b sae_s sae_l sel_s vdd vss
 
 * SMALL CHOSEN
-* sel_s_b = NOR(sel, cal_l); minimum static gates, sel and cal_l change only between accesses
+* sel_s_b = NOR(sel, cal_l), minimum static gates because sel and cal_l change only between accesses
 XPO1 no sel vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XPO2 sel_s_b cal_l no vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XNO1 sel_s_b sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -11,18 +11,31 @@ XPS sel_s sel_s_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.24 as=0
 XNS sel_s sel_s_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * PASS GATE ENABLES
-* pg_b = NAND(pge, select). The pass gates cut off on the rising edge, so
-* the PMOS on pge is standard Vt; the stack partner on the select is static.
-* Each pge PMOS is sized so that its enable passes 0.8 of vdd about 100 ps
-* after pge falls at tt, before sae turns the tail on. pg_s_b carries about
-* 6 fF, pg_l_b about 20 fF (most of it the coupling to bl and blb); wider
-* devices would load pge, which every column switches in a read.
-XPGS1 pg_s_b pge vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* One NAND stage each, so the pass gates close before the two-stage tail enable fires.
+* Minimum devices on pge, a global line; the pass gates close on the PMOS edge.
+XPGS1 pg_s_b pge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPGS2 pg_s_b sel_s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNGS1 pg_s_b pge ngs vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNGS2 ngs sel_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XPGL1 pg_l_b pge vdd vdd sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XPGL1 pg_l_b pge vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XPGL2 pg_l_b sel_s_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNGL1 pg_l_b pge ngl vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XNGL2 ngl sel_s_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* TAIL ENABLES
+* sae_l drives the large tail (2 um of gate), so its inverter is twice the small one.
+* Minimum NAND devices on sae, a global line. The slower fall only delays the tail,
+* and the pass gates are already closed by then.
+XPES1 sae_s_b sae vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPES2 sae_s_b sel_s vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNES1 sae_s_b sae nes vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNES2 nes sel_s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPIS sae_s sae_s_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XNIS sae_s sae_s_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.15 as=0.15 pd=1.58 ps=1.58
+XPEL1 sae_l_b sae vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPEL2 sae_l_b sel_s_b vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNEL1 sae_l_b sae nel vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XNEL2 nel sel_s_b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XPIL sae_l sae_l_b vdd vdd sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNIL sae_l sae_l_b vss vss sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends sa_select

@@ -30,16 +30,6 @@ XPC y c vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*
 .ends timing_nand3
 
 * Standard-Vt PMOS where the rising output is timed.
-.subckt timing_nand3s a b c y vdd vss wn=1.26 wp=0.84
-XNA y a mid1 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNB mid1 b mid2 vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNC mid2 c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XPA y a vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPB y b vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPC y c vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends timing_nand3s
-
-* Standard-Vt PMOS where the rising output is timed.
 .subckt timing_nand2s a b y vdd vss wn=0.84 wp=0.84
 XNA y a mid vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
 XNB mid b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
@@ -61,15 +51,6 @@ XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} 
 XPA mid a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 XPB y b mid vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
 .ends timing_nor2
-
-.subckt timing_nor3 a b c y vdd vss wn=0.42 wp=2.5
-XNA y a vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNB y b vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XNC y c vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*wn+0.58} ps={2*wn+0.58}
-XPA mid1 a vdd vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPB mid2 b mid1 vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-XPC y c mid2 vdd sky130_fd_pr__pfet_01v8_hvt w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*wp+0.58} ps={2*wp+0.58}
-.ends timing_nor3
 
 * SAE SELECT
 * y = NOT(a1.b1 + a2.b2 + a3.b3). The a inputs are the taps and the hold
@@ -154,8 +135,8 @@ xcb call calb vdd vss timing_inv
 * stages to match the gate, which keeps the hold at the pins.
 xgn en we gwb vdd vss timing_nand2
 xgl clk gwb gw vdd vss timing_latch
-xgc clk gw wclkb vdd vss timing_nand2 wn=2.2 wp=1.1
-xgd wclkb wclk vdd vss timing_invs wn=1.4 wp=5.5
+xgc clk gw wclkb vdd vss timing_nand2 wn=4.0 wp=2.0
+xgd wclkb wclk vdd vss timing_invs wn=2.5 wp=10.0
 
 * READ TAP SELECT
 xs1 call welb sel1b vdd vss timing_nand2
@@ -164,39 +145,32 @@ xs1i sel1b sel1 vdd vss timing_inv
 xs2i sel2b sel2 vdd vss timing_inv
 
 * CAL_L DRIVER
-* cal_l follows the cal pin while clk is low and no access is active, and
-* holds through the access, so the amplifier select has settled before the
-* precharge lets go. Taken from the call flop it settled only after the
-* wordline had opened, and at fs_cold the small amplifier's pass gates never
-* opened in the tap1 read. Opened on clk alone, the latch let cal_l fall at
-* the falling edge of a calibration read that was still sensing at ss_cold.
-xco clk act cal_openb vdd vss timing_nor2
-xci cal_openb cal_open vdd vss timing_inv
-xcal cal_open cal cal_nl vdd vss timing_latch
-xcd cal_nl cal_l vdd vss timing_inv wn=1.6 wp=3.2
+* Tapered to drive cal_l across 16 columns (about 175 fF).
+xcd1 call cald vdd vss timing_inv wn=0.84 wp=1.68
+xcd2 cald cal_l vdd vss timing_inv wn=3.0 wp=6.0
 
 * ACCESS DELAYS
 * wlen waits for act_d so that the predecoders settle before any wordline opens.
 xad1 act ad1 vdd vss timing_inv
-xad2 ad1 act_d vdd vss timing_inv wn=0.84 wp=1.68
+xad2 ad1 act_d vdd vss timing_inv
 xad3 act_d ad3 vdd vss timing_inv
 xad4 ad3 act_dd vdd vss timing_inv
 
 * PCH_B
-* pch_b rises with act and falls when act_dd has fallen. sae holds it up as
-* well, because the amplifier nodes precharge with no switch against the
-* tail, so pch_b can never fall while a tail is on.
-xpn act act_dd sae pchn vdd vss timing_nor3 wn=0.84 wp=4.0
-xpd1 pchn pch1 vdd vss timing_inv wn=0.42 wp=0.84
-xpd2 pch1 pchi vdd vss timing_inv wn=1.1 wp=2.2
-xpd3 pchi pch_b vdd vss timing_inv wn=3.3 wp=6.6
+* pch_b rises with act and falls behind sae, when act_dd has fallen. The
+* 5/10 um output stage drives about 210 fF of global line and precharge
+* gates, and the stages ahead of it keep a taper near three.
+xpn act act_dd pchn vdd vss timing_nor2 wn=0.84 wp=3.0
+xpd1 pchn pch1 vdd vss timing_inv wn=0.5 wp=1.0
+xpd2 pch1 pchi vdd vss timing_inv wn=1.6 wp=3.2
+xpd3 pchi pch_b vdd vss timing_inv wn=5.0 wp=10.0
 
 * TAP1
-* Taken from wlenq, two stages ahead of wlen, because the pass gates cut off
-* about 0.4 ns after a tap, longer than the whole tap1 window.
-xt1 wlenq t1 vdd vss timing_invs
-* The 0.2 um channel of the second stage's PMOS trims the tap1 swing.
-xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.42 lenp=0.2
+* Taken from wlen, ahead of the replica row, because the select gate and the
+* sae driver alone take longer than the whole tap1 window.
+xt1 wlen t1 vdd vss timing_invs
+* The 0.5 um PMOS of the second stage trims the tap1 swing.
+xt2 t1 tap1 vdd vss timing_inv wn=0.42 wp=0.5
 
 * REPLICA CHAIN
 * Long-channel stages set the write tap late enough for a write at fs_cold.
@@ -220,30 +194,15 @@ xr12 c11 c12 vdd vss timing_inv lenp=0.5
 xr13 c12 c13 vdd vss timing_inv lenn=0.5
 xr14 c13 wtap vdd vss timing_inv lenp=0.5
 
-* SAMPLE
-* tap2 is the far end of wl_rep itself. samp holds saen low after wlen has
-* closed the replica row, until act falls.
-xsa tap1 sel1 wl_rep sel2 samp act saen vdd vss timing_aoi222 wn=2.0 wp=0.84
-xsd1 saen samp vdd vss timing_invs wn=0.42 wp=1.5
-
-* PGE
-* pge rises with act_d, after welb has settled in a write, and falls two
-* stages after saen. The amplifiers sample as their enables rise behind it.
-xpg act_d welb saen pgeb vdd vss timing_nand3s wn=2.0 wp=2.5
-xpgd pgeb pge vdd vss timing_inv wn=6.0 wp=6.0
-
 * SAE
-* The tail line rises six stages after samp, so every pass-gate enable
-* is near vdd before a tail conducts. act_d ends sae two stages after it
-* falls. The stages are skewed for the rising edge. The two minimum
-* stages keep the interval at ff_hot, where the long-channel stages alone
-* left the large tail on 1.5 ps after its pass gates were cut off.
-xsd2 samp sd2 vdd vss timing_inv wn=1.0 wp=0.42 lenn=0.5
-xsd3 sd2 sd3 vdd vss timing_inv wn=0.42 wp=2.0 lenp=0.35
-xsd6 sd3 sd6 vdd vss timing_inv
-xsd7 sd6 sd7 vdd vss timing_inv
-xsd4 sd7 act_d saeb vdd vss timing_nand2s wn=4.0 wp=2.5
-xsd5 saeb sae vdd vss timing_invs wn=3.0 wp=14.0
+* tap2 is the far end of wl_rep itself. The third term holds sae after wlen
+* has closed the replica row. The driver stages are skewed for the rising
+* edge only (fall is not timed), ending in 48 um of PMOS for about 440 fF of
+* global line: 16 columns of gates and drawn colread tracks at 19.6 um pitch.
+xsa tap1 sel1 wl_rep sel2 sae act saen vdd vss timing_aoi222 wn=2.0 wp=0.84
+xsd1 saen sae1 vdd vss timing_invs wn=1.0 wp=6.0
+xsd2 sae1 sae2 vdd vss timing_invs wn=12.0 wp=2.0
+xsd3 sae2 sae vdd vss timing_invs wn=4.0 wp=48.0
 xsh sae saeh vdd vss timing_inv
 
 * WRITE STOP
@@ -255,13 +214,13 @@ xwt3 wstopg wholdb wstop vdd vss timing_nand2
 xwt4 wstop wstopn vdd vss timing_inv
 
 * WLEN
-* wlen falls two stages after the AOI output, because every column draws
-* bitline charge until the wordline closes. The NAND has a
+* wlen falls two stages after the AOI output, level with sae, because every
+* column draws bitline charge until the wordline closes. The NAND has a
 * standard-Vt PMOS for that edge.
 xwe act act_dd wstopn wlenp vdd vss timing_nand3
 xwei wlenp wlenq vdd vss timing_inv wn=0.84 wp=1.68
 xwes wlenq saen wlenb vdd vss timing_nand2s wn=2.0 wp=2.0
-* replica row only
+* replica row and tap1 only
 xwld wlenb wlen vdd vss timing_inv wn=0.5 wp=0.8
 
 * DATA WORDLINE CLOSE
@@ -274,9 +233,15 @@ xch close act_dd closehb vdd vss timing_nand2
 * 3 um NMOS for a fast fall into 16 decoder inputs
 xwdl close wlenb wlend vdd vss timing_nor2s wn=3.0 wp=8.0
 
+* PGE
+* sized for about 220 fF of line, drawn colread tracks and minimum pass-gate
+* enables, so that pge still falls ahead of the tails
+xpg act welb sae2 pgeb vdd vss timing_nand3 wn=4.0 wp=2.8
+xpgd pgeb pge vdd vss timing_inv wn=8.0 wp=12.0
+
 * WDE
-xwd act wel wstopn wdeb vdd vss timing_nand3 wn=1.26 wp=0.84
-xwdd wdeb wde vdd vss timing_inv wn=1.5 wp=3.0
+xwd act wel wstopn wdeb vdd vss timing_nand3 wn=3.0 wp=2.0
+xwdd wdeb wde vdd vss timing_inv wn=4.5 wp=9.0
 
 * DONE DELAY
 * Eight stages, long only on the device that switches as sae rises, hold done

@@ -23,21 +23,12 @@ proc near {figures name expected tolerance} {
 
 # SYNTHETIC RUN
 # Period 8 ns, clk rising at 2, 10, 18 ... ns with 0.1 ns edges. Each read
-# is {edge q_after swing_mv amplifier}. pge is high from edge + 0.2 to
-# edge + 1.0 (0.02 ns edges). The enable of the amplifier (s or l) falls at
-# edge + 0.25, blips up at edge + 0.4, falls again and rises from edge + 1.0
-# to edge + 1.05, through 0.8 of vdd at edge + 1.04, when bl - blb equals
-# swing_mv; sae would come at edge + 1.2, with 15% more. The other enable
-# stays high. q takes q_after at edge + 2.0, and sel is sel_level throughout.
-proc ramp {t from to low high} {
-    if {$t <= $from} { return $low }
-    if {$t >= $to} { return $high }
-    return [expr {$low + ($high - $low) * ($t - $from) / ($to - $from)}]
-}
-
+# is {edge q_after swing_mv}: at edge + 1.0 sae rises (0.02 ns edge) while
+# bl - blb equals swing_mv, and q takes q_after at edge + 2.0. sel is
+# sel_level throughout.
 proc write_case {folder reads sel_level} {
     file mkdir $folder
-    set names {time clk q bl blb sel pge pgs pgl}
+    set names {time clk q bl blb sae sel}
     set channel [open [file join $folder column_wave.txt] w]
     puts $channel [join $names " "]
     set stop [expr {[lindex $reads end 0] + 8.0}]
@@ -46,27 +37,21 @@ proc write_case {folder reads sel_level} {
         set t [expr {$step * 0.01}]
         set phase [expr {fmod($t + 6.0, 8.0)}]
         set clock [expr {$phase < 0.1 ? 18.0 * $phase : ($phase < 4.0 ? 1.8 : ($phase < 4.1 ? 18.0 * (4.1 - $phase) : 0.0))}]
+        set sense 0.0
         set bitline 1.8
         set complement 1.8
-        set pge 0.0
-        set enables [dict create s 1.8 l 1.8]
         foreach read $reads {
-            lassign $read edge after swing amplifier
+            lassign $read edge after swing
             if {$t >= $edge + 2.0} { set q [expr {$after ? 1.8 : 0.0}] }
             if {$t >= $edge && $t < $edge + 3.0} {
-                set fall [expr {[ramp $t $edge [expr {$edge + 1.6}] 0.0 1.6] / 1.04 * $swing * 1e-3}]
-                if {$after} { set complement [expr {1.8 - $fall}] } else { set bitline [expr {1.8 - $fall}] }
-                set pge [expr {[ramp $t [expr {$edge + 0.2}] [expr {$edge + 0.22}] 0.0 1.8]
-                               - [ramp $t [expr {$edge + 0.98}] [expr {$edge + 1.0}] 0.0 1.8]}]
-                dict set enables $amplifier [expr {1.8
-                    - [ramp $t [expr {$edge + 0.25}] [expr {$edge + 0.27}] 0.0 1.8]
-                    + [ramp $t [expr {$edge + 0.4}] [expr {$edge + 0.45}] 0.0 1.8]
-                    - [ramp $t [expr {$edge + 0.5}] [expr {$edge + 0.52}] 0.0 1.8]
-                    + [ramp $t [expr {$edge + 1.0}] [expr {$edge + 1.05}] 0.0 1.8]}]
+                set ramp [expr {($t - $edge) / 1.0 * $swing * 1e-3}]
+                if {$t > $edge + 1.0} { set ramp [expr {$swing * 1e-3}] }
+                if {$after} { set complement [expr {1.8 - $ramp}] } else { set bitline [expr {1.8 - $ramp}] }
+                set rise [expr {($t - $edge - 1.0) / 0.02}]
+                set sense [expr {$rise <= 0 ? 0.0 : ($rise >= 1 ? 1.8 : 1.8 * $rise)}]
             }
         }
-        puts $channel [join [list [format %.6e [expr {$t * 1e-9}]] $clock $q $bitline $complement $sel_level \
-            $pge [dict get $enables s] [dict get $enables l]] " "]
+        puts $channel [join [list [format %.6e [expr {$t * 1e-9}]] $clock $q $bitline $complement $sense $sel_level] " "]
     }
     close $channel
 }
@@ -85,7 +70,7 @@ write_reads $list {
 
 # KNOWN ANSWER
 # swings 80 and 90 mV at tap1, then 250, 180 and 220 mV: smallest 180 and 80
-write_case [file join $work good] {{10 0 80 s} {26 1 90 s} {34 0 250 s} {42 1 180 s} {50 0 220 l}} 1.8
+write_case [file join $work good] {{10 0 80} {26 1 90} {34 0 250} {42 1 180} {50 0 220}} 1.8
 lassign [run_post [file join $work good] $list] status figures
 check "good run exits 0" [expr {$status == 0}]
 check "no failures" [near $figures read_failures 0 0]
@@ -94,22 +79,22 @@ check "smallest read swing" [near $figures min_tap2_swing_mv 180 2]
 check "smallest calibration swing" [near $figures min_tap1_swing_mv 80 2]
 
 # the smallest swing first instead of in the middle
-write_case [file join $work order] {{10 0 90 s} {26 1 80 s} {34 0 180 s} {42 1 250 s} {50 0 220 l}} 1.8
+write_case [file join $work order] {{10 0 90} {26 1 80} {34 0 180} {42 1 250} {50 0 220}} 1.8
 lassign [run_post [file join $work order] $list] status figures
 check "smallest read swing other order" [near $figures min_tap2_swing_mv 180 2]
 check "smallest calibration swing other order" [near $figures min_tap1_swing_mv 80 2]
 
 # MISSES
-write_case [file join $work wrong] {{10 0 80 s} {26 1 90 s} {34 1 250 s} {42 1 180 s} {50 1 220 l}} 1.8
+write_case [file join $work wrong] {{10 0 80} {26 1 90} {34 1 250} {42 1 180} {50 1 220}} 1.8
 lassign [run_post [file join $work wrong] $list] status figures
 check "two wrong reads" [near $figures read_failures 2 0]
 
 # a calibration read went wrong, yet the small amplifier was kept
-write_case [file join $work rule] {{10 1 80 s} {26 1 90 s} {34 0 250 s} {42 1 180 s} {50 0 220 l}} 1.8
+write_case [file join $work rule] {{10 1 80} {26 1 90} {34 0 250} {42 1 180} {50 0 220}} 1.8
 lassign [run_post [file join $work rule] $list] status figures
 check "select against the rule" [expr {[near $figures selection_errors 1 0] && [near $figures read_failures 1 0]}]
 
-write_case [file join $work large] {{10 1 80 s} {26 1 90 s} {34 0 250 l} {42 1 180 l} {50 0 220 l}} 0.0
+write_case [file join $work large] {{10 1 80} {26 1 90} {34 0 250} {42 1 180} {50 0 220}} 0.0
 lassign [run_post [file join $work large] $list] status figures
 check "large amplifier after a failed calibration" [expr {[near $figures small_selected 0 0] && [near $figures read_failures 0 0]}]
 
@@ -128,20 +113,15 @@ write_reads $short {"read 10.00 0 1" "read 34.00 0 0"}
 lassign [run_post [file join $work good] $short] status figures
 check "read list with one calibration read fails" [expr {$status != 0 && ![dict exists $figures read_failures]}]
 
-file mkdir [file join $work noenable]
+file mkdir [file join $work nosae]
 set channel [open [file join $work good column_wave.txt] r]
 set text [read $channel]
 close $channel
-set channel [open [file join $work noenable column_wave.txt] w]
-puts -nonewline $channel [string map {" pgs " " pgx "} $text]
+set channel [open [file join $work nosae column_wave.txt] w]
+puts -nonewline $channel [string map {" sae " " sense "} $text]
 close $channel
-lassign [run_post [file join $work noenable] $list] status figures
-check "waveform without a pass-gate enable fails" [expr {$status != 0 && ![dict exists $figures read_failures]}]
-
-# the large amplifier's enable stays high in the forced large read
-write_case [file join $work stuck] {{10 0 80 s} {26 1 90 s} {34 0 250 s} {42 1 180 s} {50 0 220 s}} 1.8
-lassign [run_post [file join $work stuck] $list] status figures
-check "no cut-off of the amplifier in use fails" [expr {$status != 0 && ![dict exists $figures read_failures]}]
+lassign [run_post [file join $work nosae] $list] status figures
+check "waveform without sae fails" [expr {$status != 0 && ![dict exists $figures read_failures]}]
 
 # READ LIST BY OPTION
 # as the sweep configuration passes it, with the run folder from SIGNOFF_DIR

@@ -25,9 +25,6 @@ proc near {figures name expected tolerance} {
 # Period 20 ns, clk rising at 10, 30, 50 ... ns with 0.1 ns edges. Each read
 # lists {edge_ns data access_ns current_ma}: every q bit moves to data at
 # edge + access, and the supply draws current_ma from edge + 0.5 for 1 ns.
-# The lower large-amplifier node of each column in fired falls to 0 V over
-# the same nanosecond; one in rising starts at 0 V and rises to vdd at the
-# first read instead.
 proc write_case {folder reads options} {
     file mkdir $folder
     set period 20.0
@@ -50,7 +47,7 @@ proc write_case {folder reads options} {
     for {set bit 0} {$bit < 16} {incr bit} { lappend names q$bit }
     lappend names isupply
     if {[dict get $options fire]} {
-        for {set bit 0} {$bit < 16} {incr bit} { lappend names lmin$bit }
+        for {set bit 0} {$bit < 16} {incr bit} { lappend names sael$bit }
     }
     set channel [open [file join $folder macro_wave.txt] w]
     puts $channel [join $names " "]
@@ -74,14 +71,8 @@ proc write_case {folder reads options} {
         lappend row $current
         if {[dict get $options fire]} {
             set fired [dict get $options fired]
-            set rising [expr {[dict exists $options rising] ? [dict get $options rising] : 0}]
-            set risen [expr {$t >= [lindex $reads 0 0] + 0.5}]
             for {set bit 0} {$bit < 16} {incr bit} {
-                if {($rising >> $bit) & 1} {
-                    lappend row [expr {$risen ? 1.8 : 0.0}]
-                } else {
-                    lappend row [expr {($fire && (($fired >> $bit) & 1)) ? 0.0 : 1.8}]
-                }
+                lappend row [expr {($fire && (($fired >> $bit) & 1)) ? 1.8 : 0.0}]
             }
         }
         puts $channel [join $row " "]
@@ -141,12 +132,6 @@ write_case [file join $work fire] {{50.0 0xaaaa 3.0 1.0}} [dict replace $good fi
 lassign [run_post [file join $work fire]] status figures output
 # mirrored columns 3, 8, 12, 13 against 2, 3, 7, 12
 check "large amplifier fired in mirrored columns" [near $figures fire_errors 4 0]
-
-# A node that only rises is no fire: column 2 is on the large amplifier and
-# does not fire.
-write_case [file join $work rising] {{50.0 0xaaaa 3.0 1.0}} [dict replace $good fired 0x1088 rising 0x0004]
-lassign [run_post [file join $work rising]] status figures output
-check "rising large node is no fire" [near $figures fire_errors 1 0]
 
 # A q that settles after the next clock edge is a data error, never a long access.
 write_case [file join $work late] {{50.0 0xaaaa 21.0 1.0}} $good

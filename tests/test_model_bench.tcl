@@ -64,13 +64,6 @@ set path [file join $cases model_blocks_negative.log]
 lassign [call "puts <\[model::parameters \[model::read_blocks \[wave::read_text [list $path] log\]\] 1.8\]>"] status output
 check "negative swing gives no parameters" {$status == 0 && [string match "*<>*" $output]}
 
-foreach name {t_q_small_ns t_q_large_ns} {
-    set body "set b \[model::read_blocks \[wave::read_text [list $good] log\]\]\n"
-    append body "dict set b $name 10.26\nputs <\[model::parameters \$b 1.8\]>"
-    lassign [call $body] status output
-    check "$name past the period gives no parameters" {$status == 0 && [string match "*<>*" $output]}
-}
-
 set body "set b \[model::read_blocks \[wave::read_text [list $good] log\]\]\n"
 append body "dict set b q_column_held_fc 10\nputs <\[model::parameters \$b 1.8\]>"
 lassign [call $body] status output
@@ -91,9 +84,8 @@ check "stored 1 holds q high" {[string match "*xr0c0.q)=1.62 *" $output] && [str
 check "stored 0 holds q low" {[string match "*xr0c1.q)=0 *" $output] && [string match "*xr0c1.qb)=1.62*" $output]}
 check "top bit of word 1 holds q high" {[string match "*xr1c15.q)=1.62 *" $output]}
 check "top bit of word 0 holds q low" {[string match "*xr0c15.q)=0 *" $output]}
-check "output latch starts from word 1, bit 15 high" {[regexp {xcol15\.qi\)=1\.62(\s|$)} $output]}
-check "output latch starts from word 1, bit 0 low" {[regexp {xcol0\.qi\)=0(\s|$)} $output]}
-check "no unlabelled latch node" {![string match "*qbi*" $output]}
+check "output latch starts from word 1, bit 15 high" {[string match "*xcol15.qi)=1.62 *" $output] && [string match "*xcol15.xlat_qbi)=0*" $output]}
+check "output latch starts from word 1, bit 0 low" {[string match "*xcol0.qi)=0 *" $output] && [string match "*xcol0.xlat_qbi)=1.62*" $output]}
 check "bitlines start precharged" {[string match "*xcore.blb7)=1.62*" $output]}
 
 # CORE FIGURES

@@ -26,9 +26,6 @@ check "three samples in order" [expr {$status == 0 && [llength $output] == 3
     && [dict get [lindex $output 2] large_offset_mv] == -3.5
     && [dict get [lindex $output 0] small_offset_mv] == 10}]
 
-lassign [run {puts [offset_spec /work/run/build/signoff/cupsenseram/spec]}] status output
-check "offsets from the colread run beside" [expr {$status == 0 && $output eq "/work/run/build/signoff/colread/spec"}]
-
 # SCALE
 lassign [run {puts [scale 5 0 10 250 50]}] status output
 check "mid value mid pixel" [expr {$status == 0 && abs($output - 150) < 1e-9}]
@@ -40,19 +37,6 @@ lassign [run {puts [axis_range {-46.1 10.8}]}] status output
 check "offset range holds both ends" [expr {$status == 0 && [lindex $output 0] <= -46.1 && [lindex $output 1] >= 10.8}]
 lassign [run {puts [axis_range {8.8 14.1}]}] status output
 check "positive range starts at zero" [expr {$status == 0 && [lindex $output 0] == 0 && [lindex $output 1] >= 14.1}]
-
-# TRACES
-# clk at 1.8 V from 1 ns on a 0 to 2 V axis 200 px tall: 20 px below the top.
-set wave_case [file join $tree .. plot_wave.txt]
-lassign [run "puts \[trace_panel 0 100 300 200 \[wave::read_wave {$wave_case}\] 0 3 0 2 V {{clk red clk}} 2 cut\]"] status output
-check "trace read" [expr {$status == 0}]
-check "clk point at 1 ns and 1.8 V" [expr {$status == 0 && [string first {100.0,120.0} $output] >= 0}]
-check "wl point at 2 ns and 0.9 V is not drawn for clk alone" [expr {$status == 0 && [string first {200.0,210.0} $output] < 0}]
-check "marker at 2 ns" [expr {$status == 0 && [string first {x1="200.0"} $output] >= 0}]
-lassign [run "trace_panel 0 100 300 200 \[wave::read_wave {$wave_case}\] 0 3 0 2 V {{q red q}} 2 cut"] status output
-check "a missing trace fails" [expr {$status != 0}]
-lassign [run "trace_panel 0 100 300 200 \[wave::read_wave {$wave_case}\] 5 6 0 2 V {{clk red clk}} 5.5 cut"] status output
-check "a window past the waveform fails" [expr {$status != 0}]
 
 # MISSES
 set scratch [file join [pwd] build plot_figures_cases]

@@ -44,9 +44,6 @@ check "ideal small -20 mV" [near $result small_offset_mv -20.0]
 set result [figures skewed]
 check "skewed large -35 mV" [near $result large_offset_mv -35.0]
 check "skewed small +12.5 mV" [near $result small_offset_mv 12.5]
-set result [figures near]
-check "near zero large +0.3 mV" [near $result large_offset_mv 0.3]
-check "near zero small -1.2 mV" [near $result small_offset_mv -1.2]
 
 # REFUSED PATHS
 check "stuck decision gives no offset" [none [figures stuck]]

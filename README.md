@@ -27,7 +27,7 @@ cupsenseram is a 256-bit SRAM hard macro (16 words of 16 bits) on SKY130, the da
 
 Every figure below comes from one clean-clone run of `.ci/run` on commit 76f3e00 (8 cores, 24 GB, empty HOME) unless a row names another source. That run ended SIGNOFF PASS for colread and SIGNOFF FAIL for cupsenseram. Apart from the two rows on pending, it failed only tap_ratio and tap2_swing at sf_hot, where the taps deck printed no swings, and with them the fault taps_swapped, which needs tap_ratio to pass without the fault. Bypass in the taps deck had put its power-up state wrong at the hot corners (doc/notes/integration.md, Design failures). The taps deck runs without bypass again from commit c19ab1d, and its rows below come from `signoff sim signoff/cupsenseram.toml taps` at the five corners on that commit. No clean-clone run of c19ab1d has been made.
 
-The column read path (colread) is drawn (layout/colread.tcl) and signed off on its own in signoff/colread.toml. In signoff/cupsenseram.toml colread is a leaf cell with its layout, so the column, model and macro benches simulate its capacitance-only extraction in every column. The offset bench runs in signoff/colread.toml alone. Extracted in the table means that; every other block (array, decoder, timing, write drivers) is on the schematic, hand-written transistor netlists with estimated wire loads and junction areas, simulated in ngspice with the kit's models.
+The column read path (colread) is drawn (layout/colread.tcl) and signed off on its own in signoff/colread.toml. In signoff/cupsenseram.toml colread is a leaf cell with its layout, so the sa_offset, column, model and macro benches simulate its capacitance-only extraction in every column. Extracted in the table means that; every other block (array, decoder, timing, write drivers) is on the schematic, hand-written transistor netlists with estimated wire loads and junction areas, simulated in ngspice with the kit's models.
 
 | Row | Limit | Value | Corner | Status |
 |---|---|---|---|---|
@@ -35,7 +35,7 @@ The column read path (colread) is drawn (layout/colread.tcl) and signed off on i
 | access_time | at most 12 ns | 4.61 ns (2.02 to 4.61) | worst ss_cold, all five | met, extracted colread |
 | supply_current, 10 MHz write and read | at most 40 uA | 52.84 uA | tt | missed, extracted colread (pending, same cause as read_energy) |
 | standby_leakage | at most 100 nA | 33.2 nA | tt | met, extracted colread |
-| large_sa_offset, sigma of 30 samples | at most 12 mV | 7.06 mV | tt | met, extracted (then locked in both configurations, now in signoff/colread.toml alone) |
+| large_sa_offset, sigma of 30 samples | at most 12 mV | 7.06 mV | tt | met, extracted (both configurations) |
 | read_after_calibration, 30 samples | 0 | 0 in all 150 column runs | all five | met, extracted colread |
 | read_snm | at least 100 mV | 355 mV (355 to 440) | worst sf_hot | met, schematic cell |
 | function_typical | 0 errors | 0 | tt | met, extracted colread |
@@ -54,10 +54,8 @@ The column read path (colread) is drawn (layout/colread.tcl) and signed off on i
 | column_tap2_swing (project), 30 samples | at least 120 mV | 190 mV (190 to 224) | tt | met, extracted colread |
 | select_bus_order (project) | 0 | 0 | all five | met, extracted colread |
 | model_tap_ratio (project) | at most 0.45 | 0.345 | tt | met, model |
-| calibration_swing (project) | at most 120 mV | not run in CI yet | tt | new row, the taps deck's tap1 swing |
-| large_sa_systematic_offset, small_sa_systematic_offset (project) | -3 to 3 mV | not run in CI yet | all five | new rows in signoff/colread.toml, offset without mismatch, extracted |
 
-Read energy at the other corners in the same run was 8.85 pJ (ss_cold), 14.12 pJ (ff_hot, at 1.98 V), 8.87 pJ (fs_cold) and 8.96 pJ (sf_hot). The smallest bitline swing at sae in the column runs was 179 mV at ss_cold, 196 mV at ff_hot, 139 mV at fs_cold and 187 mV at sf_hot (30 samples each). In the same run the planted faults large_outputs_swapped (no decision in any of the 30 offset samples), taps_swapped_model (model tap ratio 3.2 against 0.45), cal_high_at_ready (calibration_logic fails) and, in the layout, centroid_gate (LVS of signoff/colread.toml) were caught. taps_swapped could not be judged there, because tap_ratio failed without it at sf_hot; the clean-clone run of 3244923, with the same taps deck as c19ab1d, caught it (tap_ratio 5.2 to 10.2), and so did the fault runs of `signoff run signoff/cupsenseram.toml --only faults` on c19ab1d (tap_ratio 5.23 to 10.23 at the five corners, 5.76 at sf_hot), a run that was stopped before its verdict because its clean pass reruns the whole specification. Since then large_outputs_swapped has moved to signoff/colread.toml, aimed at large_sa_systematic_offset (five runs without mismatch instead of 30 samples), and taps_swapped at calibration_swing (one taps run at tt instead of five). Neither has been run in that form in CI. On commit 84f1522 with the colread schematic (`signoff sim` of taps at tt through a build-only copy of signoff/cupsenseram.toml without colread's layout key), the tap1 swing was 38.8 mV, and 250.6 mV with the tap swap applied to a copy, against the 120 mV of calibration_swing.
+Read energy at the other corners in the same run was 8.85 pJ (ss_cold), 14.12 pJ (ff_hot, at 1.98 V), 8.87 pJ (fs_cold) and 8.96 pJ (sf_hot). The smallest bitline swing at sae in the column runs was 179 mV at ss_cold, 196 mV at ff_hot, 139 mV at fs_cold and 187 mV at sf_hot (30 samples each). In the same run the planted faults large_outputs_swapped (no decision in any of the 30 offset samples), taps_swapped_model (model tap ratio 3.2 against 0.45), cal_high_at_ready (calibration_logic fails) and, in the layout, centroid_gate (LVS of signoff/colread.toml) were caught. taps_swapped could not be judged there, because tap_ratio failed without it at sf_hot; the clean-clone run of 3244923, with the same taps deck as c19ab1d, caught it (tap_ratio 5.2 to 10.2), and so did the fault runs of `signoff run signoff/cupsenseram.toml --only faults` on c19ab1d (tap_ratio 5.23 to 10.23 at the five corners, 5.76 at sf_hot), a run that was stopped before its verdict because its clean pass reruns the whole specification.
 
 Before the drawn colread was put inside the array, the macro rows were taken with its schematic: in the clean-clone run of commit 5f0895d read_energy was 5.00 pJ and supply_current 32.7 uA, both met. The drawn colread's switched wiring and the column pitch it sets account for the rise (doc/notes/read_energy.md, What remains). The input hold margins, outside CI, are in doc/notes/timing.md (Hold at the pins).
 
@@ -80,7 +78,7 @@ Required tools: `signoff` (the project's sign-off command, `signoff help`), ngsp
 | rtl/ | cupsenseram_cal, the calibration controller, and cupsenseram_model, the real-number model of the core |
 | flow/ | the controller's configuration and constraints for the stock OpenROAD flow (scripts/cal_flow.tcl runs it) |
 | tb/ | the whole-macro bench module for d_cosim and its generated preset table, the controller's Icarus bench and the model's read sequence |
-| benches/ | ngspice decks and the generated column slice (scripts/gen_slice.tcl), stimulus and harness |
+| benches/ | ngspice decks, the column slice and the generated stimulus and harness |
 | scripts/ | generators, the Tcl post scripts (wave.tcl, snm.tcl, column_post.tcl, macro_post.tcl), the command benches (model_bench.tcl, cal_logic.tcl, cal_flow.tcl) and the datasheet plots (plot_figures.tcl) |
 | tests/ | tests of the post scripts and of the offset search, with their inputs in tests/cases/ |
 | signoff/ | the configurations (cupsenseram, colread), the locked limits (byte-equal copies) and the pending list |
@@ -113,7 +111,5 @@ The clean-clone run of `.ci/run` on commit 76f3e00 took 107 minutes on 8 cores a
 | total | | 419.7 | |
 
 The run of 3244923 took 442 CPU-minutes without the model, cal_flow, cal_logic and their two faults (33 minutes here). Bypass in the column and whole-macro decks, the 20 ps step of the offset search and the cap of four runs took the like benches from 444 to 387 minutes. The column bench barely moved (227.6 to 210.2 minutes), because its ss_cold runs took 75 to 88 s each with four runs at once, against about 63 s for the tt copy in the paired trial. On 2 cores the run projects to about 200 minutes, against the 120-minute limit. The column bench alone, 150 runs of 1,028 MOSFETs each, is about 110 CPU-minutes even when a run has the machine to itself, and 600 of those devices are the timing block and the decoder, so the budget needs a smaller slice or a cheaper device evaluation, and it stays open.
-
-The measure is now a clean-clone `.ci/run` pinned to two cores (`taskset -c 0,1`), at most 100 minutes and 20 GB; a clean clone of ff3d489 took 91.4 minutes and 179 CPU-minutes that way, with jobs.tcl starting two runs at once. The offset row now runs once, and the output swap and tap swap faults rerun rows of five runs and one run, which is reckoned to save about 20 of those CPU-minutes (doc/notes/integration.md, Two cores). No two-core run has been made since.
 
 The sweeps outside CI are `make column-both-states` (60 column runs, three at once), `make crossings` (doc/notes/crossings.md) and `make hold-margins` (five slice runs, doc/notes/timing.md).

@@ -5,8 +5,8 @@ cupsenseram is a 256-bit SRAM hard macro, 16 words of 16 bits, on SKY130. It is 
 ## Operation
 
 - A read or write starts on the rising clk edge when en is high and is self-timed from there. The edge latches en, we, a and d.
-- The decoded wordline and a replica wordline open together. The replica's far end is tap2, and at the tap pge falls and the data wordlines close, so a read swings a bitline by about 200 mV only (figures below).
-- The selected amplifier's pass gates open during the read. At the tap pge falls and cuts the amplifier from its bitlines, and sae turns its tail on a set delay later. Its nodes set the output latch directly, and precharged nodes leave it alone, so q holds through writes and idle cycles.
+- The decoded wordline and a replica wordline open together. The replica's far end fires sae (tap2), and sae closes the wordline, so a read swings a bitline by about 200 mV only (the column bench's smallest swing at sae is 202 mV at tt over 30 samples, on the schematic, in the CI run of commit 35242b7).
+- The selected amplifier's pass gates open during the read and close at sae while its tail fires. The output latch takes the decision only while sae is high, so q holds through writes and idle cycles.
 - Both amplifiers' latch nodes and both bitlines are precharged at the end of every access, selected or not.
 - A write pulls bl (d = 0) or blb (d = 1) to ground while the wordline is open, and a later tap closes it. The write drivers' flops are clocked only in a write cycle (wclk), and d reaches them through a delay that matches the clock gate, so the hold time at the pins is unchanged.
 - In a read, a latch set by the replica wordline closes the 16 data wordlines (wlend) while the replica row stays open until the end of the access.
@@ -18,7 +18,7 @@ cupsenseram is a 256-bit SRAM hard macro, 16 words of 16 bits, on SKY130. It is 
 | clk | input | rising edge starts an access when en is high |
 | en | input | access enable |
 | we | input | 1 writes d to word a, 0 reads word a |
-| cal | input | calibration read: tap1 and the small amplifier in every column (controller only); the small-amplifier select follows cal while clk is low and no access is active |
+| cal | input | calibration read: tap1 and the small amplifier in every column (controller only) |
 | a[3:0] | input | word address |
 | d[15:0] | input | write data |
 | sel[15:0] | input | 1 keeps the small amplifier of that column, 0 uses the large one |
@@ -44,11 +44,10 @@ The controller cupsenseram_cal adds rst_n (active low) and ready, and owns en, w
 | input hold after clk rising | 0.2 ns | the benches drive the complement from this point on; at that hold every input flop has at least 109 ps of margin on the schematic (make hold-margins, doc/notes/timing.md) |
 | clock period in the benches | 10 ns (100 MHz), and 100 ns (10 MHz) for the supply current after calibration at 10 ns | reads are self-timed and do not depend on the period |
 | sel change | only while no access is active | sel is not latched; the controller moves it 1.5 cycles after its last access |
-| cal | valid from the falling clk edge before the access to 0.2 ns after its rising edge | cal_l follows cal through a latch that is open while clk is low and no access is active, so the amplifier select settles before the access; the controller changes cal on the falling edge |
 
 ## Physical
 
-The column read path is drawn (layout/colread.tcl, doc/colread_layout.png). One colread is 5.80 um wide and 66.93 um tall (393 um2) and contains 55 devices and 8 dummies. Its width is the array's column pitch, because every column has its own read path and no column multiplexer, and its wells, vdd, vss and global lines reach both edges so that the columns abut. The 16 columns are therefore about 93 um wide, and the wordlines and global lines are estimated at that length. The bitcell array and the other peripheral blocks are not drawn. The clk pin sits beside the timing block, because clk reaches only the decoder's and timing_ctrl's flops and latches.
+The column read path is drawn (layout/colread.tcl, doc/colread_layout.png). One colread is 18.85 um wide and 50.4 um tall (949 um2), and with a gutter for the spacing to its neighbours it sets the array's column pitch at 19.6 um, because every column has its own read path and no column multiplexer. The 16 columns are therefore about 314 um wide, and the wordlines and global lines are estimated at that length. The bitcell array and the other peripheral blocks are not drawn. The clk pin sits beside the timing block, because clk reaches only the decoder's and timing_ctrl's flops.
 
 ## Calibration
 

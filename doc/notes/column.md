@@ -13,10 +13,8 @@ The bench then reads every word once at tap2, in the state that word mod 2 gives
 | read_failures | wrong reads at tap2, plus 1 when sel breaks the calibration rule |
 | selection_errors | 1 when sel breaks the calibration rule |
 | small_selected | 1 when the small amplifier was kept |
-| min_tap2_swing_mv | smallest bitline difference when the amplifier in use is cut from the bitlines, over the tap2 reads |
+| min_tap2_swing_mv | smallest bitline difference when sae rises, over the tap2 reads |
 | min_tap1_swing_mv | the same over the two calibration reads |
-
-The swing is read where the amplifier samples: the first rise of its pass-gate enable (pg_s_b, or pg_l_b for the large amplifier) through 0.8 of vdd from 0.3 ns before pge falls through half supply. The amplifier in use is the small one in the calibration reads, the large one in the forced reads and the one that sel chooses otherwise. Up to commit 53d95c4 the swing was read when sae rose through half supply, and every figure below that names an earlier commit was taken that way. On the lean colread schematic with the timing_ctrl of that commit, which raises sae before pge falls, a run at tt without mismatch (`signoff sim` of column through a build-only copy of signoff/cupsenseram.toml without colread's layout key) read 244.6 mV (tap2) and 69.7 mV (tap1) at sae and 475.6 mV and 394.3 mV at the cut-off, with no read failure.
 
 ## Both states of every word
 
@@ -49,4 +47,4 @@ The last CI run took 71 s a column run, with eight runs sharing the machine, so 
 - reltol = 2e-3 took 1,378 time points, but both calibration reads went wrong and the rerun with the large amplifier gave one read failure, so the default tolerance stays.
 - Replacing the 15 real cells of row 5 by a 23 fF capacitor (a change in the slice, tried on a copy) left the iterations at 12,001 and the time unchanged.
 
-Note that min_tap2_swing_mv moves by up to 5% with the time steps (232.7 mV at tt with the deck as it is, 245.5 mV with a 2 ns bound), because the swing was read where sae crossed half supply between two saved points, and the same holds for the cut-off. The figure is compared between runs of the same deck only.
+Note that min_tap2_swing_mv moves by up to 5% with the time steps (232.7 mV at tt with the deck as it is, 245.5 mV with a 2 ns bound), because the swing is read where sae crosses half supply between two saved points. The figure is compared between runs of the same deck only.

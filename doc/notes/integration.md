@@ -12,7 +12,7 @@ The user inputs are valid only from 1.0 ns before to 0.2 ns after their capturin
 
 A whole-macro run holds about 3.5 GB and spends most of its time points on the clock edges, so the benches keep the number of edges small. The controller calibrates at a 10 ns period in every deck. The function bench (macro) stays at 10 ns for its 33 user accesses. macro_rw switches to 100 ns (10 MHz) at the first rising edge that sees ready, and its supply current is averaged over its eight user cycles only. macro_standby makes one write and one read at 10 ns, then stops the clock low. Its leakage is the mean over the second half of the 1,760 ns after the stop, as before the change.
 
-Read energy is still taken over each read's own cycle, now 10 ns long. The decks keep only the vectors that scripts/macro_post.tcl reads (clk, q, the supply current, and in the function bench the lower of l_out and l_outb of every column, which falls through half supply only where the large amplifier fires) and no event nodes (`esave none`).
+Read energy is still taken over each read's own cycle, now 10 ns long. The decks keep only the vectors that scripts/macro_post.tcl reads (clk, q, the supply current, and sae_l of every column in the function bench) and no event nodes (`esave none`).
 
 Development runs at tt, each `/usr/bin/time -v signoff sim signoff/cupsenseram.toml BENCH --corner tt` on the schematic, before (commit 8559423) and after the change:
 
@@ -33,9 +33,6 @@ The function bench at ss_cold after the change read every word right (errors 0, 
 - The first standby run at tt read 139 nA against the 100 nA limit, while a one-column slice predicted about 33 nA. The supply current rang point to point at about 53 uA on the long idle steps of the trapezoidal rule, and the late average kept a residue of that ringing. The standby deck now uses Gear integration and reads 24.2 nA at tt (CI run of commit 35242b7). At ff_hot it reads 1.81 uA, over the 1.5 uA stretch row, which gates nothing.
 - With bypass in the taps deck, the clean-clone run of commit 76f3e00 printed no swings at sf_hot and a sae width of -18.3 ns at ff_hot. At both hot corners the deck's operating point fails dynamic gmin stepping and falls back to source stepping, and with bypass that path settled in another power-up state: at sf_hot all 15 unselected wordlines were flagged as stray and precharge fell at 5.7 ns instead of 25.8 ns. The tt copy that we had compared does not take that path. The taps deck runs without bypass again, and `signoff sim signoff/cupsenseram.toml taps` at the five corners gave the figures of the run of 3244923 again (tap_ratio 0.286 worst at ss_cold, tap2 swing 146.4 mV worst at fs_cold, sae width 1.83 to 3.71 ns). The column and whole-macro decks kept their figures at every corner in the same run.
 - A 10 ns bound on the step in macro_rw cut its run from 250 s to 224 s at tt, but the supply current fell from 33.25 to 31.72 uA and the read energy from 5.76 to 5.59 pJ, so the coarse steps lost charge in the 100 ns cycles. macro_rw keeps its 5 ns bound. macro_standby, which uses Gear, takes a 20 ns bound in its long idle with the leakage unchanged (24.28 and 24.27 nA).
-
-- The offset bench on the lean colread (commit 3d6b641, schematic, `signoff sim` of sa_offset at the five corners without mismatch through a build-only copy of signoff/colread.toml without the layout key, deck of acb4e5b) found 22.9 to 38.7 mV on the large amplifier and 31.2 to 50.7 mV on the small one, against about 0.2 mV before. With the output latch started high instead of low the offsets at tt turned to -32.8 and -45.9 mV, so the amplifiers lean toward the q they last gave. In each NAND3 of out_latch the amplifier's node drives the device next to the output and the other latch node the device next to vss. In the gate whose output is low the whole stack conducts, while in the other the bottom device is off and the stack floats, so the two nodes of a pair carry unequal gate loads as they fall together. With the latch node on the device next to the output and both amplifiers' nodes below it (a copy of the netlist, same runs), the offsets were -0.42 to 0.07 mV (large) and -1.64 to -0.22 mV (small). With a development copy of timing_ctrl that lets pge fall before sae rises, the model's block slice at tt read its calibration word wrong with the committed latch (about 50 mV at the cut-off against 45 mV of lean) and right with the reordered one. The stack order is for the schematic and the layout of colread together, so it is not changed here, and the systematic offset rows in signoff/colread.toml fail until it is.
-- With sae 150 ps after pge in the offset bench, the large amplifier's pass-gate enable reached 0.8 of vdd 13 ps after its tail line reached 0.2 of vdd at ss_cold and 4 ps after at sf_hot, so that amplifier fired into its bitlines there. The bench puts sae 200 ps after pge, which leaves 37 ps or more at every corner. With the committed latch the search also found no large offset at ss_cold, because q was still at 0.59 of vdd at the end of a 10 ns decision near the threshold. q is now read 0.8 ns after the node precharge.
 
 ## CI time on this machine
 
@@ -85,22 +82,16 @@ The same deck costs more CPU the more runs share the machine. The column copy wi
 
 In the clean-clone run of commit 76f3e00, with these changes and the model, controller and flow benches added, CI took 402 CPU-minutes (README, CPU time); the benches of the run of 3244923 took 387 of them, against 444. Its column runs took 84 s each on average with four at once, and those at ss_cold 75 to 88 s. Even so the column bench holds about 150 runs of 35 to 45 s of loading and 10 s of parsing, about 110 CPU-minutes alone, and the five whole-macro runs about 50. The 200 CPU-minute budget would need a column slice with fewer devices or fewer column runs, and the runs are set by the 30 samples at five corners of read_after_calibration. Replacing the 31 cells that only load wl5 and wl_rep by capacitors that draw the same charge (20.8 fF and 25.7 fF, from a wordline pulse on 15 and 16 cells at tt, within 0.5% at ss and ff) saved no time that the machine's spread could show in one run and moved single swings by up to 20 mV, so the cells stay.
 
-### Two cores
-
-A machine of this kind may have two cores, so CI is measured as a clean-clone `.ci/run` pinned to two cores (`taskset -c 0,1`) with an empty HOME, and must finish in 100 minutes and 20 GB. A clean clone of ff3d489 took 91.4 minutes and 179 CPU-minutes that way. Under taskset nproc reports 2, so scripts/jobs.tcl starts two runs at once, at most 7.2 GB with two whole-macro runs. Where cgroup v2 gives the container a memory limit, jobs.tcl bounds the runs by that too.
-
-The offset runs and the two faults were cut as follows. The savings are reckoned from the CPU-minutes of the ff3d489 run, not from a new CI run.
-
-| Change | Runs before | Runs now | CPU-minutes before | CPU-minutes now, estimated |
-|---|---|---|---|---|
-| large_sa_offset locked once, in colread.limits.toml | 60 | 30 | 13.8 | 2.7 |
-| systematic offset rows in colread.toml | 0 | 5 | 0 | 0.5 |
-| large_outputs_swapped on large_sa_systematic_offset | 30 | 5 | 6.9 | 0.5 |
-| taps_swapped on calibration_swing, tt alone | 5 | 1 | 4.0 | 0.8 |
-| total | 95 | 41 | 24.7 | 4.5 |
-
-The offset deck now spends 10.5 ns on a decision instead of 17 ns. One run took 5.3 s of user time at tt on the schematic lean colread (`signoff sim` of sa_offset without mismatch, deck of acb4e5b), against 13.8 s a run of the extracted colread of ff3d489, and that figure sets the estimates. The changes save about 20 CPU-minutes, about 10 minutes on two cores. The lean colread shrinks the column, macro and model runs as well, and no two-core run has been made with it.
-
 ## Stability and start-up
 
 The macro contains no feedback amplifier and no self-biased block, so there is no stability or start-up row. The one block that must come up by itself is timing_ctrl: an access flop that powers up set runs one access and clears itself through the end of its chain, so the macro is idle without a clock edge.
+
+## The lean colread, not yet in the tree
+
+A lean colread (55 devices and 8 dummies, placed by a short script at 5.8 um, each amplifier within 1.5 mV of offset without mismatch at five corners, extracted), the timing that cuts the pass gates off before the tail turns on, the array and lines at the 5.8 um pitch, the taps and column benches that sample at the cut-off, and the offset rows without mismatch were built on top of commit ff3d489, in the commits up to 3b1d41a (branch lean-colread in the working checkout; they are also in the history of main before the commit that returns the tree to ff3d489). The tree was returned to ff3d489, with only the locked limits and the move of large_sa_offset and its fault into signoff/colread.toml, because that design did not yet pass every row that CI once met:
+
+- The macro bench at ff_hot kept the large amplifier in seven columns that calibration should have kept small (sel_errors = 7, clean-clone `.ci/run` of 3b1d41a, stopped after its macro, macro_rw, macro_standby and most column runs). The odd or even columns of the checkerboard fail together, so the cause is systematic, not mismatch. It was not traced.
+- The column bench at tt had one sample (14 of 30) whose calibration rule and kept amplifier disagreed (selection_errors = 1): q of a calibration read had not settled when the deck took it, but had by the post script's sampling point.
+- Its read energy is 6.57 pJ at tt (errors 0, 2.63 ns) and its 10 MHz supply current 44.9 uA, both still above the specification's limits; attempts 15 to 21 and the split are in doc/notes/read_energy.md of that commit.
+
+Its figures in that run: colread.toml SIGNOFF PASS (DRC, LVS, the large amplifier's sigma at tt, both offsets without mismatch within 3 mV at five corners, and both layout faults caught); the whole macro without errors at tt, ss_cold, fs_cold and sf_hot (read energy 6.57, 5.31, 5.22 and 5.29 pJ, access 2.63, 4.25, 3.20 and 3.46 ns); the column bench without read failures at ss_cold and ff_hot over 30 samples, keeping the small amplifier in 29 and 9 of them.

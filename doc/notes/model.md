@@ -6,13 +6,13 @@ Every figure in this note comes from the model bench, `signoff sim signoff/cupse
 
 ## Equations
 
-For a read on tap t (tap1 when cal is high, tap2 otherwise), the window t_wl_tap runs from the wordline to the instant the amplifier in use is cut from the bitlines, when its pass-gate enable rises through 0.8 of vdd after pge falls. That is where it samples, and its tail turns on only after it.
+For a read on tap t (tap1 when cal is high, tap2 otherwise):
 
-- bitline swing at the cut-off: dV_cut = I_cell x t_wl_tap / C_bl
-- swing when the wordline closes: dV_close = I_cell x (t_wl_tap + t_cut_close) / C_bl
-- access time: t_clk_wl + t_wl_tap + t_resolve + t_latch_q, where t_resolve is the slower of the amplifiers in use, from the cut-off
+- bitline swing at sae: dV_sae = I_cell x t_wl_tap / C_bl
+- swing when the wordline closes: dV_close = I_cell x (t_wl_tap + t_sae_close) / C_bl
+- access time: t_clk_wl + t_wl_tap + t_resolve + t_latch_q, where t_resolve is the slower of the amplifiers in use
 - read energy: 16 x C_bl x dV_close x vdd (bitline restore) + the sum over columns of e_small or e_large + e_q_toggle for every q bit that changes + e_decoder + e_timing + e_global + 16 x e_write_driver
-- tap ratio: dV_cut on tap1 over dV_cut on tap2
+- tap ratio: dV_sae on tap1 over dV_sae on tap2
 
 The model keeps the running read energy (read_energy_pj), the last read's energy and the last access time (last_access_ns) for a bench to print.
 
@@ -20,18 +20,18 @@ The model keeps the running read energy (read_energy_pj), the last read's energy
 
 A parameter file holds one "name value" line a parameter and is named by +model_params=PATH. A line that does not read as a name and a number, or an unknown name, stops the run. Without the plusarg the model uses its built-in values, which are rounded typical figures and are not measured.
 
-The block deck (benches/model_blocks.sp) is one column slice, like that of the column bench, with a separate supply for the timing block, the decoder, the cells, the write driver and colread, and a lone cell whose bitlines are held at vdd. It reads word 5 with cal high (tap1), word 6 on the large amplifier and word 5 twice on the small one, at 10 ns. scripts/model_bench.tcl turns its figures into parameters. The table was taken on 8b8dec0, when the windows ended at sae rising through half supply and t_sae_close ran from there to the wordline falling. The colread of that commit sampled later than sae, with its tail already on, so the windows now end at the cut-off and no figure of the table has been taken again that way.
+The block deck (benches/model_blocks.sp) is one column slice, like that of the column bench, with a separate supply for the timing block, the decoder, the cells, the write driver and colread, and a lone cell whose bitlines are held at vdd. It reads word 5 with cal high (tap1), word 6 on the large amplifier and word 5 twice on the small one, at 10 ns. scripts/model_bench.tcl turns its figures into parameters:
 
 | Parameter | Source | tt | ss_cold | ff_hot | fs_cold | sf_hot |
 |---|---|---|---|---|---|---|
 | i_cell_ua | lone cell, bitline current 1 ns after start | 88.7 | 60.1 | 117.0 | 63.8 | 69.6 |
-| c_bl_ff | I_cell x t_wl_tap2 / swing at the cut-off in the first small tap2 read (at sae in the table) | 84.2 | 87.9 | 82.7 | 90.0 | 83.0 |
+| c_bl_ff | I_cell x t_wl_tap2 / swing at sae in the first small tap2 read | 84.2 | 87.9 | 82.7 | 90.0 | 83.0 |
 | t_clk_wl_ns | clk to wl5 at half supply | 1.133 | 1.828 | 0.869 | 1.394 | 1.414 |
-| t_wl_tap1_ns | wl5 to the small amplifier's cut-off, cal read (to sae in the table) | 0.069 | 0.138 | 0.036 | 0.072 | 0.090 |
-| t_wl_tap2_ns | wl5 to the small amplifier's cut-off, small tap2 read (to sae in the table) | 0.200 | 0.313 | 0.155 | 0.236 | 0.260 |
-| t_cut_close_ns | cut-off to wl5 falling (t_sae_close_ns, from sae, in the table) | 0.124 | 0.166 | 0.103 | 0.144 | 0.144 |
-| t_small_resolve_ns | cut-off to the falling small amplifier output (from sae in the table) | 0.389 | 0.593 | 0.294 | 0.515 | 0.448 |
-| t_large_resolve_ns | large amplifier's cut-off to its falling output (from sae in the table) | 0.335 | 0.504 | 0.261 | 0.448 | 0.388 |
+| t_wl_tap1_ns | wl5 to sae, cal read | 0.069 | 0.138 | 0.036 | 0.072 | 0.090 |
+| t_wl_tap2_ns | wl5 to sae, small tap2 read | 0.200 | 0.313 | 0.155 | 0.236 | 0.260 |
+| t_sae_close_ns | sae to wl5 falling | 0.124 | 0.166 | 0.103 | 0.144 | 0.144 |
+| t_small_resolve_ns | sae to the falling small amplifier output | 0.389 | 0.593 | 0.294 | 0.515 | 0.448 |
+| t_large_resolve_ns | sae to the falling large amplifier output | 0.335 | 0.504 | 0.261 | 0.448 | 0.388 |
 | t_latch_q_ns | decision to q, the slower of the two amplifiers | 0.905 | 1.585 | 0.619 | 1.136 | 1.175 |
 | e_small_fj | colread supply in the read that leaves q unchanged, less the restore | 228 | 177 | 292 | 182 | 182 |
 | e_q_toggle_fj | colread supply, small read that changes q less the one that does not | 57 | 44 | 71 | 46 | 46 |
@@ -56,10 +56,6 @@ The same script runs the model in Icarus (tb/model_reads.sv) and a short read of
 | sf_hot | 9.31 | 8.68 | 7.3% | 3.297 | 3.390 | 0.347 |
 
 Both the model and the core read every word right at every corner. The model reads about 7% high everywhere. The slice's global lines carry estimated loads for the other 15 columns, and those are the largest single term, so they are the first suspect.
-
-## Lean colread
-
-On the lean colread schematic (commit e4e791c, `signoff sim` of model at tt through a build-only copy of signoff/cupsenseram.toml without colread's layout key) the core read both words right, with 6.93 pJ and 1.72 ns. The block deck stopped there because the large amplifier decided before its pass gates were cut off: the timing_ctrl of that commit raises sae while pge is still high, so no decision follows the cut-off. With a development copy of timing_ctrl that lets pge fall before sae rises, the same run gave a model tap ratio of 0.290, with t_wl_tap1 0.095 ns and t_wl_tap2 0.328 ns, and a core read energy of 5.04 pJ. The block slice then read its calibration word wrong, because the output latch leans the small amplifier toward the last q (doc/notes/integration.md, Design failures), so q held through the large read and the model read 3 errors from a 10.3 ns latch delay. The bench now prints no model figure when a q moves a period or more after its decision.
 
 ## Fault
 

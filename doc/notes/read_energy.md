@@ -24,27 +24,8 @@ Every figure is from `signoff sim signoff/cupsenseram.toml macro --corner tt`, o
 | 12 | attempt 11 in its kept row order with 0.84 um standard-Vt node precharge | 9.57 pJ, errors 3 |
 | 13 | attempt 12 at the 19.6 um column pitch that the drawn colread sets, with the wordline and global-line drivers sized for it | 11.07 pJ, errors 0 |
 | 14 | attempt 13 with the clk line from its pin beside the timing block only and the longer write-driver data delay (doc/notes/timing.md, Hold at the pins), clean-clone CI run of commit 3244923 | 11.11 pJ, errors 0 at all five corners |
-| 15 | lean colread of 55 devices placed at 5.8 um (32.3 fF of switched wiring), array and global lines at that pitch, pge falling at the tap and the tail line after it, commit 4715805 | 6.59 pJ, errors 0, access 2.46 ns |
-| 16 | attempt 15 with wider pass-gate enable PMOS (1.0 and 1.5 um) and crossed select lines (34.9 fF), commit 226203a | 6.89 pJ, errors 0, access 2.53 ns |
-| 17 | attempt 15 with the pch_b pull-down chain and its predrivers sized for the untimed edge, faster close latch and wlend NOR, commit 26850da | 6.497 pJ, errors 0 |
-| 18 | attempt 17 with an hvt hold PMOS in the close latch, commit 03bb07e; reverted | 6.83 pJ, 7 selection errors |
-| 19 | attempt 16 with cal_l latched while clk is low, two more stages ahead of the tail line and one pch_b channel in colread (29.2 fF), commit 3111cdc | 6.53 pJ, errors 0, access 2.61 ns |
-| 20 | attempt 19 with the changes of attempt 17, commit 1fc5e81 (the faster close had already gone back, doc/notes/timing.md) | 6.78 pJ, 7 selection errors; the pch_b chain went back to its attempt 19 sizes, which is the design of commit cd08771 (6.53 pJ, as attempt 19) |
-| 21 | attempt 19 with the cal latch opened only while no access is active, commit e2a6e5e | 6.566 pJ, errors 0, access 2.63 ns |
 
 After attempt 3 the bench stopped toggling d through reads, because a read ignores d and a system bus holds it. The window test of d still runs on every write. This took the figure to 6.05 pJ (`signoff sim signoff/cupsenseram.toml macro --corner tt`, and the same in the CI run of commit 35242b7), which is still 1% over the specification's limit. Attempt 5 meets the limit at 5.475 pJ with errors = 0, access_ns = 1.821 and fire_errors = 0 at tt, but not the 4.8 pJ design target, which keeps room for the extracted colread.
-
-## The lean colread
-
-Attempts 15 to 21 run the lean colread (55 devices and 8 dummies, doc/notes/colread.md) drawn at 5.8 um and extracted in every column, with the array, the replica row and the global lines estimated at that pitch. The figure fell from 11.11 to about 6.5 pJ, but it is still above the specification's 6 pJ, and the 5.0 pJ design target is not reached. read_energy and supply_current therefore stay on the pending list.
-
-On commit 4715805 (6.59 pJ) the tt macro run's supply charge split over the time after each read's clock edge as 0.80 pJ in the first 0.8 ns (pch_b rises), 1.88 pJ from 0.8 to 1.6 ns (wordline, pge, sae and the bitlines), 1.83 pJ from 1.6 to 3.2 ns (the amplifiers and the output latch), 1.69 pJ from 3.2 to 5.0 ns (the precharge restores the bitlines and the fallen amplifier node) and 0.39 pJ after that, integrated from that run's macro_wave.txt by a build-only script. The model's block bench on the same commit gives 67 fC for a column on the small amplifier and 207 fC for one on the large amplifier, so the four large columns of the macro bench cost about as much as eleven small ones.
-
-What remains, by the rule of about 52 fJ a read for each femtofarad that switches in a column:
-
-- The colread's switched wiring is 29.2 fF a column against the 15 fF of the energy table (about 0.7 pJ over). The small amplifier's nodes alone carry 11.3 fF, because they still run about 22 um from the tails to the output latch.
-- A column on the large amplifier draws three times the charge of one on the small amplifier. pg_l_b carries 15.8 fF, 9.3 fF of it to the bitlines, and l_out runs the height of the cell.
-- The pass-gate enables' wider PMOS on pge (1.0 and 1.5 um), needed for the cut-off, add 1.7 um of gate a column to pge.
 
 ## With the drawn colread
 
@@ -114,46 +95,6 @@ A one-column slice with a supply for each block (build-only deck, tt, small ampl
 | colread, each of 16 | 0.263 pJ | 0.170 pJ |
 | write_driver, each of 16 | 0.022 pJ | 0.022 pJ |
 | replica row, once a macro | about 0.9 pJ | 0 |
-
-## Timing control and decoder
-
-We split the read charge of timing_ctrl and row_decoder by stage in a build-only copy of benches/model_blocks.sp, with both blocks flattened into the deck and every instance on its own supply (`signoff sim` on a development configuration that lists the copy as a bench, tt). The figures are for the third read of that bench (word 5, small amplifier, tap2), with the extracted colread in the slice. The global-line share is the line capacitor of the other 15 columns times vdd (pch_b 225.5 fF, pge 88.3 fF, sae 106.4 fF), which the driver's supply pays.
-
-| Group | Instances | Commit 4715805 (fC) | Commit 26850da (fC) |
-|---|---|---|---|
-| input flops and their inverters | xfa, xfw, xfc, xwb, xcb | 97.7 | 94.4 |
-| write clock gate and latch | xgn, xgl, xgc, xgd | 9.1 | 9.1 |
-| tap select and cal_l | xs1, xs2, xs1i, xs2i, xcd1, xcd2 | 0.0 | 0.0 |
-| access delays (act_d, act_dd) | xad1 to xad4 | 65.1 | 62.9 |
-| pch_b NOR3 and drivers | xpn, xpd1 to xpd3 | 513.9 (406 line) | 491.0 (406 line) |
-| tap1 stages | xt1, xt2 | 12.6 | 12.5 |
-| write-tap chain | xr1 to xr14 | 5.8 | 5.8 |
-| sample AOI and samp | xsa, xsd1 | 62.8 | 62.8 |
-| pge NAND3 and driver | xpg, xpgd | 237.8 (159 line) | 237.9 (159 line) |
-| sae chain and driver | xsd2 to xsd5, xsh | 327.8 (192 line) | 326.1 (192 line) |
-| write stop and wde | xwt1 to xwt4, xwd, xwdd | 0.0 | 0.0 |
-| wlen gates and replica driver | xwe, xwei, xwes, xwld | 75.5 | 79.6 |
-| close latch and wlend NOR | xcs, xcl, xch, xwdl | 161.6 | 184.2 |
-| done delay | xdl1 to xdl8, xdn | 62.7 | 62.7 |
-| timing_ctrl total | | 1632.5 | 1629.0 |
-| decoder address flops | xf0 to xf3 | 87.8 | 87.9 |
-| predecoders | xpa, xpb, xia, xib | 34.8 | 34.7 |
-| row NAND3 gates | 16 rows | 23.5 | 23.3 |
-| row inverters (wl5 and its 33.8 fF) | 16 rows | 73.6 | 70.6 |
-| replica driver and wl_rep | xwr | 113.6 | 113.9 |
-| row_decoder total | | 333.3 | 330.4 |
-
-Inside timing_ctrl the pch_b, pge and sae groups take about 320 fC beyond their lines, the flops about 100 fC (about 12 fC a flop for its clock alone), and the close latch with the wlend NOR 160 fC, most of it the 16 row NAND3 inputs on wlend. In the decoder the row inverter and the replica driver take 187 fC, most of it the 33.8 fF of wl5 and of wl_rep and the gates that wl_rep drives in timing_ctrl. The address flops switch because the address changes. Nothing in the write-only path switches in a read beyond the first write-tap stage and the clock of the write-clock latch.
-
-The cuts are in doc/notes/timing.md (Read energy). In the same deck the column's charge fell from 67.1 to 63.5 fC (small amplifier) and 207.2 to 198.9 fC (large), because the data wordline is open for 224 ps instead of 278 ps at tt and the bitline swing at the close fell from 242 to 175 mV. With 12 columns on the small amplifier and 4 on the large one, as in the macro bench, the deck predicts about 83 fC (0.15 pJ) less a read, and the macro gave 0.093 pJ less.
-
-| Commit | Read energy at tt | errors | fire_errors | access_ns |
-|---|---|---|---|---|
-| 4715805 | 6.59 pJ | 0 | 0 | 2.46 |
-| 26850da | 6.497 pJ | 0 | 0 | 2.421 |
-| 03bb07e | 6.83 pJ | 7 (sel_errors) | 0 | 2.418 |
-
-Every row is from `signoff sim signoff/cupsenseram.toml macro --corner tt` with the drawn colread extracted in every column. Commit 03bb07e differs from 26850da only in the close latch's hold PMOS (0.84 um hvt instead of 2 um standard-Vt), and it was reverted in commit 8ed0603, whose netlists are those of 26850da (see doc/notes/timing.md, Failures met). The same run at commit 9bf2a05 gave the figures of 26850da again (6.497 pJ, errors = 0, access_ns = 2.421). At ss_cold (`signoff sim signoff/cupsenseram.toml macro --corner ss_cold`) commit 26850da gave errors = 0, fire_errors = 0, access_ns = 3.961 and read_energy_pj = 5.358. No ss_cold run of commit 4715805 was made here.
 
 ## Findings
 

@@ -6,54 +6,17 @@ Every figure in this note is from the schematic: the hand-written netlists with 
 
 The row decoder latches a0 to a3 in four master-slave flops, predecodes them in two 2-to-4 NAND2 groups and opens one of 16 wordlines through a NAND3 (predecode A, predecode B, wlend) and an inverter sized for about 25 fF. A seventeenth driver of the same sizes, with its predecode inputs tied high, drives wl_rep whenever wlen is high. wlen and wlend rise together, and in a write they also fall together.
 
-timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the access flop act, and the end of the delay chain (done) clears its master and slave together. A reset while clk is still high therefore holds, and a flop that powers up set runs one access and clears itself. pch_b rises four stages after act and falls after both act_dd and sae have fallen. wlen waits for act_dd so that the predecoders have settled before any wordline opens.
+timing_ctrl latches en, we and cal on the rising clock edge. The en flop is the access flop act, and the end of the delay chain (done) clears its master and slave together. A reset while clk is still high therefore holds, and a flop that powers up set runs one access and clears itself. pch_b rises two stages after act and falls after act_dd, so it falls behind sae. wlen waits for act_dd so that the predecoders have settled before any wordline opens.
 
-A read samples in three steps (see Sampling order). The AOI222 sample gate fires on tap1 with cal_l or on tap2 in a read, and pge falls two stages later, which cuts the selected amplifier from its bitlines. The tail line sae rises a set delay after that, and pch_b cannot fall again until sae has. wlen falls two stages after the AOI output through a NAND with a standard-Vt PMOS.
+sae comes from an AOI222 gate and a three-stage driver skewed for the rising edge. Its terms are tap1 with cal_l, tap2 with a read, and sae itself with act, which holds sae after wlen has closed the replica row. wlen falls two stages after the AOI output, level with sae, through a NAND with a standard-Vt PMOS. pge still falls two stages after the second driver stage.
 
-In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row, so tap2 and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver.
+In a read the data wordlines close ahead of wlen. wl_rep sets a latch (NAND2 with a 2 um NMOS, so it trips early on the rising replica line) and act_dd clears it. The latch output and wlenb meet in a NOR (3 um NMOS, 8 um standard-Vt series PMOS) that drives wlend into the 16 data rows. wlen itself keeps following saen and drives only the replica row and tap1, so tap2, the sae hold term and the write tap see the same replica row as before. Closing wlen directly from wl_rep would ring, because wl_rep is wlen through the replica driver. At tt wl_rep reaches half supply 1.07 ns after the clock, the latch 100 ps later, and the selected wordline falls through half supply about 110 ps after sae.
 
 The write-driver flops run on wclk, not clk. A latch in timing_ctrl, transparent while clk is low, holds NAND(en, we), and wclk is clk ANDed with it (NAND2 and a 1/4 um standard-Vt inverter for about 38 fF), so wclk pulses only in a write cycle. The gate delays the clock edge at the write-driver master by 85 ps at ff_hot to 156 ps at ss_cold. Each write_driver therefore passes d through three inverters instead of one, the middle one with 0.8 um channels, so that the complement of d reaches the master well after the clock has closed it (see Hold at the pins). The first version had 0.4 um channels, which gave 7 to 53 ps of margin with d changing at the clock edge in a build-only deck with timing_ctrl, one write_driver and 37 fF on wclk.
 
 For a write, a latched write stop at the end of the long-channel chain closes wlen and wde and raises done directly. act_dd clears the stop latch, so done falls a few stages after act. A read raises done through eight stages behind sae. Both chains are long only on the device that switches on the forward edge, so each recovers within about 1.2 ns at ss_cold and the next access cannot see a stale tap.
 
-## Sampling order
-
-colread has no gate of its own between pge, sae and the amplifiers: each pass-gate enable is NAND(pge, select), each tail sits directly on sae above a static select device, and the amplifier nodes precharge from pch_b through one PMOS each, with no series switch. timing_ctrl therefore orders the three lines for every column at once.
-
-- The AOI output saen falls on the tap. Its inverse samp holds it low with act, so the sample survives wlen closing the replica row.
-- pge = NOT(NAND3(act_d, welb, saen)), with a standard-Vt NAND3 (2.0/2.5 um) and a 6/6 um inverter. pge falls two stages after saen, and the pass-gate enables in the columns rise one stage later. pge rises with act_d, two stages after act, because welb settles one stage after the we flop, and in a write pge then never rises, not even as a glitch.
-- sae rises four stages after samp: an inverter with a 0.5 um NMOS, one with a 0.35 um PMOS, a NAND2 with act_d and a 3/14 um inverter. The two long-channel devices set the interval from the cut-off to the tail and are the trim for it. act_d in the NAND2 ends sae two stages after act_d falls.
-- pch_b comes from NOR3(act, act_dd, sae), so it falls only after sae is low, at every corner and whatever the load on either line.
-
-We take the cut-off instant as the selected amplifier's enable rising through 0.8 of vdd and the tail on from sae rising through 0.2 of vdd. The taps bench prints the interval between them (cut_to_tail_ps, the smaller of the tap1 and tap2 reads), and the project row cut_to_tail asks for at least 30 ps at fs_cold and ss_cold. It also prints the time from sae falling through 0.2 of vdd to pch_b falling through 0.8 of vdd (tail_off_to_precharge_ps).
-
-tap1 is now taken from wlenq, two stages ahead of wlen, through an inverter and a 0.42 um PMOS with a 0.2 um channel. The swing at the cut-off instant includes the time from the tap to the cut-off (about 0.4 ns at fs_cold), so a tap on wlen gave a tap_ratio of 0.83 to 0.85. The trim is sensitive: at ss_cold a 0.15 um channel gave 0.18, 0.2 um 0.27, 0.25 um 0.42 and 0.3 um 0.64.
-
-Results of `signoff sim build/dev.toml taps --corner CORNER` on commit e0d306a, where build/dev.toml is signoff/cupsenseram.toml without colread's layout key, so every block is the schematic (lean colread of 3d6b641, column pitch 6.0 um). Swings are at the cut-off instant, close at the data wordline falling through half supply, both in mV, and the times in ps or ns:
-
-| Corner | tap1 | tap2 | tap_ratio | cut to tail (ps) | close | sae_width (ns) | tail off to pch_b (ps) | clk to sae (ns) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 84.8 | 323.0 | 0.263 | 64.9 | 314 | 1.44 | 204 | 1.563 |
-| ss_cold | 80.9 | 302.4 | 0.267 | 124.7 | 296 | 2.25 | 344 | 2.500 |
-| ff_hot | 50.7 | 345.2 | 0.147 | 44.0 | 333 | 1.08 | 163 | 1.210 |
-| fs_cold | 48.8 | 260.7 | 0.187 | 106.5 | 256 | 1.75 | 262 | 1.906 |
-| sf_hot | 107.8 | 310.8 | 0.347 | 104.5 | 302 | 1.86 | 256 | 1.994 |
-
-No stray wordline opened at any corner. The tap2 read's interval is the smaller one at every corner (tap1 read: 90, 158, 68, 131 and 140 ps in the same order).
-
-The planted fault taps_swapped (tests/faults/taps_swapped.patch) now swaps the taps at the sample gate. With it the taps bench at tt gave tap_ratio 3.92 and a tap2 swing of 89 mV (`signoff sim` on a build-only configuration with the patched timing_ctrl), so tap_ratio still catches it.
-
-In a write pge and sae stay below 10 mV (calibration writes of a whole-macro run at tt, build-only copy of the macro deck with the lines saved).
-
-## Column and macro at tt
-
-Schematic colread of 3d6b641, column pitch 6.0 um, commit e0d306a:
-
-- `signoff sim build/dev.toml column --corner tt --samples 2`: read_failures = 0 and selection_errors = 0 in both samples, smallest tap2 swing at sae 310 and 320 mV. Calibration kept the small amplifier in one of the two samples (small_selected 0.5), which the failure below explains. The same command at fs_cold and ss_cold also read without a failure (smallest tap2 swing at sae 254 and 321 mV), again with small_selected 0.5.
-- `signoff sim build/devmacro.toml macro --corner tt`, where build/devmacro.toml is build/dev.toml with the macro bench on a build-only copy of benches/macro.sp whose fire check reads the large amplifier's pass-gate enable (pg_l_b) instead of the removed sae_l: data_errors = 0 in 17 reads, fire_errors = 0, access 2.047 ns, read energy 5.312 pJ. sel_errors = 14, so function_typical fails: calibration kept the small amplifier in columns 7 and 12 alone, where the bench's own planted error turned a wrong read into a right one. The run held 3.16 GB and took 6.3 minutes.
-- The same run with the out_latch change of the failure below (build-only copy of out_latch.spice, `signoff sim build/devmacroC.toml macro --corner tt`): errors = 0 (sel, data and fire), access 2.019 ns, read energy 4.995 pJ.
-
-## Taps before the lean colread
+## Taps
 
 We could not reach a tap1 ratio under 0.45 with both taps on the replica chain. The AOI and the sae driver take about 170 ps at tt from their input to sae, which is already more than the whole tap1 window at about 1.5 mV/ps. With tap1 at the far end of wl_rep the tap1 swing was 216 mV at tt. tap2 is therefore the far end of wl_rep itself and tap1 is wlen delayed by two inverters, which fires ahead of the wordline by about the decoder delay. The 0.6 um PMOS of the second inverter sets the tap1 swing and is sensitive (0.42 um gave 125 mV, 1.0 um gave 53 mV at tt).
 
@@ -108,51 +71,9 @@ Attempts, energy of the read of word 2 at tt from the split deck:
 
 These figures come from a build-only one-column deck (build/h1/energy.sp, the taps stimulus with colread and write_driver on their own supply, integrated from 21 to 36 ns over the tap2 read) with `signoff sim build/h1/dev.toml energy --corner tt`. Its macro estimate, the slice's supply plus 15 times the column supply, fell from 6.94 pJ (commit 8559423) to 6.50 pJ. It overstates the macro figure by about 0.9 pJ, because its own column fires the large amplifier and the slice's line loads are estimates, so only its changes are used.
 
-With the drawn colread in the macro (6.59 pJ at tt, commit 4715805) we split the two blocks again, stage by stage (doc/notes/read_energy.md, Timing control and decoder). Two changes went in at commit 26850da, and both were taken out again later (see Failures met):
-
-- Only the rising edge of pch_b is timed (precharge off ahead of the wordline). Its falling edge starts the restore after sae has fallen and has several nanoseconds to spare, so the NOR3 PMOS went from 4.0 to 2.0 um, the second inverter's PMOS from 2.2 to 1.1 um and the output NMOS from 3.3 to 1.65 um. This saved 23 fC in the pch_b group and 5 fC on act and act_dd. pch_b now falls 590 ps after sae at tt instead of 380 ps. The lighter NOR3 output also lets pch_b rise earlier (0.77 ns after the clock instead of 0.85 ns), and act, with less gate on it, opens the wordline about 20 ps earlier.
-- The data wordline closed about 280 ps after it opened at tt, and the bitlines kept discharging until then. The close latch NAND now has a 5.5 um PMOS on its set input (2 um on the hold input) and the wlend NOR a 4.5 um NMOS, so at tt the wordline is open for 224 ps instead of 278 ps. The close group costs 23 fC more, but each column saves about 3.6 fC, and the swing at close in the taps bench fell from 437 to 382 mV at tt, from 380 to 334 mV at fs_cold and from 426 to 363 mV at ss_cold, which brings close_swing inside 400 mV at ss_cold. The larger NOR delays the rise of wlend by about 17 ps at ss_cold, so clk to wordline there is 1.80 ns against 1.84 ns before. This second change was taken out again at commit 1fc5e81 (see Failures met).
-
-`signoff sim signoff/cupsenseram.toml taps --corner tt,fs_cold,ss_cold` (extracted colread) gave:
-
-| Figure | Corner | Commit 4715805 | Commit 26850da |
-|---|---|---|---|
-| tap2_swing_mv | tt | 452.9 | 394.3 |
-| | fs_cold | 386.2 | 335.7 |
-| | ss_cold | 446.7 | 380.2 |
-| close_swing_mv | tt | 437.1 | 382.2 |
-| | fs_cold | 379.7 | 333.9 |
-| | ss_cold | 425.5 | 362.6 |
-| sae_width_ns | fs_cold | 1.749 | 1.722 |
-| | ss_cold | 2.236 | 2.220 |
-| tail_off_to_precharge_ps | tt | 232 | 359 |
-| stray_wordlines | every corner | 0 | 0 |
-
-On both commits the tap1 read gives a negative bitline difference at the cut-off, so tap_ratio and tap1_swing_mv are not printed, and cut_to_tail is negative (-220 and -202 ps at tt), because the drawn colread's pass gates cut off after the tail turns on. These rows wait for the colread change and were not judged here.
-
-While it stood, the wider standard-Vt PMOS in the close latch was off in standby. The latch carries 7.5 um of standard-Vt PMOS against 4 um before, which a single-device operating point (build-only deck) puts at about 84 nA more at ff_hot (24 nA/um at 1.98 V and 70 C). macro_standby was not run on this commit.
-
-The wordline load is now 33.8 fF, about half of what the row inverter was sized for, so we tried halving the row inverter (1.0/1.65 um) and the NAND3 (0.84 um, which also lightens wlend). The wordline pulse is too short for that: in the taps bench the wordline of the tap1 read peaked at 0.85 V and the tap2 read at 1.55 V, so the bench could not time the wordline, and we kept the old sizes (see Failures met).
-
 We left the flops and the address path of the decoder alone. The address flops switch because the address changes, and the other decoder stages drive real wordline load, so none of them offered a cheap saving.
 
-## Loads at the 6.0 um pitch
-
-The column pitch is 6.0 um (scripts/column_pitch.tcl). That file holds every wire estimate, and gen_array.tcl, gen_core.tcl and gen_slice.tcl (which now types benches/column_slice.inc) take their loads from it. A global line is 16 pitches and 20 um into the timing block of met2 at 0.2 fF/um (23.2 fF). Each column adds its gates at 1.3 fF/um and, on colread's four lines, 3 fF for colread's own drawn wiring, which the schematic lacks. That 3 fF must go to zero once the benches simulate the extracted colread, which carries its own tracks.
-
-| Line | Gate a column | Load in the core | Driver |
-|---|---|---|---|
-| wordline | 2 access gates, 1.15 fF | 33.8 fF (15.4 fF wire) | NAND3 1.26/0.84 um, inverter 2.0/3.3 um |
-| pch_b | 3.10 um (precharge 0.5, 0.5, 0.42 and 4 node precharge of 0.42) | 136 fF | NOR3 0.84/4.0, then 0.42/0.84, 1.1/2.2 and 3.3/6.6 um |
-| pge | 1.68 um (4 NAND inputs of 0.42) | 106 fF | NAND3 2.0/2.5, inverter 6/6 um |
-| sae | 2.84 um (tails of 0.84 and 2.0) | 130 fF | see Sampling order, last stage 3/14 um |
-| cal_l | 1.26 um (select NOR) | 97 fF | 0.5/1.0 and 1.6/3.2 um |
-| wclk | 1.26 um | 49 fF | NAND2 2.2/1.1, inverter 1.4/5.5 um |
-| wde | 1.26 um | 49 fF | NAND3 1.26/0.84, inverter 1.5/3.0 um |
-
-The wclk and wde drivers were scaled with their loads (0.55 and 0.33 of the 19.6 um sizes), so that their edges, the write tap and the hold at the pins stay where they were. The hold bench of `make hold-margins`, run through a build-only copy of sweeps/sweeps.toml on build/dev.toml (schematic colread, commit e0d306a), wrote and read back at every corner, and its smallest margins were 147.3 ps (tt), 120.0 ps (ss_cold), 158.3 ps (ff_hot), 145.2 ps (fs_cold) and 127.7 ps (sf_hot), each on we in the read, against 141.4, 109.3, 153.3, 137.9 and 118.9 ps in the table of Hold at the pins.
-
-## Loads of the first drawn colread
+## Loads of the drawn colread
 
 With the drawn colread the array's column pitch is 19.6 um (scripts/column_pitch.tcl), and each column adds its own extracted tracks to the global lines. The lines and the drivers that were sized for them:
 
@@ -207,23 +128,7 @@ The row input_hold_margin in sweeps/sweeps.toml asks for at least 50 ps at every
 
 - With the drawn colread in the macro, the ss_cold run read 0000 for words 4 and 7 (errors = 16) and the fs_cold run 0069 for word 6 (errors = 4), in the clean-clone CI run of commit 196f611. Each failing word had been written with the right data at the pins, and every read in the bench comes right after a write of its complement to the word with a3 flipped, so we first suspected two rows open at once. A copy of the ss_cold deck with the decoder, wordline, bitline and write-driver nodes saved (`signoff sim` on a build-only copy) showed one row open in every access, and that the write of word 4 at 185 ns had stored 0 in column 8: the write-driver flop had taken the complement of d. The core still carried the clk line of the first cut, 72.7 fF as if clk crossed all 16 columns to reach the write-driver flops, which have run on wclk since the write clock gate. That load slowed the clk pin so much that the inputs changed about 0.1 ns before it reached half supply at ss_cold. clk now runs only from its pin beside the timing block to the decoder and timing flops (10 fF in the core and in the column slice), and the write driver's middle data stage is 0.8 um long. Copies of the macro deck with the 10 fF line alone (middle stage still 0.4 um, build-only, with extra nodes saved) read all 17 words at ss_cold and fs_cold (errors = 0, access 4.62 and 3.48 ns, read energy 8.82 and 8.85 pJ).
 
-- With the lean colread, the first order put pge one stage behind saen through an hvt NAND3 and sae three stages behind saen. At fs_cold the pass-gate enable rose through 0.8 of vdd 176 ps after sae was at 0.2 of vdd, so the tail would fire into the bitlines, and sae fell after pch_b had started to fall (by 30 ps at fs_cold and 65 ps at tt), because pch_b fell a fixed number of stages after act whatever sae did. The NAND3 is now standard-Vt, the sae chain has two long-channel stages, and pch_b waits on sae through its NOR3.
-- With the sae chain's second long stage at 0.5 um the interval was 165 to 193 ps at fs_cold and ss_cold, with that stage at 0.15 um -33 to -66 ps; 0.3 um gave 75 to 85 ps but 27.5 ps at ff_hot, so it is now 0.35 um (44 ps at ff_hot).
-
-- The small amplifier cannot move the output latch away from its held state with the tap1 signal. In the whole-macro run at tt every calibration read returned the old q, and in a copy of the taps deck with q started at 0 the tap1 read left q at 0 with 85 mV and with 131 mV on the bitlines at the cut-off, while the amplifier nodes carried 54 mV of the right sign when the tail turned on. A slower sae edge (last PMOS 4 or 1.5 um instead of 14 um) did not help. The cause is in out_latch: each amplifier node sits on the NMOS next to the output of its NAND3. In the NAND whose output is low the whole stack conducts and that node sees the full channel of its 0.84 um NMOS, while in the other NAND the feedback device is off, the stack floats near vdd less a threshold and its node sees almost none. About 1 fF of the small amplifier's 5 fF node then depends on the stored bit, and the node that holds the old value falls more slowly as both nodes drop together. With each stack reordered (amplifier node at the bottom, the other amplifier's node in the middle, the feedback device next to the output) every node sees a full channel whatever is stored, and the toggling tap1 read and the whole-macro run at tt above both pass. The column bench with that change kept the small amplifier in 3 of 4 samples at tt (`signoff sim build/varC.toml column --corner tt --samples 4`, read_failures = 0). The change belongs to colread and was made only in build-only copies, so the committed schematic still has the fault.
-
-- A row driver halved for the 33.8 fF wordline (inverter 1.0/1.65 um, NAND3 0.84 um) left the wordline pulse too short, because the replica row slows with the data rows and the close latch still trips on it: in the taps bench at tt the tap1 read's wordline peaked at 0.85 V and the tap2 read's at 1.55 V (1.43 and 1.79 V before), so the bench found no second rising wordline edge to time. The row driver keeps its sizes.
-
-- An hvt hold PMOS of 0.84 um in the close latch NAND (commit 03bb07e), meant to take back the standby leakage of the wider latch, passed the taps bench at tt, fs_cold and ss_cold within 2 mV of commit 26850da, but the macro bench at tt gave sel_errors = 7 and read_energy_pj = 6.83 (`signoff sim signoff/cupsenseram.toml macro --corner tt`). The calibration reads sample at tap1, where the taps bench already gives a negative bitline difference with the drawn colread, so the selects are likely to sit close to their decision with this colread. The cause was not traced and the change was reverted (commit 8ed0603).
-
-- With the faster close of commit 26850da merged beside the later sampling order (pge at the tap, the pass-gate enables widened in colread, two more stages ahead of the tail line), the taps bench at five corners gave a tap2 swing at the cut-off of only 121.9 mV at fs_cold against the 120 mV of tap2_swing, which the 30 mismatch samples of the column bench would not keep. The close latch NAND and the wlend NOR went back to 2.0 um PMOS and 3 um NMOS. The same commit gives the cal latch its own instance name (xcal): it had been merged as xcl beside the close latch's xcl, and the figures taken on commits 9f7383a to 3111cdc ran with that clash.
-- The lighter pch_b pull-down chain of commit 26850da, beside the cal latch, gave sel_errors = 7 in the macro bench at tt (the odd columns of the checkerboard left the small amplifier, `signoff sim signoff/cupsenseram.toml macro --corner tt` on commit 1fc5e81, 6.78 pJ). Either change alone passed (the cal latch with the earlier pch_b chain 6.53 pJ, the call flop with the lighter chain 6.45 pJ, errors 0 in both, build-only copies of 1fc5e81). The cause was not traced; the pch_b chain is back at its earlier sizes (NOR3 PMOS 4.0 um, 1.1/2.2 and 3.3/6.6 um), and the calibration selects of the macro are taken to have little margin with the drawn colread.
-- With cal_l taken from a latch open whenever clk was low, the macro bench at ss_cold lost the small amplifier in 14 columns (sel_errors = 14, `signoff sim signoff/cupsenseram.toml macro --corner ss_cold` on commit cd08771), and q stayed 0000 through both calibration reads. At ss_cold a read runs past the falling clock edge (pch_b falls 5.4 ns after the edge at a 10 ns period), and the controller lowers cal on that edge, so cal_l moved the select while the calibration read was still sensing. The latch now opens only while clk is low and act is low (a NOR2 and an inverter ahead of it). On commit e2a6e5e the macro bench gave errors = 0 at tt (6.566 pJ, 2.63 ns), ss_cold (4.25 ns) and fs_cold (3.20 ns); ff_hot and sf_hot were last run on cd08771 (errors 0).
-
 ## Not yet done
 
 - The address and control flops have been run in the macro bench with every input valid only from 1.0 ns before to 0.2 ns after the edge, at the five corners of the CI run, and their margins at that hold are measured by `make hold-margins`. A hold shorter than 0.2 ns at the source has not been run.
 - A write followed by a write at an 8 ns period has not been run.
-- The timing of the lean colread has been run on its schematic only, with 3 fF a line a column for its drawn wiring. The taps rows at the cut-off instant, cut_to_tail and tail_off_to_precharge must be run again on the extracted colread, with that estimate set to 0.
-- Column and whole-macro runs have been made at tt alone.
-- The pch_b and close-latch changes of commit 26850da were run in the taps bench at tt, fs_cold and ss_cold and in the macro bench at tt and ss_cold only. The column bench, the hold margins, macro_rw and macro_standby were not run on them.
