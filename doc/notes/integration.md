@@ -90,7 +90,7 @@ The macro contains no feedback amplifier and no self-biased block, so there is n
 
 A lean colread (55 devices and 8 dummies, placed by a short script at 5.8 um, each amplifier within 1.5 mV of offset without mismatch at five corners, extracted), the timing that cuts the pass gates off before the tail turns on, the array and lines at the 5.8 um pitch, the taps and column benches that sample at the cut-off, and the offset rows without mismatch were built on top of commit ff3d489, in the commits up to 3b1d41a (branch lean-colread in the working checkout; they are also in the history of main before the commit that returns the tree to ff3d489). The tree was returned to ff3d489, with only the locked limits and the move of large_sa_offset and its fault into signoff/colread.toml, because that design did not yet pass every row that CI once met:
 
-- The macro bench at ff_hot kept the large amplifier in seven columns that calibration should have kept small (sel_errors = 7, clean-clone `.ci/run` of 3b1d41a, stopped after its macro, macro_rw, macro_standby and most column runs). The odd or even columns of the checkerboard fail together, so the cause is systematic, not mismatch. It was not traced.
+- The macro bench at ff_hot kept the large amplifier in seven columns that calibration should have kept small (sel_errors = 7, clean-clone `.ci/run` of e2a6e5e, stopped after its macro, macro_rw, macro_standby and most column runs). The odd or even columns of the checkerboard fail together, so the cause is systematic, not mismatch. It was not traced.
 - The column bench at tt had one sample (14 of 30) whose calibration rule and kept amplifier disagreed (selection_errors = 1): q of a calibration read had not settled when the deck took it, but had by the post script's sampling point.
 - Its read energy is 6.57 pJ at tt (errors 0, 2.63 ns) and its 10 MHz supply current 44.9 uA, both still above the specification's limits; attempts 15 to 21 and the split are in doc/notes/read_energy.md of that commit.
 
