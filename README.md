@@ -35,7 +35,7 @@ The column read path (colread) is drawn (layout/colread.tcl) and signed off on i
 | access_time | at most 12 ns | 4.61 ns (2.02 to 4.61) | worst ss_cold, all five | met, extracted colread |
 | supply_current, 10 MHz write and read | at most 40 uA | 52.84 uA | tt | missed, extracted colread (pending, same cause as read_energy) |
 | standby_leakage | at most 100 nA | 33.2 nA | tt | met, extracted colread |
-| large_sa_offset, sigma of 30 samples | at most 12 mV | 7.06 mV | tt | met, extracted (both configurations) |
+| large_sa_offset, sigma of 30 samples | at most 12 mV | 7.06 mV | tt | met, extracted (then in both configurations; now locked and run in signoff/colread.toml alone, with its fault large_outputs_swapped) |
 | read_after_calibration, 30 samples | 0 | 0 in all 150 column runs | all five | met, extracted colread |
 | read_snm | at least 100 mV | 355 mV (355 to 440) | worst sf_hot | met, schematic cell |
 | function_typical | 0 errors | 0 | tt | met, extracted colread |
@@ -56,6 +56,8 @@ The column read path (colread) is drawn (layout/colread.tcl) and signed off on i
 | model_tap_ratio (project) | at most 0.45 | 0.345 | tt | met, model |
 
 Read energy at the other corners in the same run was 8.85 pJ (ss_cold), 14.12 pJ (ff_hot, at 1.98 V), 8.87 pJ (fs_cold) and 8.96 pJ (sf_hot). The smallest bitline swing at sae in the column runs was 179 mV at ss_cold, 196 mV at ff_hot, 139 mV at fs_cold and 187 mV at sf_hot (30 samples each). In the same run the planted faults large_outputs_swapped (no decision in any of the 30 offset samples), taps_swapped_model (model tap ratio 3.2 against 0.45), cal_high_at_ready (calibration_logic fails) and, in the layout, centroid_gate (LVS of signoff/colread.toml) were caught. taps_swapped could not be judged there, because tap_ratio failed without it at sf_hot; the clean-clone run of 3244923, with the same taps deck as c19ab1d, caught it (tap_ratio 5.2 to 10.2), and so did the fault runs of `signoff run signoff/cupsenseram.toml --only faults` on c19ab1d (tap_ratio 5.23 to 10.23 at the five corners, 5.76 at sf_hot), a run that was stopped before its verdict because its clean pass reruns the whole specification.
+
+A lean colread drawn at a 5.8 um pitch, with the pass gates cut off before the tails turn on, is built in the history of main but not yet in the tree, because it does not yet pass every row that CI once met (doc/notes/integration.md, The lean colread, not yet in the tree).
 
 Before the drawn colread was put inside the array, the macro rows were taken with its schematic: in the clean-clone run of commit 5f0895d read_energy was 5.00 pJ and supply_current 32.7 uA, both met. The drawn colread's switched wiring and the column pitch it sets account for the rise (doc/notes/read_energy.md, What remains). The input hold margins, outside CI, are in doc/notes/timing.md (Hold at the pins).
 
