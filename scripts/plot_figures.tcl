@@ -1,5 +1,6 @@
 # usage: tclsh scripts/plot_figures.tcl SPEC_FOLDER RUN_LABEL OUT_FOLDER
-# SPEC_FOLDER is a sign-off run's build/signoff/cupsenseram/spec. Writes
+# SPEC_FOLDER is a sign-off run's build/signoff/cupsenseram/spec; the offset
+# samples come from build/signoff/colread/spec beside it. Writes
 # energy_access, tap_swings and sa_offsets as SVG and, through ImageMagick, PNG.
 
 source [file join [file dirname [info script]] wave.tcl]
@@ -150,7 +151,9 @@ proc main {spec run out_folder} {
              [list "tap2" "#1f5fa8" [by_corner $taps tap2_swing_mv]]] mV]
 
     # OFFSETS
-    set samples [sample_figures $spec sa_offset tt {large_offset_mv small_offset_mv}]
+    # The offset bench runs in the colread configuration alone.
+    set colread_spec [file join [file dirname [file dirname $spec]] colread spec]
+    set samples [sample_figures $colread_spec sa_offset tt {large_offset_mv small_offset_mv}]
     set large {}
     set small {}
     set numbers {}
